@@ -1,0 +1,48 @@
+# Windowed digital LDO on SKY130
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all build rtl netlist hold test unit logic signoff clean
+
+all: build
+
+build: rtl netlist
+
+# co-simulated accumulator
+rtl: build/rtl/ldo_accumulator_cosim
+
+build/rtl/ldo_accumulator_cosim: rtl/ldo_accumulator.sv rtl/ldo_accumulator_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+# generated pass array, checked against the committed copy
+netlist: build/netlist/ldo_pass_array.spice
+	cmp build/netlist/ldo_pass_array.spice netlist/ldo_pass_array.spice
+
+build/netlist/ldo_pass_array.spice: scripts/gen_pass_array.py
+	mkdir -p build/netlist
+	$(PYTHON) scripts/gen_pass_array.py $@
+
+# main job: the hold bench at the typical corner
+hold: build
+	$(SIGNOFF) sim signoff/ldo.toml hold --corner tt
+
+test: unit logic signoff
+
+unit:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+logic: build
+	bash tests/logic/run.sh
+
+signoff: build
+	@status=0; for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		$(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,48 @@
+* Bench fixture of the windowed LDO
+
+* Defaults for a run by hand. The signoff command appends each corner's vdd
+* and each row's iload, preset or vdd after the deck, and the last .param wins.
+.param vdd=1.8 iload=0.5m preset=128
+.param supply_start=1 supply_ramp=1u clock_start=1u release=2.2u
+.param load_step=0 step_time=1 step_edge=100n
+
+.include ../netlist/ldo_top.spice
+
+* The 256 pass units sit still between code changes, so device bypass halves
+* the run time with the same waveforms (VOUT within 3 uV over 20 cycles).
+.options bypass=1
+
+xldo vin 0 vout vref clk rst_n
++ preset0 preset1 preset2 preset3 preset4 preset5 preset6 preset7
++ code0 code1 code2 code3 code4 code5 code6 code7
++ ldo_top
+
+* supply with its source resistance
+vsupply vin_source 0 pwl(0 {vdd*supply_start} {supply_ramp} {vdd})
+rsupply vin_source vin 0.5
+
+* reference from the system, through its output resistance
+vreference vref_source 0 0.6
+rreference vref_source vref 2k
+creference vref_source 0 1p
+
+* 1 MHz clock, rising at clock_start plus whole microseconds
+vclock clock_source 0 pulse(0 {vdd} {clock_start} 2n 2n 498n 1u)
+rclock clock_source clk 50
+
+* reset and preset pins
+vreset rst_n 0 pwl(0 0 {release} 0 {release+2n} {vdd})
+vpreset0 preset0 0 {vdd*(floor(preset/1)-2*floor(preset/2))}
+vpreset1 preset1 0 {vdd*(floor(preset/2)-2*floor(preset/4))}
+vpreset2 preset2 0 {vdd*(floor(preset/4)-2*floor(preset/8))}
+vpreset3 preset3 0 {vdd*(floor(preset/8)-2*floor(preset/16))}
+vpreset4 preset4 0 {vdd*(floor(preset/16)-2*floor(preset/32))}
+vpreset5 preset5 0 {vdd*(floor(preset/32)-2*floor(preset/64))}
+vpreset6 preset6 0 {vdd*(floor(preset/64)-2*floor(preset/128))}
+vpreset7 preset7 0 {vdd*(floor(preset/128)-2*floor(preset/256))}
+
+* load
+* A current sink that collapses below about 0.2 V, so VOUT never goes below
+* ground while the array is nearly off. vload_sense reads the load current.
+vload_sense vout load 0
+bload load 0 i={iload+load_step*min(max((time-step_time)/step_edge, 0), 1)}*tanh(max(v(load), 0)/0.05)

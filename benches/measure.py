@@ -1,0 +1,207 @@
+#!/usr/bin/env python3
+"""Figures of the hold, step and start-up benches, from the waveforms that each deck writes."""
+
+import bisect
+import math
+import os
+import sys
+
+# specification's VOUT band
+BAND_LOW = 1.15
+BAND_HIGH = 1.25
+
+HOLD_CYCLES = 200
+HOLD_WINDOW = 40
+STEP_BEFORE = 5
+FROZEN_AT_END = 20
+
+BITS = [f"code{bit}" for bit in range(8)]
+NEEDED = ["time", "vin", "vout", "clk", "rst_n", *BITS, "xldo.above", "xldo.below"]
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_waveforms(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as file:
+            lines = [line.split() for line in file if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if len(lines) < 3 or lines[0][0] != "time":
+        raise MeasureError(f"{path} has no wrdata header or too few rows")
+    names = lines[0]
+    columns = {name: [] for name in names}
+    for number, row in enumerate(lines[1:], start=2):
+        if len(row) != len(names):
+            raise MeasureError(f"{path}:{number} has {len(row)} values, not {len(names)}")
+        try:
+            values = [float(word) for word in row]
+        except ValueError:
+            raise MeasureError(f"{path}:{number} is not numeric") from None
+        if not all(map(math.isfinite, values)):
+            raise MeasureError(f"{path}:{number} holds a value that is not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    time = columns["time"]
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time runs backwards")
+    return columns
+
+
+def crossings(time, values, level, rising):
+    """Times at which values cross level in one direction, interpolated."""
+    found = []
+    for index in range(1, len(time)):
+        before, after = values[index - 1], values[index]
+        if (before < level <= after) if rising else (before > level >= after):
+            share = (level - before) / (after - before)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def value_at(time, values, moment):
+    if not time[0] <= moment <= time[-1]:
+        raise MeasureError(f"no data at {moment:.4g} s")
+    index = bisect.bisect_left(time, moment)
+    if time[index] == moment or index == 0:
+        return values[index]
+    share = (moment - time[index - 1]) / (time[index] - time[index - 1])
+    return values[index - 1] + share * (values[index] - values[index - 1])
+
+
+def between(time, values, start, stop):
+    """Samples inside [start, stop], with both ends interpolated."""
+    inner = [value for moment, value in zip(time, values) if start < moment < stop]
+    return [value_at(time, values, start), *inner, value_at(time, values, stop)]
+
+
+def time_average(time, values, start, stop):
+    points = [(start, value_at(time, values, start))]
+    points += [(moment, value) for moment, value in zip(time, values) if start < moment < stop]
+    points.append((stop, value_at(time, values, stop)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+class Run:
+    """One transient of the whole LDO: clock edges, reset release, code and comparator decisions."""
+
+    def __init__(self, waves):
+        if missing := [name for name in NEEDED if name not in waves]:
+            raise MeasureError(f"missing waveforms: {', '.join(missing)}")
+        self.waves = waves
+        self.time = waves["time"]
+        self.logic = max(waves["vin"]) / 2
+        releases = crossings(self.time, waves["rst_n"], self.logic, rising=True)
+        if not releases:
+            raise MeasureError("RST_N is never released")
+        self.release = releases[0]
+        edges = crossings(self.time, waves["clk"], self.logic, rising=True)
+        self.rising = [edge for edge in edges if edge > self.release]
+        self.falling = [edge for edge in crossings(self.time, waves["clk"], self.logic, rising=False) if edge > self.release]
+        if len(self.rising) < 3:
+            raise MeasureError("fewer than three clock edges after the release")
+        gaps = sorted(b - a for a, b in zip(self.rising, self.rising[1:]))
+        self.period = gaps[len(gaps) // 2]
+
+    def level(self, name, moment):
+        return value_at(self.time, self.waves[name], moment) > self.logic
+
+    def code(self, moment):
+        return sum(self.level(bit, moment) << index for index, bit in enumerate(BITS))
+
+    def decision(self, edge):
+        """above and below as the comparators hold them a quarter period after a rising edge."""
+        moment = edge + self.period / 4
+        return self.level("xldo.above", moment), self.level("xldo.below", moment)
+
+    def vout(self, start, stop):
+        return between(self.time, self.waves["vout"], start, stop)
+
+    def settled_from(self, edges):
+        """Cycles until the code stays frozen, both comparators read hold and VOUT stays in the band.
+
+        edges are the rising clock edges after the event, the first being cycle 1. A stretch
+        shorter than FROZEN_AT_END cycles at the end of the run is not taken as settled, and
+        the whole run's length is returned, which is a lower bound."""
+        codes = [self.code(edge) for edge in edges]
+        holds = [self.decision(edge) == (False, False) for edge in edges]
+        cycle = len(edges)
+        while cycle >= 1 and holds[cycle - 1] and codes[cycle - 1] == codes[-1]:
+            cycle -= 1
+        first = cycle + 1
+        while first <= len(edges):
+            samples = self.vout(edges[first - 1], edges[-1])
+            if min(samples) >= BAND_LOW and max(samples) <= BAND_HIGH:
+                break
+            first += 1
+        if len(edges) - first < FROZEN_AT_END:
+            return len(edges)
+        return first
+
+
+def hold_figures(run):
+    if len(run.rising) < HOLD_CYCLES:
+        raise MeasureError(f"only {len(run.rising)} of {HOLD_CYCLES} cycles after the release")
+    window = run.rising[HOLD_CYCLES - HOLD_WINDOW - 1:HOLD_CYCLES]
+    codes = [run.code(edge) for edge in window]
+    changes = sum(a != b for a, b in zip(codes, codes[1:]))
+    samples = run.vout(window[0], window[-1])
+    low, high = min(samples), max(samples)
+    both = sum(all(run.level(name, edge - run.period / 100) for name in ("xldo.above", "xldo.below")) for edge in run.falling)
+    return {
+        "regulating": int(changes == 0 and low >= BAND_LOW and high <= BAND_HIGH),
+        "code_changes": changes,
+        "ripple_mv": (high - low) * 1e3,
+        "vout_min": low,
+        "vout_max": high,
+        "code": max(codes),
+        "both_asserted": both,
+    }
+
+
+def step_figures(run):
+    load = run.waves.get("vload_sense#branch")
+    if load is None:
+        raise MeasureError("missing waveform: vload_sense#branch")
+    start = value_at(run.time, load, run.release)
+    # the step's start, taken at a tenth of its height
+    onset = start + (max(load) - start) / 10
+    steps = [moment for moment in crossings(run.time, load, onset, rising=True) if moment > run.release]
+    if max(load) - start < 1e-6 or not steps:
+        raise MeasureError("no load step after the release")
+    step = steps[0]
+    before = time_average(run.time, run.waves["vout"], step - STEP_BEFORE * run.period, step)
+    after = [edge for edge in run.rising if edge > step]
+    droop = before - min(run.vout(step, run.time[-1]))
+    return {"droop_mv": droop * 1e3, "recovery_cycles": run.settled_from(after)}
+
+
+def startup_figures(run):
+    return {"settle_cycles": run.settled_from(run.rising), "vout_peak": max(run.waves["vout"])}
+
+
+BENCHES = {"hold": hold_figures, "step": step_figures, "startup": startup_figures}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: measure.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    bench = arguments[0]
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[bench](Run(read_waveforms(os.path.join(folder, f"{bench}.dat"))))
+    except MeasureError as error:
+        print(f"measure.py {bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

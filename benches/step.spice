@@ -1,0 +1,15 @@
+* Step: settle at 0.5 mA, then a 0.5 to 0.6 mA load step with a 100 ns edge
+
+.include ldo_fixture.spice
+.param iload=0.5m preset=64
+.param load_step=0.1m step_time=102.7u step_edge=100n
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save vin vout clk rst_n code0 code1 code2 code3 code4 code5 code6 code7 xldo.above xldo.below vload_sense#branch
+tran 5n 203u 0 50n
+wrdata step.dat vin vout clk rst_n code0 code1 code2 code3 code4 code5 code6 code7 xldo.above xldo.below vload_sense#branch
+.endc

@@ -1,0 +1,129 @@
+Design review findings
+======================
+
+The plan of the windowed LDO was reviewed before any circuit was drawn, by
+hand calculation and cycle-by-cycle arithmetic only. A second reading of the
+plan and the specification added cases C1 to C4. Each finding is kept here with
+the case that shows it, its severity, what we changed, and the test or run that
+now covers it. Figures quoted in the last column come from the runs named in
+``doc/results.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A NAND SR latch behind a PMOS-input StrongARM sees its forbidden input
+       for the whole reset phase, so ``above`` and ``below`` are both high when
+       the accumulator samples them and the code never leaves PRESET.
+     - serious
+     - The StrongARM has a PMOS input pair and outputs that reset low, and a
+       NOR latch holds in that state.
+     - hold bench, figure ``both_asserted`` (falling edges after the release
+       with both outputs high), at every corner.
+   * - R2
+     - A StrongARM with 30 um2 input devices kicks the 200 kohm taps by tens of
+       millivolts at every evaluation while VREF barely moves, so the loop
+       settles below the band.
+     - fatal
+     - A static PMOS preamplifier with resistor loads and cascodes takes the
+       kick on its own outputs. The tap moves under 4 mV at the clock edges
+       and is settled again long before the next decision.
+     - offset bench (mean trip point of each comparator on the real divider
+       and VREF source), hold bench ``regulating`` and ``vout_min`` at tt.
+   * - R3
+     - Regulation judged against the window's own edges (1.17 to 1.23 V) fails
+       a code frozen one step inside the window, for example code 113 at
+       1.2302 V on ff_cold at 1 mA.
+     - serious
+     - The window stays 1.2 V plus and minus 30 mV. The regulation rows judge
+       a frozen code with VOUT inside the band of 1.15 to 1.25 V.
+     - rows ``regulation`` and ``regulation_typical`` (hold bench, all loads).
+   * - R4
+     - Thermometer lines loaded from the registered code move the array 1.5
+       cycles after a decision, and at ff_cold and 0.2 mA the loop cycles over
+       five codes with 126 mV of ripple.
+     - serious
+     - The code and the 255 thermometer registers load on the same falling
+       edge from the same next code.
+     - Icarus bench ``tests/logic/tb_accumulator.sv`` (lines equal the
+       thermometer of the code after every edge, one line moves per step),
+       hold bench ``code_changes`` at ff_cold and 0.2 mA.
+   * - R5
+     - The CPU time of the sign-off run was counted for the hold bench only
+       and overran 240 CPU minutes.
+     - serious
+     - A CPU bound per bench, offsets found by bisection, circuit faults aimed
+       at the typical corner alone.
+     - CPU time of each bench from the full sign-off run, in
+       ``doc/results.rst``.
+   * - R6
+     - Starting from PRESET 128 at ff_cold and 0.2 mA parks VOUT at 1.77 V for
+       about 105 cycles after the release.
+     - serious
+     - The start-up rows run from PRESET 16, so VOUT rises from below. The
+       datasheet must state that a high PRESET parks VOUT near VIN.
+     - startup bench, ``settle_cycles`` and ``vout_peak``, at every corner.
+   * - R7
+     - Approached from below, the settled code at ss_hot, 1.71 V and 1 mA is
+       about 196. Approached from above it is about 220, which is the case
+       that the 230 limit must cover.
+     - serious
+     - The ``code_low_supply`` row starts from PRESET 255.
+     - hold bench at 1.71 V, 1 mA and PRESET 255, figure ``code``.
+   * - R8
+     - The unit that is always on holds VOUT at 1.73 V with no load, and a
+       release from 1 to 0.2 mA takes about 90 cycles to come back.
+     - minor
+     - None in this array. A switch-off below code 0 belongs with the coarse
+       and fine array. The datasheet states the behaviour.
+     - C3 below.
+   * - R9
+     - Divider units 0.35 um wide add 1.7 mV sigma at VOUT, which the
+       position budget left out.
+     - minor
+     - Divider units are 1 um wide (about 0.6 mV sigma at VOUT, from 30
+       mismatch samples of the divider alone).
+     - offset bench, whose trip points include the divider's mismatch.
+   * - C1
+     - RST_N released next to a falling clock edge lets every code flop take
+       its old or new bit, so a code of 127 or 128 can become 255 or 0.
+     - serious
+     - A two-flop synchroniser on the accumulator's own edge. The PRESET load
+       is selected only by the synchronised signal, so every flop loads PRESET
+       again on the edge after a marginal release, before the first count.
+     - ``tests/logic/tb_reset.sv``: release 1 ps before, at and 1 ps after a
+       falling edge must give PRESET at the first counting edge.
+   * - C2
+     - With VIN up, RST_N low and the clock not running yet, the flops power
+       up at random and about half of the units are on, so VOUT sits near VIN.
+     - serious
+     - The code and thermometer flops are cleared asynchronously while RST_N
+       is low, so only unit 0 is on until the clock runs. PRESET is loaded on
+       the clock edges after the release.
+     - ``tests/logic/tb_reset.sv`` (known outputs with no clock), startup
+       bench with the clock starting 5 us after the supply ramp, figure
+       ``vout_peak``.
+   * - C3
+     - Load changes between 0.2 and 1 mA lie inside the specified range. A
+       release from 1 to 0.2 mA leaves about 110 units on at ff_cold, and a
+       wake-up from 0.2 to 1 mA can pull VOUT far down, since 22 units supply
+       at most 0.55 mA.
+     - serious
+     - The datasheet must state the peak, the minimum and the recovery time
+       of both changes as in-range behaviour. They are run outside CI.
+     - open, on ``signoff/pending``.
+   * - C4
+     - The model's offset taken from the input pair's area leaves out the
+       preamplifier's loads and the latch, so its hold margin can be too
+       optimistic while the offset rows still pass.
+     - serious
+     - The model must take the mean and sigma of each comparator's trip
+       point from the offset bench at the same corner. The area formula is a
+       sizing estimate only.
+     - open with the model, on ``signoff/pending``.

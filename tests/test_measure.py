@@ -1,0 +1,230 @@
+"""Known-answer tests of benches/measure.py on synthetic waveforms."""
+
+import math
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+PERIOD = 1e-6
+RELEASE = 2.2e-6
+VDD = 1.8
+EDGE = 2e-9
+
+
+def clock(moment):
+    phase = (moment % PERIOD) / PERIOD
+    return VDD if 0 < phase < 0.5 else 0.0
+
+
+def synthetic(cycles, codes, vout, above=None, below=None, load=None):
+    """Waveforms of a run with `cycles` clock cycles after the release.
+
+    codes(k) is the code registered at the falling edge of cycle k (k = 0 before the first),
+    above(k) and below(k) are the decisions of the rising edge that starts cycle k, and vout(t)
+    is the output voltage."""
+    above = above or (lambda k: False)
+    below = below or (lambda k: False)
+    stop = (math.ceil(RELEASE / PERIOD) + cycles - 1 + 0.4) * PERIOD
+    moments = set()
+    step = 25e-9
+    for index in range(int(stop / step) + 1):
+        moments.add(index * step)
+    for index in range(int(stop / (PERIOD / 2)) + 1):
+        for offset in (-EDGE, EDGE):
+            if 0 <= index * PERIOD / 2 + offset <= stop:
+                moments.add(index * PERIOD / 2 + offset)
+    moments.update([RELEASE - EDGE, RELEASE + EDGE])
+    time = sorted(moments)
+    first = math.ceil(RELEASE / PERIOD)
+
+    def cycle_of(moment):
+        """Cycle k starts at the k-th rising edge after the release."""
+        return math.floor(moment / PERIOD + 1e-9) - first + 1
+
+    def registered(moment):
+        # the code moves at the falling edge in the middle of each cycle
+        k = cycle_of(moment - PERIOD / 2)
+        return codes(max(k, 0))
+
+    waves = {name: [] for name in measure.NEEDED}
+    waves["vload_sense#branch"] = []
+    for moment in time:
+        k = cycle_of(moment)
+        waves["time"].append(moment)
+        waves["vin"].append(VDD)
+        waves["vout"].append(vout(moment))
+        waves["clk"].append(clock(moment))
+        waves["rst_n"].append(VDD if moment > RELEASE else 0.0)
+        code = registered(moment)
+        for bit in range(8):
+            waves[f"code{bit}"].append(VDD * ((code >> bit) & 1))
+        waves["xldo.above"].append(VDD * bool(k >= 1 and above(k)))
+        waves["xldo.below"].append(VDD * bool(k >= 1 and below(k)))
+        waves["vload_sense#branch"].append(load(moment) if load else 0.5e-3)
+    return waves
+
+
+def cycle_start(k):
+    return (math.ceil(RELEASE / PERIOD) + k - 1) * PERIOD
+
+
+class HoldTest(unittest.TestCase):
+    def test_frozen_code_with_known_ripple(self):
+        waves = synthetic(200, lambda k: 77, lambda t: 1.2 + 1e-3 * math.sin(2 * math.pi * t / 7e-6))
+        figures = measure.hold_figures(measure.Run(waves))
+        self.assertEqual(figures["regulating"], 1)
+        self.assertEqual(figures["code_changes"], 0)
+        self.assertEqual(figures["code"], 77)
+        self.assertAlmostEqual(figures["ripple_mv"], 2.0, delta=0.1)
+        self.assertAlmostEqual(figures["vout_min"], 1.199, delta=1e-4)
+        self.assertAlmostEqual(figures["vout_max"], 1.201, delta=1e-4)
+        self.assertEqual(figures["both_asserted"], 0)
+
+    def test_limit_cycle_counts_each_change_and_keeps_the_highest_code(self):
+        for low, high in ((77, 78), (78, 77)):
+            waves = synthetic(200, lambda k: low if k % 2 else high, lambda t: 1.2)
+            figures = measure.hold_figures(measure.Run(waves))
+            self.assertEqual(figures["code_changes"], 40)
+            self.assertEqual(figures["code"], 78)
+            self.assertEqual(figures["regulating"], 0)
+
+    def test_changes_before_the_window_do_not_count(self):
+        waves = synthetic(200, lambda k: min(k, 150), lambda t: 1.2)
+        figures = measure.hold_figures(measure.Run(waves))
+        self.assertEqual(figures["code_changes"], 0)
+        self.assertEqual(figures["code"], 150)
+
+    def test_one_change_inside_the_window(self):
+        waves = synthetic(200, lambda k: 40 if k < 180 else 41, lambda t: 1.2)
+        self.assertEqual(measure.hold_figures(measure.Run(waves))["code_changes"], 1)
+
+    def test_extremes_in_both_orders(self):
+        def dip_then_peak(t):
+            return 1.16 if abs(t - cycle_start(170)) < 1e-7 else 1.24 if abs(t - cycle_start(190)) < 1e-7 else 1.2
+
+        def peak_then_dip(t):
+            return 1.24 if abs(t - cycle_start(170)) < 1e-7 else 1.16 if abs(t - cycle_start(190)) < 1e-7 else 1.2
+
+        for shape in (dip_then_peak, peak_then_dip):
+            figures = measure.hold_figures(measure.Run(synthetic(200, lambda k: 9, shape)))
+            self.assertAlmostEqual(figures["vout_min"], 1.16, delta=1e-6)
+            self.assertAlmostEqual(figures["vout_max"], 1.24, delta=1e-6)
+            self.assertAlmostEqual(figures["ripple_mv"], 80, delta=1e-3)
+
+    def test_out_of_band_is_not_regulating(self):
+        for level in (1.26, 1.14):
+            figures = measure.hold_figures(measure.Run(synthetic(200, lambda k: 9, lambda t: level)))
+            self.assertEqual(figures["regulating"], 0)
+
+    def test_both_asserted_counts_falling_edges(self):
+        waves = synthetic(200, lambda k: 5, lambda t: 1.2, above=lambda k: k in (10, 11, 12, 50), below=lambda k: k in (11, 12, 50, 60))
+        self.assertEqual(measure.hold_figures(measure.Run(waves))["both_asserted"], 3)
+
+    def test_short_run_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.hold_figures(measure.Run(synthetic(150, lambda k: 5, lambda t: 1.2)))
+
+
+class StepTest(unittest.TestCase):
+    def step_load(self, moment):
+        return 0.5e-3 + 0.1e-3 * min(max((moment - cycle_start(100) - 0.7e-6) / 100e-9, 0), 1)
+
+    def test_droop_and_recovery(self):
+        step = cycle_start(100) + 0.7e-6
+
+        def vout(t):
+            fall = min(max((t - step) / 500e-9, 0), 1)
+            rise = min(max((t - step - 500e-9) / 5e-6, 0), 1)
+            return 1.2 - 0.12 * fall + 0.12 * rise
+
+        codes = lambda k: 75 if k <= 100 else min(75 + (k - 100), 87)
+        below = lambda k: 100 < k < 113
+        figures = measure.step_figures(measure.Run(synthetic(200, codes, vout, below=below, load=self.step_load)))
+        self.assertAlmostEqual(figures["droop_mv"], 120, delta=0.5)
+        self.assertEqual(figures["recovery_cycles"], 13)
+
+    def test_overshoot_is_negative_droop(self):
+        step = cycle_start(100) + 0.7e-6
+        vout = lambda t: 1.2 + 0.03 * min(max((t - step) / 500e-9, 0), 1)
+        figures = measure.step_figures(measure.Run(synthetic(200, lambda k: 75, vout, load=self.step_load)))
+        self.assertLess(figures["droop_mv"], 0)
+
+    def test_never_settled_gives_the_run_length(self):
+        codes = lambda k: 75 + k % 2
+        figures = measure.step_figures(measure.Run(synthetic(200, codes, lambda t: 1.2, below=lambda k: k % 2 == 0, load=self.step_load)))
+        self.assertEqual(figures["recovery_cycles"], 100)
+
+    def test_no_step_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.step_figures(measure.Run(synthetic(200, lambda k: 75, lambda t: 1.2)))
+
+
+class StartupTest(unittest.TestCase):
+    def test_settle_and_peak(self):
+        def vout(t):
+            return min(1.0 + 0.01 * max(t - RELEASE, 0) / PERIOD, 1.21) + (0.05 if abs(t - cycle_start(40)) < 1e-7 else 0)
+
+        codes = lambda k: 16 + min(k, 30)
+        below = lambda k: k <= 30
+        figures = measure.startup_figures(measure.Run(synthetic(300, codes, vout, below=below)))
+        self.assertEqual(figures["settle_cycles"], 41)
+        self.assertAlmostEqual(figures["vout_peak"], 1.26, delta=1e-6)
+
+    def test_settles_when_the_code_freezes(self):
+        vout = lambda t: min(1.0 + 0.01 * max(t - RELEASE, 0) / PERIOD, 1.21)
+        figures = measure.startup_figures(measure.Run(synthetic(300, lambda k: 16 + min(k, 30), vout, below=lambda k: k <= 30)))
+        self.assertEqual(figures["settle_cycles"], 31)
+        self.assertAlmostEqual(figures["vout_peak"], 1.21, delta=1e-6)
+
+    def test_overshoot_out_of_band_delays_settling(self):
+        vout = lambda t: 1.3 if t < cycle_start(60) else 1.2
+        figures = measure.startup_figures(measure.Run(synthetic(300, lambda k: 50, vout)))
+        self.assertEqual(figures["settle_cycles"], 60)
+
+
+class InputTest(unittest.TestCase):
+    def write(self, text):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".dat", delete=False)
+        handle.write(text)
+        handle.close()
+        self.addCleanup(os.unlink, handle.name)
+        return handle.name
+
+    def test_garbled_files_fail(self):
+        header = " ".join(measure.NEEDED)
+        good = " ".join(["0"] * len(measure.NEEDED))
+        for text in ("", "garbage\n1 2\n3 4\n", f"{header}\n{good}\n{good}\n1 2 3\n", f"{header}\n{good}\n{good}\n{good.replace('0', 'x', 1)}\n"):
+            with self.assertRaises(measure.MeasureError):
+                measure.read_waveforms(self.write(text))
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.read_waveforms("/nonexistent/hold.dat")
+
+    def test_missing_column_fails(self):
+        waves = synthetic(10, lambda k: 5, lambda t: 1.2)
+        del waves["xldo.below"]
+        with self.assertRaises(measure.MeasureError):
+            measure.Run(waves)
+
+    def test_no_release_fails(self):
+        waves = synthetic(10, lambda k: 5, lambda t: 1.2)
+        waves["rst_n"] = [0.0] * len(waves["time"])
+        with self.assertRaises(measure.MeasureError):
+            measure.Run(waves)
+
+    def test_command_exits_non_zero_without_data(self):
+        folder = tempfile.mkdtemp()
+        script = os.path.join(os.path.dirname(__file__), "..", "benches", "measure.py")
+        done = subprocess.run([sys.executable, script, "hold"], env={**os.environ, "SIGNOFF_DIR": folder}, capture_output=True, text=True)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertEqual(done.stdout, "")
+
+
+if __name__ == "__main__":
+    unittest.main()
