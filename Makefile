@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build rtl netlist hold test unit logic signoff clean
+.PHONY: all build rtl netlist hold test unit logic signoff load-change clean
 
 all: build
 
@@ -43,6 +43,11 @@ signoff: build
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
+
+# in-range load changes at the strong and weak corners, outside CI
+load-change: build
+	$(SIGNOFF) sim signoff/ldo.toml load_change --corner ff_cold,ss_hot --at iload=1m --at load_step=-0.8m --at preset=150
+	$(SIGNOFF) sim signoff/ldo.toml load_change --corner ff_cold,ss_hot --at iload=0.2m --at load_step=0.8m --at preset=30
 
 clean:
 	rm -rf build spec

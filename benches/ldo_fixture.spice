@@ -24,7 +24,6 @@ rsupply vin_source vin 0.5
 * reference from the system, through its output resistance
 vreference vref_source 0 0.6
 rreference vref_source vref 2k
-creference vref_source 0 1p
 
 * 1 MHz clock, rising at clock_start plus whole microseconds
 vclock clock_source 0 pulse(0 {vdd} {clock_start} 2n 2n 498n 1u)

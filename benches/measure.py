@@ -163,28 +163,41 @@ def hold_figures(run):
     }
 
 
-def step_figures(run):
+def load_step(run):
+    """Time at which the load current has made a tenth of its step after the release."""
     load = run.waves.get("vload_sense#branch")
     if load is None:
         raise MeasureError("missing waveform: vload_sense#branch")
-    start = value_at(run.time, load, run.release)
-    # the step's start, taken at a tenth of its height
-    onset = start + (max(load) - start) / 10
-    steps = [moment for moment in crossings(run.time, load, onset, rising=True) if moment > run.release]
-    if max(load) - start < 1e-6 or not steps:
+    start, end = value_at(run.time, load, run.release), load[-1]
+    if abs(end - start) < 1e-6:
         raise MeasureError("no load step after the release")
-    step = steps[0]
+    onset = start + (end - start) / 10
+    steps = [moment for moment in crossings(run.time, load, onset, rising=end > start) if moment > run.release]
+    if not steps:
+        raise MeasureError("no load step after the release")
+    return steps[0]
+
+
+def step_figures(run):
+    step = load_step(run)
     before = time_average(run.time, run.waves["vout"], step - STEP_BEFORE * run.period, step)
     after = [edge for edge in run.rising if edge > step]
     droop = before - min(run.vout(step, run.time[-1]))
     return {"droop_mv": droop * 1e3, "recovery_cycles": run.settled_from(after)}
 
 
+def load_change_figures(run):
+    step = load_step(run)
+    after = [edge for edge in run.rising if edge > step]
+    samples = run.vout(step, run.time[-1])
+    return {"vout_min": min(samples), "vout_max": max(samples), "recovery_cycles": run.settled_from(after)}
+
+
 def startup_figures(run):
     return {"settle_cycles": run.settled_from(run.rising), "vout_peak": max(run.waves["vout"])}
 
 
-BENCHES = {"hold": hold_figures, "step": step_figures, "startup": startup_figures}
+BENCHES = {"hold": hold_figures, "step": step_figures, "startup": startup_figures, "load_change": load_change_figures}
 
 
 def main(arguments):

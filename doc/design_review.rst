@@ -115,9 +115,12 @@ now covers it. Figures quoted in the last column come from the runs named in
        wake-up from 0.2 to 1 mA can pull VOUT far down, since 22 units supply
        at most 0.55 mA.
      - serious
-     - The datasheet must state the peak, the minimum and the recovery time
-       of both changes as in-range behaviour. They are run outside CI.
-     - open, on ``signoff/pending``.
+     - None yet. Both changes are simulated outside CI, and the datasheet
+       must state their figures as in-range behaviour. The wake-up collapses
+       VOUT to 0.03 V and takes up to 150 cycles to settle, worse than the
+       case estimated.
+     - ``make load-change`` (figures in ``doc/results.rst``), open on
+       ``signoff/pending``.
    * - C4
      - The model's offset taken from the input pair's area leaves out the
        preamplifier's loads and the latch, so its hold margin can be too

@@ -184,3 +184,47 @@ The whole-circuit benches take two to three times their planned bound, so the
 run misses the 30-minute aim. Most of their time goes into loading the pass
 array's 768 MOSFETs at each of about 95 time points a cycle, 40 of which
 follow each clock edge. This stays open on ``signoff/pending``.
+
+In-range load changes
+---------------------
+
+``make load-change`` runs the load_change bench outside CI. It settles the
+loop, then changes the load by 0.8 mA in 100 ns and runs 180 more cycles. No
+row of the specification covers these changes, and both ends lie inside the
+specified range of 0.2 to 1 mA. The figures below are from the schematic, one
+run of that target on 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - corner
+     - lowest VOUT
+     - highest VOUT
+     - cycles until frozen in the window
+   * - release, 1 to 0.2 mA
+     - ff_cold
+     - 1.208 V
+     - 1.756 V
+     - 96
+   * - release, 1 to 0.2 mA
+     - ss_hot
+     - 1.181 V
+     - 1.601 V
+     - 148
+   * - wake-up, 0.2 to 1 mA
+     - ff_cold
+     - 0.024 V
+     - 1.197 V
+     - 87
+   * - wake-up, 0.2 to 1 mA
+     - ss_hot
+     - 0.032 V
+     - 1.181 V
+     - 150
+
+The loop moves one code a cycle, so both changes take about as many cycles as
+the codes between the two loads. A wake-up collapses VOUT, because the units
+that hold 0.2 mA can supply only 0.5 to 0.7 mA even into a shorted output, and
+the always-on domain would lose its state. A release parks VOUT up to 1.76 V
+until the loop has stepped down. Both stay open on ``signoff/pending``.

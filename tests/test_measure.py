@@ -164,6 +164,37 @@ class StepTest(unittest.TestCase):
             measure.step_figures(measure.Run(synthetic(200, lambda k: 75, lambda t: 1.2)))
 
 
+class LoadChangeTest(unittest.TestCase):
+    def load(self, start, end):
+        step = cycle_start(60) + 0.7e-6
+        return step, lambda t: start + (end - start) * min(max((t - step) / 100e-9, 0), 1)
+
+    def test_release_overshoot_and_recovery(self):
+        step, load = self.load(1e-3, 0.2e-3)
+
+        def vout(t):
+            rise = min(max((t - step) / 2e-6, 0), 1)
+            fall = min(max((t - step - 2e-6) / 90e-6, 0), 1)
+            return 1.2 + 0.55 * rise - 0.55 * fall
+
+        codes = lambda k: 117 if k <= 60 else max(117 - (k - 60), 25)
+        above = lambda k: 60 < k <= 152
+        figures = measure.load_change_figures(measure.Run(synthetic(240, codes, vout, above=above, load=load)))
+        self.assertAlmostEqual(figures["vout_max"], 1.75, delta=1e-6)
+        self.assertAlmostEqual(figures["vout_min"], 1.2, delta=1e-6)
+        self.assertEqual(figures["recovery_cycles"], 93)
+
+    def test_wake_up_collapse(self):
+        step, load = self.load(0.2e-3, 1e-3)
+        vout = lambda t: 1.2 if t < step else 0.4 if t < step + 50e-6 else 1.18
+        codes = lambda k: 22 if k <= 60 else min(22 + (k - 60), 117)
+        below = lambda k: 60 < k <= 155
+        figures = measure.load_change_figures(measure.Run(synthetic(240, codes, vout, below=below, load=load)))
+        self.assertAlmostEqual(figures["vout_min"], 0.4, delta=1e-6)
+        self.assertAlmostEqual(figures["vout_max"], 1.18, delta=1e-6)
+        self.assertEqual(figures["recovery_cycles"], 96)
+
+
 class StartupTest(unittest.TestCase):
     def test_settle_and_peak(self):
         def vout(t):

@@ -97,7 +97,7 @@ with the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is
 `SIGNOFF PASS` is signed off. While rows stay open on `signoff/pending` the
 verdict is `SIGNOFF OPEN`.
 
-Main job, the hold bench at the typical corner (four runs, about 7 CPU minutes
+Main job, the hold bench at the typical corner (four runs, about 9 CPU minutes
 each):
 
     make hold
