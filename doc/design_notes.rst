@@ -2,8 +2,9 @@ Design notes
 ============
 
 Failures met while the blocks were designed, each with its cause and the fix
-that is now in the netlist, bench or RTL. Figures are from the schematic at
-tt unless a note says otherwise.
+that is now in the netlist, bench or RTL. Figures are from block simulations of
+the schematic at tt, made while sizing and not rerun in CI, unless a note says
+otherwise.
 
 Comparator
 ----------

@@ -43,6 +43,10 @@ corner.
 | accumulator | `rtl/ldo_accumulator.sv` | saturating up/down code and 255 thermometer registers on the falling edge, reset synchroniser, asynchronous clear |
 | co-simulation | `rtl/ldo_accumulator_cosim.sv`, `netlist/ldo_logic.spice` | the accumulator in Icarus under ngspice's d_cosim, with bridges |
 
+The preamplifier gain and the unit resistance above come from block
+simulations of the schematic at tt made while the blocks were sized. They are
+not rerun in CI.
+
 ## Ports
 
 | port | direction | description |
