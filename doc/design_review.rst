@@ -5,8 +5,9 @@ The plan of the windowed LDO was reviewed before any circuit was drawn, by
 hand calculation and cycle-by-cycle arithmetic only. A second reading of the
 plan and the specification added cases C1 to C4. Each finding is kept here with
 the case that shows it, its severity, what we changed, and the test or run that
-now covers it. Figures quoted in the last column come from the runs named in
-``doc/results.rst``.
+now covers it. Figures for the comparator and divider come from block
+simulations of the schematic made while sizing. The others come from the
+schematic runs named in ``doc/results.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -32,8 +33,8 @@ now covers it. Figures quoted in the last column come from the runs named in
        settles below the band.
      - fatal
      - A static PMOS preamplifier with resistor loads and cascodes takes the
-       kick on its own outputs. The tap moves under 4 mV at the clock edges
-       and is settled again long before the next decision.
+       kick on its own outputs. The tap moves by under 5 mV at the clock
+       edges and is settled again long before the next decision.
      - offset bench (mean trip point of each comparator on the real divider
        and VREF source), hold bench ``regulating`` and ``vout_min`` at tt.
    * - R3
