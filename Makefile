@@ -5,11 +5,11 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build rtl netlist hold test unit logic signoff load-change clean
+.PHONY: all build rtl netlist layout hold test unit logic signoff load-change clean
 
 all: build
 
-build: rtl netlist
+build: rtl netlist layout
 
 # co-simulated accumulator
 rtl: build/rtl/ldo_accumulator_cosim
@@ -25,6 +25,18 @@ netlist: build/netlist/ldo_pass_array.spice
 build/netlist/ldo_pass_array.spice: scripts/gen_pass_array.py
 	mkdir -p build/netlist
 	$(PYTHON) scripts/gen_pass_array.py $@
+
+# drawn cells: each layout/NAME.tcl runs in Magic from the project root and
+# leaves build/layout/NAME.gds
+LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	test -s $@
 
 # main job: the hold bench at the typical corner
 hold: build

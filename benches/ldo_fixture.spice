@@ -44,4 +44,4 @@ vpreset7 preset7 0 {vdd*(floor(preset/128)-2*floor(preset/256))}
 * A current sink that collapses below about 0.2 V, so VOUT never goes below
 * ground while the array is nearly off. vload_sense reads the load current.
 vload_sense vout load 0
-bload load 0 i={iload+load_step*min(max((time-step_time)/step_edge, 0), 1)}*tanh(max(v(load), 0)/0.05)
+bload load 0 i=(iload+load_step*min(max((time-step_time)/step_edge, 0), 1))*tanh(max(v(load), 0)/0.05)
