@@ -11,6 +11,7 @@
 * The 256 pass units sit still between code changes, so device bypass halves
 * the run time with the same waveforms (VOUT within 3 uV over 20 cycles).
 .options bypass=1
+.options klu
 
 xldo vin 0 vout vref clk rst_n
 + preset0 preset1 preset2 preset3 preset4 preset5 preset6 preset7

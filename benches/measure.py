@@ -10,6 +10,10 @@ import sys
 BAND_LOW = 1.15
 BAND_HIGH = 1.25
 
+# A run whose VOUT leaves this margin around ground and VIN started from, or
+# fell into, an operating point that no chip can be in.
+RAIL_MARGIN = 0.3
+
 HOLD_CYCLES = 200
 HOLD_WINDOW = 40
 STEP_BEFORE = 5
@@ -94,6 +98,9 @@ class Run:
             raise MeasureError(f"missing waveforms: {', '.join(missing)}")
         self.waves = waves
         self.time = waves["time"]
+        for moment, vout, vin in zip(self.time, waves["vout"], waves["vin"]):
+            if not -RAIL_MARGIN <= vout <= vin + RAIL_MARGIN:
+                raise MeasureError(f"VOUT is {vout:.4g} V at {moment:.4g} s, outside the rails by more than {RAIL_MARGIN} V")
         self.logic = max(waves["vin"]) / 2
         releases = crossings(self.time, waves["rst_n"], self.logic, rising=True)
         if not releases:
@@ -164,18 +171,16 @@ def hold_figures(run):
 
 
 def load_step(run):
-    """Time at which the load current has made a tenth of its step after the release."""
-    load = run.waves.get("vload_sense#branch")
-    if load is None:
-        raise MeasureError("missing waveform: vload_sense#branch")
-    start, end = value_at(run.time, load, run.release), load[-1]
-    if abs(end - start) < 1e-6:
-        raise MeasureError("no load step after the release")
-    onset = start + (end - start) / 10
-    steps = [moment for moment in crossings(run.time, load, onset, rising=end > start) if moment > run.release]
-    if not steps:
-        raise MeasureError("no load step after the release")
-    return steps[0]
+    """Start of the load step, from the step_at column that the deck writes from its step_time."""
+    marks = run.waves.get("step_at")
+    if marks is None:
+        raise MeasureError("missing waveform: step_at")
+    step = marks[0]
+    if any(mark != step for mark in marks):
+        raise MeasureError("step_at is not constant")
+    if not run.release < step < run.time[-1]:
+        raise MeasureError(f"the load step at {step:.4g} s is not inside the run after the release")
+    return step
 
 
 def step_figures(run):

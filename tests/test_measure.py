@@ -21,12 +21,12 @@ def clock(moment):
     return VDD if 0 < phase < 0.5 else 0.0
 
 
-def synthetic(cycles, codes, vout, above=None, below=None, load=None):
+def synthetic(cycles, codes, vout, above=None, below=None, load=None, step_at=None):
     """Waveforms of a run with `cycles` clock cycles after the release.
 
     codes(k) is the code registered at the falling edge of cycle k (k = 0 before the first),
-    above(k) and below(k) are the decisions of the rising edge that starts cycle k, and vout(t)
-    is the output voltage."""
+    above(k) and below(k) are the decisions of the rising edge that starts cycle k, vout(t)
+    is the output voltage and step_at the load step time that a step deck writes."""
     above = above or (lambda k: False)
     below = below or (lambda k: False)
     stop = (math.ceil(RELEASE / PERIOD) + cycles - 1 + 0.4) * PERIOD
@@ -53,6 +53,8 @@ def synthetic(cycles, codes, vout, above=None, below=None, load=None):
 
     waves = {name: [] for name in measure.NEEDED}
     waves["vload_sense#branch"] = []
+    if step_at is not None:
+        waves["step_at"] = [step_at] * len(time)
     for moment in time:
         k = cycle_of(moment)
         waves["time"].append(moment)
@@ -130,9 +132,12 @@ class HoldTest(unittest.TestCase):
             measure.hold_figures(measure.Run(synthetic(150, lambda k: 5, lambda t: 1.2)))
 
 
+STEP = cycle_start(100) + 0.7e-6
+
+
 class StepTest(unittest.TestCase):
     def step_load(self, moment):
-        return 0.5e-3 + 0.1e-3 * min(max((moment - cycle_start(100) - 0.7e-6) / 100e-9, 0), 1)
+        return 0.5e-3 + 0.1e-3 * min(max((moment - STEP) / 100e-9, 0), 1)
 
     def test_droop_and_recovery(self):
         step = cycle_start(100) + 0.7e-6
@@ -144,24 +149,48 @@ class StepTest(unittest.TestCase):
 
         codes = lambda k: 75 if k <= 100 else min(75 + (k - 100), 87)
         below = lambda k: 100 < k < 113
-        figures = measure.step_figures(measure.Run(synthetic(200, codes, vout, below=below, load=self.step_load)))
+        figures = measure.step_figures(measure.Run(synthetic(200, codes, vout, below=below, load=self.step_load, step_at=STEP)))
         self.assertAlmostEqual(figures["droop_mv"], 120, delta=0.5)
         self.assertEqual(figures["recovery_cycles"], 13)
 
     def test_overshoot_is_negative_droop(self):
         step = cycle_start(100) + 0.7e-6
         vout = lambda t: 1.2 + 0.03 * min(max((t - step) / 500e-9, 0), 1)
-        figures = measure.step_figures(measure.Run(synthetic(200, lambda k: 75, vout, load=self.step_load)))
+        figures = measure.step_figures(measure.Run(synthetic(200, lambda k: 75, vout, load=self.step_load, step_at=STEP)))
         self.assertLess(figures["droop_mv"], 0)
 
     def test_never_settled_gives_the_run_length(self):
         codes = lambda k: 75 + k % 2
-        figures = measure.step_figures(measure.Run(synthetic(200, codes, lambda t: 1.2, below=lambda k: k % 2 == 0, load=self.step_load)))
+        figures = measure.step_figures(measure.Run(synthetic(200, codes, lambda t: 1.2, below=lambda k: k % 2 == 0, load=self.step_load, step_at=STEP)))
         self.assertEqual(figures["recovery_cycles"], 100)
 
-    def test_no_step_fails(self):
+    def test_step_time_comes_from_the_deck_not_the_load(self):
+        # VOUT starts near 0 V with one unit on, so the clamped load draws about
+        # one unit's current until the loop has brought VOUT up to the PRESET
+        # load, long before the real step.
+        def vout(t):
+            return 0.05 if t < cycle_start(20) else 1.2 - (0.1 if STEP < t < STEP + 1e-6 else 0)
+
+        def load(t):
+            return 10e-6 if t < cycle_start(20) else self.step_load(t)
+
+        codes = lambda k: 75 if k <= 100 else 76
+        below = lambda k: k == 101
+        figures = measure.step_figures(measure.Run(synthetic(200, codes, vout, below=below, load=load, step_at=STEP)))
+        self.assertAlmostEqual(figures["droop_mv"], 100, delta=0.5)
+        self.assertEqual(figures["recovery_cycles"], 2)
+
+    def test_no_step_time_fails(self):
         with self.assertRaises(measure.MeasureError):
             measure.step_figures(measure.Run(synthetic(200, lambda k: 75, lambda t: 1.2)))
+
+    def test_step_time_outside_the_run_fails(self):
+        for moment in (RELEASE / 2, 1.0, None):
+            waves = synthetic(200, lambda k: 75, lambda t: 1.2, step_at=moment if moment is not None else STEP)
+            if moment is None:
+                waves["step_at"][-1] += 1e-6
+            with self.assertRaises(measure.MeasureError):
+                measure.step_figures(measure.Run(waves))
 
 
 class LoadChangeTest(unittest.TestCase):
@@ -179,19 +208,20 @@ class LoadChangeTest(unittest.TestCase):
 
         codes = lambda k: 117 if k <= 60 else max(117 - (k - 60), 25)
         above = lambda k: 60 < k <= 152
-        figures = measure.load_change_figures(measure.Run(synthetic(240, codes, vout, above=above, load=load)))
+        figures = measure.load_change_figures(measure.Run(synthetic(240, codes, vout, above=above, load=load, step_at=step)))
         self.assertAlmostEqual(figures["vout_max"], 1.75, delta=1e-6)
         self.assertAlmostEqual(figures["vout_min"], 1.2, delta=1e-6)
         self.assertEqual(figures["recovery_cycles"], 93)
 
     def test_wake_up_collapse(self):
         step, load = self.load(0.2e-3, 1e-3)
-        vout = lambda t: 1.2 if t < step else 0.4 if t < step + 50e-6 else 1.18
+        vout = lambda t: 1.2 if t < step + 25e-9 else 0.4 if t < step + 50e-6 else 1.18
         codes = lambda k: 22 if k <= 60 else min(22 + (k - 60), 117)
         below = lambda k: 60 < k <= 155
-        figures = measure.load_change_figures(measure.Run(synthetic(240, codes, vout, below=below, load=load)))
+        figures = measure.load_change_figures(measure.Run(synthetic(240, codes, vout, below=below, load=load, step_at=step)))
         self.assertAlmostEqual(figures["vout_min"], 0.4, delta=1e-6)
-        self.assertAlmostEqual(figures["vout_max"], 1.18, delta=1e-6)
+        # the highest VOUT from the step on is the level the step starts from
+        self.assertAlmostEqual(figures["vout_max"], 1.2, delta=1e-6)
         self.assertEqual(figures["recovery_cycles"], 96)
 
 
@@ -242,6 +272,14 @@ class InputTest(unittest.TestCase):
         del waves["xldo.below"]
         with self.assertRaises(measure.MeasureError):
             measure.Run(waves)
+
+    def test_vout_outside_the_rails_fails(self):
+        for level in (-0.31, VDD + 0.31):
+            waves = synthetic(200, lambda k: 5, lambda t: level if t < RELEASE else 1.2)
+            with self.assertRaises(measure.MeasureError):
+                measure.Run(waves)
+        for level in (-0.29, VDD + 0.29):
+            measure.Run(synthetic(200, lambda k: 5, lambda t: level if t < RELEASE else 1.2))
 
     def test_no_release_fails(self):
         waves = synthetic(10, lambda k: 5, lambda t: 1.2)
