@@ -95,4 +95,10 @@ xhigh37 high36 high37 vss sky130_fd_pr__res_high_po_1p41 l=42.2
 xhigh38 high37 high38 vss sky130_fd_pr__res_high_po_1p41 l=42.2
 xhigh39 high38 vout vss sky130_fd_pr__res_high_po_1p41 l=42.2
 
+* dummies, two at each end of the row, tied to vss
+xdummy1 vss vss vss sky130_fd_pr__res_high_po_1p41 l=42.2
+xdummy2 vss vss vss sky130_fd_pr__res_high_po_1p41 l=42.2
+xdummy3 vss vss vss sky130_fd_pr__res_high_po_1p41 l=42.2
+xdummy4 vss vss vss sky130_fd_pr__res_high_po_1p41 l=42.2
+
 .ends ldo_divider
