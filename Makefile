@@ -18,13 +18,13 @@ build/rtl/ldo_accumulator_cosim: rtl/ldo_accumulator.sv rtl/ldo_accumulator_cosi
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-# generated pass array, checked against the committed copy
-netlist: build/netlist/ldo_pass_array.spice
-	cmp build/netlist/ldo_pass_array.spice netlist/ldo_pass_array.spice
+# generated pass array and the 256-wide statements that connect it, checked
+# against the committed netlists
+GENERATED := ldo_pass_array ldo_analog ldo_top ldo_logic
 
-build/netlist/ldo_pass_array.spice: scripts/gen_pass_array.py
-	mkdir -p build/netlist
-	$(PYTHON) scripts/gen_pass_array.py $@
+netlist: scripts/gen_netlists.py
+	$(PYTHON) scripts/gen_netlists.py netlist build/netlist
+	for name in $(GENERATED); do cmp build/netlist/$$name.spice netlist/$$name.spice || exit 1; done
 
 # drawn cells: each layout/NAME.tcl runs in Magic from the project root and
 # leaves build/layout/NAME.gds

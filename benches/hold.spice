@@ -4,6 +4,7 @@
 
 .control
 set num_threads=1
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

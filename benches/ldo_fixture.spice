@@ -22,9 +22,8 @@ xldo vin 0 vout vref clk rst_n
 vsupply vin_source 0 pwl(0 {vdd*supply_start} {supply_ramp} {vdd})
 rsupply vin_source vin 0.5
 
-* reference from the system, through its output resistance
-vreference vref_source 0 0.6
-rreference vref_source vref 2k
+* reference
+.include reference.spice
 
 * 1 MHz clock, rising at clock_start plus whole microseconds
 vclock clock_source 0 pulse(0 {vdd} {clock_start} 2n 2n 498n 1u)
@@ -42,7 +41,9 @@ vpreset6 preset6 0 {vdd*(floor(preset/64)-2*floor(preset/128))}
 vpreset7 preset7 0 {vdd*(floor(preset/128)-2*floor(preset/256))}
 
 * load
-* A current sink that collapses below about 0.2 V, so VOUT never goes below
-* ground while the array is nearly off. vload_sense reads the load current.
+* A current sink that collapses below about 0.15 V, so VOUT never goes below
+* ground while the array is nearly off. The logistic has no corner, because
+* a tanh of max(v, 0) stopped a start-up run with KLU on a too small time
+* step. vload_sense reads the load current.
 vload_sense vout load 0
-bload load 0 i=(iload+load_step*min(max((time-step_time)/step_edge, 0), 1))*tanh(max(v(load), 0)/0.05)
+bload load 0 i=(iload+load_step*min(max((time-step_time)/step_edge, 0), 1))*0.5*(1+tanh((v(load)-0.1)/0.025))

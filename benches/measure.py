@@ -10,6 +10,10 @@ import sys
 BAND_LOW = 1.15
 BAND_HIGH = 1.25
 
+# window thresholds of the 39/2/39 divider against the 0.6 V reference
+THRESHOLD_LOW = 0.6 * 80 / 41
+THRESHOLD_HIGH = 0.6 * 80 / 39
+
 # A run whose VOUT leaves this margin around ground and VIN started from, or
 # fell into, an operating point that no chip can be in.
 RAIL_MARGIN = 0.3
@@ -159,6 +163,7 @@ def hold_figures(run):
     samples = run.vout(window[0], window[-1])
     low, high = min(samples), max(samples)
     both = sum(all(run.level(name, edge - run.period / 100) for name in ("xldo.above", "xldo.below")) for edge in run.falling)
+    resting = time_average(run.time, run.waves["vout"], window[0], window[-1])
     return {
         "regulating": int(changes == 0 and low >= BAND_LOW and high <= BAND_HIGH),
         "code_changes": changes,
@@ -167,6 +172,7 @@ def hold_figures(run):
         "vout_max": high,
         "code": max(codes),
         "both_asserted": both,
+        "rest_mv": min(resting - THRESHOLD_LOW, THRESHOLD_HIGH - resting) * 1e3,
     }
 
 

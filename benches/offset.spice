@@ -7,9 +7,7 @@ LDO comparator offset bench: trip points of both comparators on the divider
 
 * supply, reference and clock
 vvin vin 0 {vdd}
-vref_source vref_ideal 0 0.6
-rref_source vref_ideal vref 1k
-cref vref 0 2p
+.include reference.spice
 vclk clk_ideal 0 pulse(0 {vdd} 200n 2n 2n 498n 1u)
 rclk clk_ideal clk 100
 

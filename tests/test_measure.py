@@ -127,6 +127,12 @@ class HoldTest(unittest.TestCase):
         waves = synthetic(200, lambda k: 5, lambda t: 1.2, above=lambda k: k in (10, 11, 12, 50), below=lambda k: k in (11, 12, 50, 60))
         self.assertEqual(measure.hold_figures(measure.Run(waves))["both_asserted"], 3)
 
+    def test_resting_distance_to_the_nearer_threshold(self):
+        # thresholds 1.170732 V and 1.230769 V
+        for level, distance in ((1.2278, 2.969), (1.1737, 2.968), (1.2, 29.268), (1.235, -4.231)):
+            figures = measure.hold_figures(measure.Run(synthetic(200, lambda k: 9, lambda t: level)))
+            self.assertAlmostEqual(figures["rest_mv"], distance, delta=2e-3)
+
     def test_short_run_fails(self):
         with self.assertRaises(measure.MeasureError):
             measure.hold_figures(measure.Run(synthetic(150, lambda k: 5, lambda t: 1.2)))
