@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build rtl netlist layout hold test unit logic signoff load-change clean
+.PHONY: all build rtl netlist layout hold test unit logic signoff load-change crossings hold-mismatch clean
 
 all: build
 
@@ -60,6 +60,18 @@ signoff: build
 load-change: build
 	$(SIGNOFF) sim signoff/ldo.toml load_change --corner ff_cold,ss_hot --at iload=1m --at load_step=-0.8m --at preset=150
 	$(SIGNOFF) sim signoff/ldo.toml load_change --corner ff_cold,ss_hot --at iload=0.2m --at load_step=0.8m --at preset=30
+
+# blocks and the loop at the crossings of the ranges, outside CI
+CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ff_res_high,ss_res_low
+
+crossings: build
+	$(SIGNOFF) sim sweeps/crossings.toml offset pass_unit --corner $(CROSSINGS) --samples 0 --out build/sweeps/crossings_blocks
+	$(SIGNOFF) sim sweeps/crossings.toml hold --corner ff_hot_low_supply,ss_res_low --at iload=0.2m --out build/sweeps/crossings_light
+	$(SIGNOFF) sim sweeps/crossings.toml hold --corner ss_cold_high_supply,ff_res_high --at iload=1m --out build/sweeps/crossings_heavy
+
+# hold with eight fixed-seed mismatch samples, outside CI
+hold-mismatch: build
+	$(SIGNOFF) sim sweeps/hold_mismatch.toml hold --out build/sweeps/hold_mismatch
 
 clean:
 	rm -rf build spec

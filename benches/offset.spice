@@ -34,14 +34,14 @@ set num_threads=1
 
 * bisection setup
 * The bracket is 40 mV either side of the ideal threshold at VOUT (19.5 mV
-* at the tap, over six sigma of the offset limit), and fourteen steps leave
-* 5 uV. A comparator that never toggles leaves one outcome unseen, and a
-* short run or an undecided output also voids the figure.
+* at the tap, over six sigma of the offset limit), and eleven steps leave
+* 20 uV at the tap. A comparator that never toggles leaves one outcome
+* unseen, and a short run or an undecided output also voids the figure.
 let vref_nominal = 0.6
 let ratio_upper = 39/80
 let ratio_lower = 41/80
 let span = 0.04
-let steps = 14
+let steps = 11
 let tstop = 1.9e-6
 let failed = 0
 let supply = @vvin[dc]

@@ -1,0 +1,24 @@
+Pass unit: resistance of one unit switched on, with VOUT held at 1.2 V
+
+.include ../netlist/ldo_pass_unit.spice
+
+.param vdd=1.8
+
+* supply, control line from a flop output, VOUT held by the loop
+vvin vin 0 {vdd}
+von on_source 0 {vdd}
+ron on_source on 100
+vhold vout 0 1.2
+
+xunit on vin vout 0 ldo_pass_unit
+
+.control
+set num_threads=1
+save vhold#branch
+tran 10n 2u
+meas tran unit_current avg i(vhold) from=1u to=2u
+let unit_kohm = (@vvin[dc] - 1.2) / unit_current / 1000
+echo "unit_kohm = $&unit_kohm"
+.endc
+
+.end
