@@ -3,11 +3,17 @@
 .subckt ldo_comparator inp inn clk out vin vss
 
 * bias branch
-* 2 Mohm (w=0.35, 2 mm) with VIN less one Vsg across it sets 0.25 uA at tt
-xr_bias pbias vss vss sky130_fd_pr__res_high_po w=0.35 l=2000
+* The poly resistors take the model of the 0.35 um generator that draws
+* them, as the extracted layout does. It reads 14% above the generic
+* res_high_po at this width, so the bias current and the preamplifier loads
+* move together and the gain and common mode hold.
+* 2.2 Mohm (w=0.35, 2 mm, drawn as 40 strips of 50 um) sets 0.30 uA at tt
+xr_bias pbias vss vss sky130_fd_pr__res_high_po_0p35 l=2000
 * long L so the mirror ratio holds over the tail's Vsd
 xm_bias pbias pbias vin vin sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* three bias units wide, 0.75 uA of tail
+* Drawn as one 6 um finger, which draws 1.9 times the bias current (0.59 uA
+* at tt) as the first-cut figures assumed. Three 2 um fingers, the same
+* width, draw 2.9 times and lift the preamplifier outputs by 0.25 V.
 xm_tail ptail pbias vin vin sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * preamplifier input pair
@@ -29,9 +35,9 @@ xm_cas_b pre_b vss cas_b ptail sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 
 * Poly loads add no gate capacitance and match far better than MOS loads of
 * the same area. Their corner tracks the bias resistor, so the gain holds at
 * 6.9 to 9.1 over the corners.
-* 1.4 Mohm each for a gain of 8.6 and 0.46 V common mode at tt
-xr_load_a pre_a vss vss sky130_fd_pr__res_high_po w=0.35 l=1400
-xr_load_b pre_b vss vss sky130_fd_pr__res_high_po w=0.35 l=1400
+* 1.4 mm each, drawn as 28 strips of 50 um interleaved with the other load
+xr_load_a pre_a vss vss sky130_fd_pr__res_high_po_0p35 l=1400
+xr_load_b pre_b vss vss sky130_fd_pr__res_high_po_0p35 l=1400
 
 * clock inverter
 * minimum inverter, drives the StrongARM tail and reset gates
@@ -75,11 +81,20 @@ xm_qb_n2 q_b q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 xm_out_p out q_b vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xm_out_n out q_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* estimated wire loads, removed once the cell is drawn
-c_wire_pre_a pre_a vss 2f
-c_wire_pre_b pre_b vss 2f
-c_wire_dec_a dec_a vss 2f
-c_wire_dec_b dec_b vss 2f
-c_wire_clk_b clk_b vss 2f
+* layout dummies
+* Each is tied off as drawn: every terminal on the well or substrate net.
+xm_dummy_in1 ptail ptail ptail ptail sky130_fd_pr__pfet_01v8 w=12.5 l=0.8 ad=1.81 as=3.63 pd=13.08 ps=26.16
+xm_dummy_in2 ptail ptail ptail ptail sky130_fd_pr__pfet_01v8 w=12.5 l=0.8 ad=1.81 as=3.63 pd=13.08 ps=26.16
+xm_dummy_cas1 ptail ptail ptail ptail sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=0.73 as=1.45 pd=5.58 ps=11.16
+xm_dummy_cas2 ptail ptail ptail ptail sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=0.73 as=1.45 pd=5.58 ps=11.16
+xm_dummy_bias1 vin vin vin vin sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_dummy_bias2 vin vin vin vin sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_dummy_sp1 vin vin vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_dummy_sp2 vin vin vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_dummy_sn1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_dummy_sn2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr_dummy1 vss vss vss sky130_fd_pr__res_high_po_0p35 l=50
+xr_dummy2 vss vss vss sky130_fd_pr__res_high_po_0p35 l=50
+xr_dummy3 vss vss vss sky130_fd_pr__res_high_po_0p35 l=50
 
 .ends ldo_comparator
