@@ -11,8 +11,8 @@ vvin vin 0 {vdd}
 vclk clk_ideal 0 pulse(0 {vdd} 200n 2n 2n 498n 1u)
 rclk clk_ideal clk 100
 
-* held VOUT through a source resistance
-vset vset 0 1.2
+* held VOUT through a source resistance, starting at the upper threshold
+vset vset 0 1.230769
 rset vset vout 100
 
 * divider and comparators
@@ -33,101 +33,113 @@ cbelow below 0 2f
 set num_threads=1
 
 * bisection setup
-* The bracket is 40 mV either side of the ideal threshold at VOUT (19.5 mV
-* at the tap, over six sigma of the offset limit), and eleven steps leave
-* 20 uV at the tap. A comparator that never toggles leaves one outcome
-* unseen, and a short run or an undecided output also voids the figure.
+* One transient carries both searches. The decision at 0.2 us clears
+* whatever the operating point left in the latch. Each trial value is then
+* held for two decisions and the second is read 0.1 us after its rising edge,
+* because a decision read right after a different input carries up to 0.3 mV
+* of the one before it. VOUT moves to the next value 0.9 us (six
+* preamplifier time constants) ahead of the next decision. The bracket is
+* 40 mV either side of the ideal threshold at VOUT (19.5 mV at the tap, over
+* six sigma of the offset limit), and nine steps leave 76 uV at the tap. A
+* comparator that never toggles leaves one outcome unseen, and a run that
+* stops early or an undecided output also voids the figure.
 let vref_nominal = 0.6
-let ratio_upper = 39/80
-let ratio_lower = 41/80
+let ratios = vector(2)
+let ratios[0] = 39/80
+let ratios[1] = 41/80
 let span = 0.04
-let steps = 11
-let tstop = 1.9e-6
+let steps = 9
 let failed = 0
 let supply = @vvin[dc]
+let trials = 2 * steps
+let tstop = 2.3e-6 + trials * 2e-6
 
 * comparator 0 is the upper one, 1 the lower one
 let which = 0
-while which lt 2
-  if which = 0
-    let ideal = vref_nominal / ratio_upper
-  else
-    let ideal = vref_nominal / ratio_lower
-  end
-  let low = ideal - span
-  let high = ideal + span
-  let low_node = 0
-  let high_node = 0
-  let seen_high = 0
-  let seen_low = 0
-  let bad_level = 0
-  let step = 0
-  while step lt steps
-    let middle = (low + high) / 2
-    * two decisions, read in the reset phase after the second one, so the
-    * first clears whatever state the operating point left in the latch
-    alter vset dc = $&middle
-    tran 20n $&tstop
-    let last = length(time) - 1
-    let tend = time[last]
-    if which = 0
-      let decision = v(above)[last]
-    else
-      let decision = v(below)[last]
-    end
-    let node = v(vout)[last]
-    set tend_text = "$&tend"
-    set decision_text = "$&decision"
-    set node_text = "$&node"
-    destroy all
+let step = 0
+let low = vref_nominal / ratios[0] - span
+let high = vref_nominal / ratios[0] + span
+let low_node = 0
+let high_node = 0
+let seen_low = 0
+let seen_high = 0
+let bad_level = 0
+let read_at = 2.3e-6
+stop when time > $&read_at
+tran 20n $&tstop
 
-    * keep the state in the const plot
-    let tend = $tend_text
-    let decision = $decision_text
-    let node = $node_text
-    if tend lt tstop - 1e-9
+let trial = 0
+while trial lt trials
+  let last = length(time) - 1
+  if time[last] lt read_at
+    let bad_level = 1
+  end
+  if which = 0
+    let decision = v(above)[last]
+  else
+    let decision = v(below)[last]
+  end
+  let node = v(vout)[last]
+  if decision gt 0.2 * supply
+    if decision lt 0.8 * supply
       let bad_level = 1
     end
-    if decision gt 0.2 * supply
-      if decision lt 0.8 * supply
-        let bad_level = 1
+  end
+
+  * above asserts over its trip point, below under it
+  let middle = (low + high) / 2
+  let asserted = decision gt 0.5 * supply
+  if asserted = which
+    let low = middle
+    let low_node = node
+    let seen_low = 1
+  else
+    let high = middle
+    let high_node = node
+    let seen_high = 1
+  end
+  let step = step + 1
+
+  * figure of a finished search, then the next comparator's bracket
+  if step = steps
+    let converged = seen_low * seen_high * (1 - bad_level)
+    let trip = (low_node + high_node) / 2
+    let offset_mv = (trip * ratios[which] - vref_nominal) * 1000
+    if which = 0
+      if converged
+        echo "upper_mv = $&offset_mv"
+      else
+        echo "error: upper comparator bisection failed"
+        let failed = 1
+      end
+    else
+      if converged
+        echo "lower_mv = $&offset_mv"
+      else
+        echo "error: lower comparator bisection failed"
+        let failed = 1
       end
     end
-
-    * above asserts over its trip point, below under it
-    let asserted = decision gt 0.5 * supply
-    if asserted = which
-      let low = middle
-      let low_node = node
-      let seen_low = 1
-    else
-      let high = middle
-      let high_node = node
-      let seen_high = 1
-    end
-    let step = step + 1
+    let which = which + 1
+    let step = 0
+    let low = vref_nominal / ratios[1] - span
+    let high = vref_nominal / ratios[1] + span
+    let low_node = 0
+    let high_node = 0
+    let seen_low = 0
+    let seen_high = 0
+    let bad_level = 0
   end
 
-  let converged = seen_low * seen_high * (1 - bad_level)
-  let trip = (low_node + high_node) / 2
-  if which = 0
-    if converged
-      let upper_mv = (trip * ratio_upper - vref_nominal) * 1000
-      echo "upper_mv = $&upper_mv"
-    else
-      echo "error: upper comparator bisection failed"
-      let failed = 1
-    end
-  else
-    if converged
-      let lower_mv = (trip * ratio_lower - vref_nominal) * 1000
-      echo "lower_mv = $&lower_mv"
-    else
-      echo "error: lower comparator bisection failed"
-      let failed = 1
-    end
+  let trial = trial + 1
+  if trial lt trials
+    let middle = (low + high) / 2
+    alter vset dc = $&middle
+    let read_at = read_at + 2e-6
+    delete all
+    stop when time > $&read_at
+    resume
   end
-  let which = which + 1
 end
 
 if failed
