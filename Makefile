@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build rtl netlist layout hold test unit logic signoff load-change crossings hold-mismatch clean
+.PHONY: all build rtl netlist layout layout-png hold test unit logic signoff load-change crossings hold-mismatch clean
 
 all: build
 
@@ -38,6 +38,12 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	test -s $@
 
+# pictures of the drawn cells for doc/, committed
+layout-png: layout
+	for name in $(LAYOUTS); do \
+		klayout -zz -r scripts/layout_png.py -rd gds=build/layout/$$name.gds -rd png=doc/layout_$$name.png || exit 1; \
+	done
+
 # main job: the hold bench at the typical corner
 hold: build
 	$(SIGNOFF) sim signoff/ldo.toml hold --corner tt
@@ -66,6 +72,7 @@ CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ff_res_high,ss_res_low
 
 crossings: build
 	$(SIGNOFF) sim sweeps/crossings.toml offset pass_unit --corner $(CROSSINGS) --samples 0 --out build/sweeps/crossings_blocks
+	$(SIGNOFF) sim sweeps/comparator_crossings.toml decision --corner $(CROSSINGS) --out build/sweeps/crossings_decision
 	$(SIGNOFF) sim sweeps/crossings.toml hold --corner ff_hot_low_supply,ss_res_low --at iload=0.2m --out build/sweeps/crossings_light
 	$(SIGNOFF) sim sweeps/crossings.toml hold --corner ss_cold_high_supply,ff_res_high --at iload=1m --out build/sweeps/crossings_heavy
 

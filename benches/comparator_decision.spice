@@ -6,8 +6,7 @@ LDO comparator decision time at 1 mV overdrive
 
 * supply, reference and clock as in the LDO
 vvin vin 0 {vdd}
-vref_source vref_ideal 0 0.6
-rref_source vref_ideal vref 2k
+.include reference.spice
 vclk clk_ideal 0 pulse(0 {vdd} 200n 2n 2n 498n 1u)
 rclk clk_ideal clk 50
 
@@ -55,18 +54,18 @@ meas tran out_high find v(out) at=3.19u
 meas tran out_after find v(out) at=3.59u
 
 let failed = 0
-if edge_rise < 0 | edge_fall < 0 | out_rise < 0 | out_fall < 0
+if edge_rise lt 0 | edge_fall lt 0 | out_rise lt 0 | out_fall lt 0
   echo "error: an edge of clk or out was not found"
   let failed = 1
 end
 
 * the latch holds low through two cycles before the rising decision, high
 * through the cycle after it, and low again after the falling one
-if out_settled < -1 | out_settled > 0.2 * supply | out_before < -1 | out_before > 0.2 * supply
+if out_settled lt -1 | out_settled gt 0.2 * supply | out_before lt -1 | out_before gt 0.2 * supply
   echo "error: out is not low before the rising decision"
   let failed = 1
 end
-if out_high < 0.8 * supply | out_after < -1 | out_after > 0.2 * supply
+if out_high lt 0.8 * supply | out_after lt -1 | out_after gt 0.2 * supply
   echo "error: out does not follow the input"
   let failed = 1
 end
@@ -78,7 +77,7 @@ end
 let rise_ns = (out_rise - edge_rise) * 1e9
 let fall_ns = (out_fall - edge_fall) * 1e9
 let decision_ns = rise_ns
-if fall_ns > rise_ns
+if fall_ns gt rise_ns
   let decision_ns = fall_ns
 end
 echo "decision_rise_ns = $&rise_ns"

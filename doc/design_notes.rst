@@ -39,6 +39,61 @@ Comparisons in a control block
    silently broke the first bisection loop and wrote stray files. The bench
    uses ``gt`` and ``lt``.
 
+Comparator layout
+-----------------
+
+The comparator is drawn by ``layout/ldo_comparator.tcl``. These failures were
+met while it was drawn and are fixed in the script or the schematic. The
+figures come from block runs of the extracted cell at tt made while drawing.
+
+Gate contacts of a short two-finger device
+   For an l = 0.15 um device with two fingers the generator places one gate
+   contact at the top and one at the bottom whatever ``topc`` and ``botc``
+   say, and the lower one broke metal1 spacing against a riser. The
+   StrongARM tail is drawn as two single-finger halves.
+
+Tail current set by the finger count
+   Three 2 um fingers for the 6 um preamplifier tail drew 2.9 times the bias
+   current, where the schematic's single 6 um device draws 1.9 times,
+   because the model picks its parameters from the finger width. The
+   preamplifier outputs rose from 0.46 V to 0.71 V and decisions went wrong.
+   The tail is drawn as one 6 um finger, as in the schematic.
+
+Unequal wiring on the preamplifier outputs
+   Switching nets ran beside one preamplifier output only (clk_b and ptail
+   beside one, dec_a beside the other), which left pre_a and pre_b 9 % apart
+   in capacitance, and the StrongARM's kick reversed a 1 mV decision. The
+   outputs now run between VSS shields in mirrored track order, and their
+   wiring is within 1.3 % (39.3 and 39.8 fF).
+
+Slow StrongARM
+   Long shared vertical wires put about 35 fF on dec_a and dec_b, and a 1 mV
+   decision took 15 to 17 ns at tt. The wires now run over the StrongARM
+   itself with dec_a and dec_b apart, and the decision takes 9.4 ns. It is
+   still about three times the schematic's 2.9 ns, because the heavier
+   StrongARM nodes let its kick erode the preamplifier's output difference.
+
+Divider
+-------
+
+Units with no generator width
+   Magic's sky130 generators draw res_high_po only at 0.35, 0.69, 1.41, 2.85
+   and 5.73 um, so the first-cut 1 um units could not be drawn. Every unit is
+   now the 1.41 um device, 42.2 um long for 10.0 kohm at tt.
+
+Two model sets, two unit sigmas
+   The kit's plain ngspice library gives a 1.41 by 42.2 um unit 0.45 % sigma,
+   and the combined models that sign-off simulates give 0.28 % (0.65 % and
+   0.38 % for the old 1 by 29.62 um unit). Every project figure comes from
+   the combined models. The plain library's figure is the more cautious one
+   for a budget, about 0.6 mV at VOUT on either threshold.
+
+Ratio bench read before the taps settled
+   The string's own capacitance (about 1 pF) and the tap loads settle with a
+   time constant near 0.1 us, longer at ss_hot, so a 2 us run failed its own
+   settling check. The bench runs 10 us and voids a run whose taps still
+   move.
+
 Pass unit
 ---------
 
@@ -73,14 +128,59 @@ Edges at time zero
    clear, which is what RST_N held low at power-up gives the real flops. The
    benches keep RST_N low from time zero, so they do not rest on it.
 
-Whole circuit
--------------
+Benches and simulation
+----------------------
+
+Bench load without its clamp
+   The load was written ``i={...}*tanh(...)``, and ngspice keeps only the
+   braced part of such a B source. The load drew its full current at any
+   VOUT, so every bench with VIN up at time zero started with VOUT between
+   -2.4 and -7.9 V and the off switches at nearly -10 V of Vds. The load is
+   now written with parentheses, ``measure.py`` voids a run whose VOUT leaves
+   -0.3 V to VIN + 0.3 V, and the step and load-change measures take the step
+   time from the deck (``step_at``) instead of finding it in the load current.
+
+Start-up stopped on a too small time step
+   With KLU the corrected load, a tanh of max(v, 0), stopped the 0.2 mA
+   start-up at tt at 35 us on "timestep too small" at node ``load``. The
+   default solver and a 1 Gohm shunt at the load both passed. The load is now
+   a logistic in VOUT, which has no corner and still collapses below about
+   0.15 V.
+
+KLU on one options line with others
+   ``.options bypass=1 klu`` crashed ngspice while it read the whole-LDO deck.
+   Each option now has a line of its own.
+
+A let before the first analysis
+   In the whole-LDO deck under the sign-off's HSPICE compatibility mode, any
+   ``let`` before the first ``tran`` crashed ngspice. The start-up deck takes
+   its times from ``.csparam`` lines and uses ``let`` only once the analysis
+   has started.
 
 Hold runs over the CPU bound
-   The first hold run at tt did not finish 200 cycles in 10 minutes. Most of
-   the time went into loading the 768 MOSFETs of the pass array at every time
-   point, although they sit still between code changes. Device bypass
-   (``.options bypass=1`` in the bench fixture) halved the time with VOUT
-   unchanged to within 3 uV over 20 cycles. A hold run still takes about
-   7 CPU minutes, over the plan's bound of 3, and the times of every bench
-   are recorded in ``doc/results.rst``.
+   The first hold run at tt did not finish 200 cycles in 10 minutes. Device
+   bypass (``.options bypass=1`` in the bench fixture) halved the time with
+   VOUT unchanged to within 3 uV over 20 cycles. The accounting of a hold run
+   at tt then showed 4.5 Newton iterations per time point, 60 time points a
+   cycle (most of them within 50 ns of the two clock edges) and 35 s of
+   subcircuit and parameter expansion before the run starts. Two levers are
+   kept. KLU took the run from 15.2 to 8.7 CPU minutes. XSPICE devices make
+   ngspice lower the time-step tolerance trtol from 7 to 1 for the whole
+   circuit, and ``set xtrtol=7`` keeps the default of an analog deck, which
+   took the run to 5.0 CPU minutes (each with other runs on the machine).
+   Both left the code and VOUT of the hold at tt and 0.5 mA unchanged (77,
+   1.22582 V), and trtol 7 left the start-up at tt and 0.2 mA (16 cycles,
+   1.20038 V) and the load step at tt (114.28 mV, 10 cycles) unchanged. A
+   maximum step of 100 ns saved 7 % but moved the captured VOUT peaks between
+   code steps by 15 mV, and abstol, vntol and Gear integration saved nothing,
+   so none of these is kept.
+
+Offset trials that remember the previous decision
+   With the extracted comparator the offset bench took 46 s a run, most of it
+   in 22 separate transients that each solve an operating point. Running
+   both searches in one transient with one decision a trial moved the trip
+   points by 0.13 mV (upper) and 0.30 mV (lower) at tt, because a decision
+   read right after a different input carries part of the one before it.
+   Each trial value is now held for two decisions and the second is read,
+   which agrees with separate transients to within the bisection's step, and
+   nine bisection steps leave 76 uV at the tap. A run takes 21 s.

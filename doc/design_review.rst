@@ -3,7 +3,10 @@ Design review findings
 
 The plan of the windowed LDO was reviewed before any circuit was drawn, by
 hand calculation and cycle-by-cycle arithmetic only. A second reading of the
-plan and the specification added cases C1 to C4. Each finding is kept here with
+plan and the specification added cases C1 to C4, and a reading of the first
+whole schematic and of its waveforms from a clean CI run added V1 to V8 (V5,
+the logic's own current, belongs with the OpenROAD flow and is not covered
+yet). Each finding is kept here with
 the case that shows it, its severity, what we changed, and the test or run that
 now covers it. Figures for the comparator and divider come from block
 simulations of the schematic made while sizing. The others come from the
@@ -131,3 +134,61 @@ schematic runs named in ``doc/results.rst``.
        point from the offset bench at the same corner. The area formula is a
        sizing estimate only.
      - open with the model, on ``signoff/pending``.
+   * - V1
+     - The divider's 1 um units have no generator width (Magic draws
+       res_high_po at 0.35, 0.69, 1.41, 2.85 and 5.73 um only), so the
+       divider cannot be drawn as netlisted.
+     - serious
+     - Every unit is 1.41 by 42.2 um (10.0 kohm at tt), 0.28 % sigma with the
+       combined models that sign-off simulates.
+     - LVS of ``signoff/ldo_divider.toml``, and the offset rows, which run on
+       the extracted divider.
+   * - V2
+     - The bench load ``i={...}*tanh(...)`` lost its tanh factor, so every
+       bench with VIN up at time zero started with VOUT between -2.4 and
+       -7.9 V, and the start-up bench pulled VOUT below ground while RST_N was
+       low.
+     - serious
+     - The load is written without braces, as a logistic in VOUT. A run whose
+       VOUT leaves -0.3 V to VIN + 0.3 V is void, and the step time comes
+       from the deck, not from the load current.
+     - ``tests/test_measure.py`` (VOUT outside the rails, a load at one
+       unit's current until the PRESET load), every whole-circuit bench.
+   * - V3
+     - Clean CI runs took 39, 47 and 72.5 minutes (up to 497 CPU minutes), so
+       a machine with 2 cores could not land the project.
+     - serious
+     - KLU and the analog time-step tolerance in the whole-circuit benches, a
+       start-up run that ends once the code has held for 25 cycles, shorter
+       step and supply runs, and both offset searches in one transient.
+     - CPU time of each bench from the clean CI run, in ``doc/results.rst``.
+   * - V4
+     - The loop freezes as soon as VOUT enters the window, so at 1 mA VOUT
+       rests 0.9 to 3.7 mV inside a threshold, where comparator noise that no
+       transient shows will fire single steps.
+     - serious
+     - None in the circuit yet. Every hold run prints its resting distance to
+       the nearer threshold (``rest_mv``), recorded for the model.
+     - hold bench figure ``rest_mv``, in ``doc/results.rst``.
+   * - V6
+     - The offset bench fed VREF through 1 kohm and 2 pF, the whole-circuit
+       fixture through 2 kohm, so trip points were not measured as the loop
+       sees them.
+     - minor
+     - One source, ``benches/reference.spice``, in every bench.
+     - offset, decision and whole-circuit benches.
+   * - V7
+     - The 256-wide port lists of the analog top, the top level and the logic
+       wrapper were kept by hand, and SPICE connects them by position.
+     - minor
+     - ``scripts/gen_netlists.py`` writes those statements with the array.
+     - ``make netlist`` (part of ``make build`` in CI) compares them with the
+       committed netlists.
+   * - V8
+     - Docs judged CPU times against a bound from a plan that the repository
+       does not hold, and gave code 60 at ff_cold and 0.5 mA where a clean
+       run froze at 57.
+     - minor
+     - Each number that verification needs is given once in the project's
+       own docs, and every figure names the run that made it.
+     - ``doc/results.rst``.
