@@ -172,8 +172,10 @@ Hold runs over the CPU bound
    1.22582 V), and trtol 7 left the start-up at tt and 0.2 mA (16 cycles,
    1.20038 V) and the load step at tt (114.28 mV, 10 cycles) unchanged. A
    maximum step of 100 ns saved 7 % but moved the captured VOUT peaks between
-   code steps by 15 mV, and abstol, vntol and Gear integration saved nothing,
-   so none of these is kept.
+   code steps by 15 mV. A trtol of 14 or a reltol of 2e-3 saved 15 % each but
+   moved the settled code at tt, 1.71 V and 1 mA from 186 to 185, a case that
+   rests 0.1 mV from a trip point. abstol, vntol, Gear integration and the
+   print step saved nothing. None of these is kept.
 
 Offset trials that remember the previous decision
    With the extracted comparator the offset bench took 46 s a run, most of it

@@ -1,16 +1,16 @@
 Design review findings
 ======================
 
-The plan of the windowed LDO was reviewed before any circuit was drawn, by
-hand calculation and cycle-by-cycle arithmetic only. A second reading of the
-plan and the specification added cases C1 to C4, and a reading of the first
-whole schematic and of its waveforms from a clean CI run added V1 to V8 (V5,
-the logic's own current, belongs with the OpenROAD flow and is not covered
-yet). Each finding is kept here with
-the case that shows it, its severity, what we changed, and the test or run that
-now covers it. Figures for the comparator and divider come from block
-simulations of the schematic made while sizing. The others come from the
-schematic runs named in ``doc/results.rst``.
+The architecture of the windowed LDO was reviewed before any circuit was
+drawn, by hand calculation and cycle-by-cycle arithmetic only. A second
+reading of the architecture and the specification added cases C1 to C4, and a
+reading of the first whole schematic and of its waveforms from a clean CI run
+added V1 to V8. V5, the logic's own current, belongs with the OpenROAD flow and
+is not covered yet. Each finding is kept here with the case that shows it, its
+severity, what we changed, and the test or run that now covers it. Figures
+in R1 to C4 come from block simulations of the schematic made while sizing or
+from the schematic runs of 2026-12-20 unless the row names a later run, and
+figures in V1 to V8 come from the runs named in ``doc/results.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -91,9 +91,10 @@ schematic runs named in ``doc/results.rst``.
      - Divider units 0.35 um wide add 1.7 mV sigma at VOUT, which the
        position budget left out.
      - minor
-     - Divider units are 1 um wide (about 0.6 mV sigma at VOUT, from 30
-       mismatch samples of the divider alone).
-     - offset bench, whose trip points include the divider's mismatch.
+     - Divider units are 1.41 um wide (0.36 and 0.34 mV sigma at VOUT on the
+       two thresholds, from 30 samples of the extracted divider at tt).
+     - offset bench, whose trip points include the divider's mismatch, and
+       the sigma rows of ``signoff/ldo_divider.toml``.
    * - C1
      - RST_N released next to a falling clock edge lets every code flop take
        its old or new bit, so a code of 127 or 128 can become 255 or 0.
@@ -185,9 +186,9 @@ schematic runs named in ``doc/results.rst``.
      - ``make netlist`` (part of ``make build`` in CI) compares them with the
        committed netlists.
    * - V8
-     - Docs judged CPU times against a bound from a plan that the repository
-       does not hold, and gave code 60 at ff_cold and 0.5 mA where a clean
-       run froze at 57.
+     - Docs judged CPU times against a bound from a document that the
+       repository does not hold, and gave code 60 at ff_cold and 0.5 mA where
+       a clean run froze at 57.
      - minor
      - Each number that verification needs is given once in the project's
        own docs, and every figure names the run that made it.

@@ -1,20 +1,25 @@
 Results
 =======
 
-Every figure on this page is from the schematic (first-cut transistors, with
-estimated wire loads and the accumulator RTL in co-simulation), from one run of
-``signoff run signoff/ldo.toml`` on 2026-12-20, referred to below as the
-schematic sign-off run. No block is drawn yet, so nothing here is from an
-extracted layout, and there is no model yet.
+The figures on this page come from three kinds of run, each named where it is
+used. The sign-off run is the ``signoff run signoff/ldo.toml`` of one clean
+CI run on 2026-12-21 (``.ci/run`` on a fresh clone with an empty HOME). It
+simulates the extracted layouts of the comparator and the divider, with
+capacitance only, and the schematics of the pass array and the output cap,
+with the accumulator RTL in co-simulation. The crossings and the hold with
+mismatch are single runs of their make targets, with the same netlists. There
+is no behavioural model yet, so no figure here comes from a model.
 
 Hold
 ----
 
 The hold bench resets the accumulator with PRESET 128, releases it and runs
-200 cycles at a constant load. The table gives the frozen code and VOUT over
-the last 40 cycles. The code did not change there in any run, no falling edge
-saw both comparators asserted, and the ripple is the simulator's own noise
-(about 1 uV), because a frozen code leaves nothing to move VOUT.
+200 cycles at a constant load. The table gives the frozen code, VOUT and the
+resting distance to the nearer nominal threshold (1.1707 V or 1.2308 V) over
+the last 40 cycles, from the sign-off run. The code did not change there in
+any run, no falling edge saw both comparators asserted, and the ripple is the
+simulator's own noise (under 1 uV), because a frozen code leaves nothing to
+move VOUT.
 
 .. list-table::
    :header-rows: 1
@@ -24,33 +29,38 @@ saw both comparators asserted, and the ripple is the simulator's own noise
      - 0.5 mA
      - 1 mA
    * - tt (1.80 V, 27 C)
-     - 30, 1.2197 V
-     - 77, 1.2258 V
-     - 142, 1.1744 V
+     - 29, 1.2004 V, 29.6 mV
+     - 77, 1.2258 V, 5.0 mV
+     - 142, 1.1744 V, 3.7 mV
    * - ss_cold (1.71 V, 0 C)
-     - 39, 1.2205 V
-     - 100, 1.2272 V
-     - 180, 1.1717 V
+     - 39, 1.2205 V, 10.3 mV
+     - 100, 1.2272 V, 3.6 mV
+     - 180, 1.1717 V, 1.0 mV
    * - ss_hot (1.71 V, 70 C)
-     - 40, 1.2152 V
-     - 104, 1.2287 V
-     - 187, 1.1729 V
+     - 40, 1.2152 V, 15.5 mV
+     - 104, 1.2287 V, 2.0 mV
+     - 187, 1.1729 V, 2.2 mV
    * - ff_cold (1.89 V, 0 C)
-     - 22, 1.2082 V
-     - 60, 1.2174 V
-     - 117, 1.2297 V
+     - 22, 1.2081 V, 22.6 mV
+     - 57, 1.2174 V, 13.4 mV
+     - 117, 1.2297 V, 1.1 mV
 
-Note that every frozen VOUT lies between the two thresholds (1.1707 V and
-1.2308 V). At ff_cold and 1 mA the loop came down from PRESET 128 and froze
-1.1 mV under the upper threshold, which is the case of review finding R3 and
-still inside the band of 1.15 to 1.25 V.
+Every frozen VOUT lies within 1.1717 V and 1.2297 V, inside the band of 1.15
+to 1.25 V. The loop freezes as soon as VOUT enters the window, so at 1 mA it
+rests 1 to 4 mV inside a threshold. The behavioural model will turn these
+resting distances into the probability that comparator noise fires a step.
 
-Approached from PRESET 255 at 1.71 V and 1 mA, the settled code is 185 (tt),
-202 (ss_cold), 209 (ss_hot) and 161 (ff_cold, here at 1.71 V), against the
-limit of 230.
+Approached from PRESET 255 at 1.71 V and 1 mA, the settled code is 186 at tt,
+202 at ss_cold, 209 at ss_hot and 162 at ff_cold (there at 1.71 V), against
+the limit of 230. These runs rest closest to a trip point. At tt and ff_cold
+VOUT froze 0.12 and 0.15 mV above the nominal upper threshold, just under the
+extracted upper comparator's own trip point (+0.19 mV at the tap at tt, about
++0.4 mV at VOUT).
 
 Load step and start-up
 ----------------------
+
+From the sign-off run:
 
 .. list-table::
    :header-rows: 1
@@ -62,17 +72,17 @@ Load step and start-up
      - start-up at 1 mA
      - start-up peak
    * - tt
-     - 117.8 mV
-     - 15 cycles
+     - 114.3 mV
+     - 10 cycles
      - 16 cycles
      - 129 cycles
      - 1.2004 V
    * - ss_cold
      - 102.0 mV
      - 19 cycles
-     - 23 cycles
+     - 24 cycles
      - 167 cycles
-     - 1.1809 V
+     - 1.1948 V
    * - ss_hot
      - 102.3 mV
      - 20 cycles
@@ -80,23 +90,27 @@ Load step and start-up
      - 174 cycles
      - 1.1899 V
    * - ff_cold
-     - 128.1 mV
-     - 9 cycles
+     - 133.7 mV
+     - 10 cycles
      - 9 cycles
      - 95 cycles
-     - 1.2082 V
+     - 1.2081 V
 
+The step bench settles at 0.5 mA from PRESET 80 and steps the load at 60.7 us.
 The start-up bench ramps VIN in 20 us with RST_N low, starts the clock 5 us
-after the ramp, and releases RST_N at 30 us with PRESET 16. VOUT stays low
-until the release, because the code is held at 0 with one unit on.
+after the ramp, and releases RST_N at 30 us with PRESET 16. VOUT stays near
+0 V until the release, because the code is held at 0 with one unit on, and the
+clamped bench load then draws only that unit's current. A start-up run ends
+once the code has held for 25 cycles with both comparators reading hold and
+VOUT in the band, or after 300 cycles.
 
-Comparators and supply current
-------------------------------
+Comparators, divider and supply current
+---------------------------------------
 
-The offset bench finds each comparator's trip point by bisection, on the real
-divider and a VREF source of 1 kohm, in 30 mismatch samples at each corner.
-Trip points are referred to the comparator input, so the divider's mismatch is
-included.
+The offset bench finds each comparator's trip point by bisection, on the
+extracted divider and the bench's VREF source, in 30 mismatch samples at each
+corner of the sign-off run. Trip points are referred to the comparator input
+(the tap), so the divider's mismatch is included.
 
 .. list-table::
    :header-rows: 1
@@ -107,39 +121,150 @@ included.
      - lower mean
      - lower sigma
    * - tt
-     - -0.16 mV
-     - 1.15 mV
-     - -0.52 mV
-     - 1.40 mV
+     - 0.03 mV
+     - 1.78 mV
+     - -0.68 mV
+     - 1.69 mV
    * - ss_cold
-     - -0.19 mV
-     - 1.18 mV
-     - -0.57 mV
-     - 1.55 mV
+     - 0.08 mV
+     - 1.93 mV
+     - -0.83 mV
+     - 1.79 mV
    * - ss_hot
-     - -0.14 mV
-     - 1.15 mV
-     - -0.51 mV
-     - 1.40 mV
+     - -0.05 mV
+     - 1.77 mV
+     - -0.64 mV
+     - 1.69 mV
    * - ff_cold
-     - -0.16 mV
-     - 1.15 mV
-     - -0.50 mV
-     - 1.37 mV
+     - 0.05 mV
+     - 1.80 mV
+     - -0.74 mV
+     - 1.68 mV
 
-The supply current less the load current, over the last 40 cycles of a hold
-at 0.2 mA at tt, is 3.65 uA. It contains both comparators, the divider (about
-1.5 uA) and the leakage of the pass array.
+On the schematic, in the run of 2026-12-20 with the first divider, the worst
+sigma was 1.55 mV. The extracted comparator is slower to regenerate, and its
+kick erodes part of the preamplifier's output difference, which probably
+costs some of the offset division that the preamplifier gives.
+
+The comparator's own configuration (``signoff/ldo_comparator.toml``) measures
+the decision time at 1 mV overdrive on the extracted cell: 9.4 ns at tt,
+14.2 ns at ss_cold, 12.4 ns at ss_hot and 6.8 ns at ff_cold, against the
+project's limit of 20 ns. The divider's configuration holds both thresholds at
+1.23077 V and 1.17073 V at every corner, with 0.36 and 0.34 mV sigma at VOUT
+from 30 samples at tt. Both cells show no DRC error in KLayout or Magic and
+match their schematics in LVS.
+
+The supply current less the load current over the last 40 of 60 cycles of a
+hold at 0.2 mA at tt is 3.76 uA. It contains both comparators, the divider
+(about 1.5 uA) and the leakage of the pass array. The supply bench starts at
+PRESET 30, the code that holds 0.2 mA at tt.
 
 The accumulator's Icarus benches report no failure in 12,095 checked edges and
 no unknown output after reset.
 
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench, and the whole loop's hold
+at the hardest load of each crossing, at four corners that the ranges of the
+specification allow beyond the four of the sign-off run. The figures below
+are from one run of that target on 2026-12-21, with the extracted comparator
+and divider and the schematic array and output cap. Every block works at every
+crossing, and no row is missed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - unit with switch
+     - upper / lower trip point, nominal
+     - decision at 1 mV
+     - hold
+   * - ss_cold_high_supply (ss, 1.89 V, 0 C, res and cap high)
+     - 97.0 kohm
+     - +0.20 / -0.19 mV
+     - 9.6 ns
+     - 1 mA: code 135, 1.1755 V
+   * - ff_hot_low_supply (ff, 1.71 V, 70 C, res and cap low)
+     - 80.7 kohm
+     - +0.18 / -0.20 mV
+     - 8.9 ns
+     - 0.2 mA: code 32, 1.2175 V
+   * - ff_res_high (ff, 1.89 V, 0 C, res and cap high)
+     - 103.3 kohm
+     - +0.58 / -0.18 mV
+     - 6.5 ns
+     - 1 mA: code 144, 1.1764 V
+   * - ss_res_low (ss, 1.71 V, 70 C, res and cap low)
+     - 76.0 kohm
+     - +0.18 / -0.13 mV
+     - 12.3 ns
+     - 0.2 mA: code 30, 1.2155 V
+
+The unit resistance stays inside the 75.7 to 106 kohm that the unit budget
+allows. Every hold froze with no code change over the last 40 cycles and no
+edge with both comparators asserted. The settled code at 1.71 V and 1 mA from
+PRESET 255 is 202 at ss_cold_high_supply and 215 at ff_res_high, where the
+weak switch meets the high sheet resistance. That is the highest settled code
+met so far, 15 under the limit of 230. The target also ran the same PRESET
+255 case at 0.2 mA at the two light crossings, which no row asks for. There
+the code was still stepping down at 97 after 200 cycles, because 0.2 mA holds
+near code 30.
+
+Hold with mismatch
+------------------
+
+``make hold-mismatch`` runs the hold bench with eight fixed-seed mismatch
+samples where the code step is largest (ff_cold, 0.2 mA) and where the array
+is weakest (ss_hot, 1 mA), from PRESET 128. The figures are from one run of
+that target on 2026-12-21, with the extracted comparator and divider. Every
+sample froze inside the band with no edge with both comparators asserted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - ff_cold, 0.2 mA
+     - ss_hot, 1 mA
+   * - 1
+     - 22, 1.2082 V
+     - 189, 1.1786 V
+   * - 2
+     - 22, 1.2088 V
+     - 185, 1.1674 V
+   * - 3
+     - 22, 1.2081 V
+     - 187, 1.1731 V
+   * - 4
+     - 21, 1.1769 V
+     - 187, 1.1729 V
+   * - 5
+     - 22, 1.2077 V
+     - 187, 1.1729 V
+   * - 6
+     - 22, 1.2084 V
+     - 186, 1.1701 V
+   * - 7
+     - 22, 1.2078 V
+     - 188, 1.1758 V
+   * - 8
+     - 22, 1.2084 V
+     - 186, 1.1700 V
+
+At ss_hot three samples froze under the nominal lower threshold of 1.1707 V
+(lowest 1.1674 V, sample 2), where that sample's lower comparator trips. The
+lowest VOUT is still 17 mV inside the band.
+
 CPU time
 --------
 
-Each ngspice run uses one thread. The times below are the elapsed times of the
-runs in the schematic sign-off run, on 8 cores with 8 runs at once, which is
-close to their CPU time. The whole run took 39 minutes (265 CPU minutes).
+The CI of the project must finish in 30 minutes on 8 cores and take at most
+200 CPU minutes, so that a machine with 2 cores can still land it. The clean
+CI run on 2026-12-21 took 35.8 minutes on 8 cores and 233.7 CPU minutes in
+all, so it misses both, and ``signoff/pending`` carries the figures. The table
+gives each bench's runs in the sign-off run of that CI, timed from the deck's
+start to the end of its log with eight runs at once, which is close to their
+CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -148,83 +273,44 @@ close to their CPU time. The whole run took 39 minutes (265 CPU minutes).
      - runs
      - mean per run
      - longest run
-     - bound in the plan
+     - minutes in all
    * - hold
      - 16
-     - 8.6 min
-     - 10.4 min
-     - 3 min
-   * - step
-     - 4
-     - 6.3 min
-     - 6.4 min
-     - 2 min
+     - 6.7
+     - 7.2
+     - 107.7
    * - startup
      - 8
-     - 10.1 min
-     - 11.3 min
-     - 5 min
+     - 4.2
+     - 7.2
+     - 33.8
+   * - step
+     - 4
+     - 4.6
+     - 4.8
+     - 18.3
    * - supply
      - 1
-     - 6.8 min
-     - 6.8 min
-     - 2 min
+     - 1.9
+     - 1.9
+     - 1.9
    * - offset
      - 120
-     - 0.15 min
-     - 0.23 min
-     - 0.2 min
-   * - logic
-     - 1
-     - under 0.2 min
+     - 0.45
+     - 0.58
+     - 54.5
+   * - planted circuit fault (three hold runs at tt)
+     - 3
+     - 6.4
      -
-     - 1 min
+     - 19.2
 
-The whole-circuit benches take two to three times their planned bound, so the
-run misses the 30-minute aim. Most of their time goes into loading the pass
-array's 768 MOSFETs at each of about 95 time points a cycle, 40 of which
-follow each clock edge. This stays open on ``signoff/pending``.
+The comparator and divider configurations (DRC, LVS, extraction, their own
+rows and the layout fault) took under a minute each, and the build and the
+unit and logic tests under a minute together.
 
-In-range load changes
----------------------
-
-``make load-change`` runs the load_change bench outside CI. It settles the
-loop, then changes the load by 0.8 mA in 100 ns and runs 180 more cycles. No
-row of the specification covers these changes, and both ends lie inside the
-specified range of 0.2 to 1 mA. The figures below are from the schematic, one
-run of that target on 2026-12-20.
-
-.. list-table::
-   :header-rows: 1
-
-   * - change
-     - corner
-     - lowest VOUT
-     - highest VOUT
-     - cycles until frozen in the window
-   * - release, 1 to 0.2 mA
-     - ff_cold
-     - 1.208 V
-     - 1.756 V
-     - 96
-   * - release, 1 to 0.2 mA
-     - ss_hot
-     - 1.181 V
-     - 1.601 V
-     - 148
-   * - wake-up, 0.2 to 1 mA
-     - ff_cold
-     - 0.024 V
-     - 1.197 V
-     - 87
-   * - wake-up, 0.2 to 1 mA
-     - ss_hot
-     - 0.032 V
-     - 1.181 V
-     - 150
-
-The loop moves one code a cycle, so both changes take about as many cycles as
-the codes between the two loads. A wake-up collapses VOUT, because the units
-that hold 0.2 mA can supply only 0.5 to 0.7 mA even into a shorted output, and
-the always-on domain would lose its state. A release parks VOUT up to 1.76 V
-until the loop has stepped down. Both stay open on ``signoff/pending``.
+On the schematic, the levers in ``doc/design_notes.rst`` brought a hold run
+at tt from 15.2 to 5.0 CPU minutes, each measured with other runs on the
+machine. The extracted comparator then added about 17 % to every
+whole-circuit run at tt and more than doubled the cost of an offset run, which
+the single-transient bisection won back.

@@ -77,31 +77,35 @@ VIN until the loop has stepped down.
 ## Results
 
 Worst case of each row over the corners tt, ss_cold, ss_hot and ff_cold, from
-the schematic (first-cut transistors with estimated wire loads, the accumulator
-RTL in co-simulation), in the schematic sign-off run of 2026-12-20. The
-per-corner figures and the CPU time of each bench are in `doc/results.rst`.
+the sign-off run of one clean CI run on 2026-12-21. That run simulates the
+extracted layouts of the comparator and the divider and the schematics of the
+pass array and the output cap, with the accumulator RTL in co-simulation. The
+per-corner figures, the crossings, the hold with mismatch and the CPU time of
+each bench are in `doc/results.rst`.
 
-| row | limit | worst, schematic | where |
+| row | limit | worst | where |
 |---|---|---|---|
 | regulation (code frozen, VOUT in 1.15 to 1.25 V), 0.2 / 0.5 / 1 mA | 1 | 1 | every corner |
 | code changes, last 40 of 200 cycles | 0 | 0 | every corner |
-| ripple | 4 mV | under 0.01 mV | every corner |
+| ripple | 4 mV | under 0.001 mV | every corner |
 | lowest VOUT | 1.15 V | 1.1717 V | ss_cold, 1 mA |
 | highest VOUT | 1.25 V | 1.2297 V | ff_cold, 1 mA |
 | settled code at 1.71 V, 1 mA, from PRESET 255 | 230 | 209 | ss_hot |
-| droop, 0.5 to 0.6 mA in 100 ns | 200 mV | 128.1 mV | ff_cold |
+| droop, 0.5 to 0.6 mA in 100 ns | 200 mV | 133.7 mV | ff_cold |
 | recovery after the step | 60 cycles | 20 | ss_hot |
 | start-up from PRESET 16 | 255 cycles | 174 | ss_hot, 1 mA |
-| start-up peak | 1.25 V | 1.2082 V | ff_cold, 0.2 mA |
-| offset sigma, upper comparator | 3 mV | 1.18 mV | ss_cold, 30 samples |
-| offset sigma, lower comparator | 3 mV | 1.55 mV | ss_cold, 30 samples |
-| supply current less load, 0.2 mA | 10 uA | 3.65 uA | tt |
+| start-up peak | 1.25 V | 1.2081 V | ff_cold, 0.2 mA |
+| offset sigma, upper comparator, extracted | 3 mV | 1.93 mV | ss_cold, 30 samples |
+| offset sigma, lower comparator, extracted | 3 mV | 1.79 mV | ss_cold, 30 samples |
+| supply current less load, 0.2 mA | 10 uA | 3.76 uA | tt |
+| both comparators asserted at a falling edge | 0 | 0 | every corner |
 | accumulator bench failures, unknown outputs after reset | 0 | 0 | Icarus |
 
-The offset rows are specified on the extracted layout, which does not exist
-yet. The model, the OpenROAD flow of the accumulator, the layouts and the
-planted faults are not built yet, and `signoff/pending` lists them with every
-other open item.
+Every row of the whole LDO runs on the extracted comparator and divider. At
+the crossings of the ranges, outside CI, the settled code from PRESET 255
+reached 215 (ff MOS with res and cap high). The model and the OpenROAD flow of the accumulator are not built yet, and
+`signoff/pending` lists them with every other open item, including the CI
+time, which is over its aim.
 
 ## Commands
 
