@@ -64,8 +64,8 @@ signoff: build
 
 # in-range load changes at the strong and weak corners, outside CI
 load-change: build
-	$(SIGNOFF) sim signoff/ldo.toml load_change --corner ff_cold,ss_hot --at iload=1m --at load_step=-0.8m --at preset=150
-	$(SIGNOFF) sim signoff/ldo.toml load_change --corner ff_cold,ss_hot --at iload=0.2m --at load_step=0.8m --at preset=30
+	$(SIGNOFF) sim signoff/ldo.toml load_change --corner ff_cold,ss_hot --at iload=1m --at load_step=-0.8m --at preset=150 --out build/sweeps/load_change_release
+	$(SIGNOFF) sim signoff/ldo.toml load_change --corner ff_cold,ss_hot --at iload=0.2m --at load_step=0.8m --at preset=30 --out build/sweeps/load_change_wake_up
 
 # blocks and the loop at the crossings of the ranges, outside CI
 CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ff_res_high,ss_res_low

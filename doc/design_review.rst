@@ -122,8 +122,8 @@ figures in V1 to V8 come from the runs named in ``doc/results.rst``.
      - serious
      - None yet. Both changes are simulated outside CI, and the datasheet
        must state their figures as in-range behaviour. The wake-up collapses
-       VOUT to 0.03 V and takes up to 150 cycles to settle, worse than the
-       case estimated.
+       VOUT to about 0.1 V and takes up to 150 cycles to settle, worse than
+       the case estimated.
      - ``make load-change`` (figures in ``doc/results.rst``), open on
        ``signoff/pending``.
    * - C4

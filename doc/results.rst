@@ -255,6 +255,53 @@ At ss_hot three samples froze under the nominal lower threshold of 1.1707 V
 (lowest 1.1674 V, sample 2), where that sample's lower comparator trips. The
 lowest VOUT is still 17 mV inside the band.
 
+In-range load changes
+---------------------
+
+``make load-change`` runs the load_change bench outside CI. It settles the
+loop, then changes the load by 0.8 mA in 100 ns at 60.7 us and runs 180 more
+cycles. No row of the specification covers these changes, although both ends
+lie inside the specified range of 0.2 to 1 mA. The figures below are from one
+run of that target on 2026-12-21, with the extracted comparator and divider.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - corner
+     - lowest VOUT
+     - highest VOUT
+     - cycles until frozen in the window
+   * - release, 1 to 0.2 mA
+     - ff_cold
+     - 1.208 V
+     - 1.756 V
+     - 96
+   * - release, 1 to 0.2 mA
+     - ss_hot
+     - 1.178 V
+     - 1.601 V
+     - 148
+   * - wake-up, 0.2 to 1 mA
+     - ff_cold
+     - 0.097 V
+     - 1.201 V
+     - 87
+   * - wake-up, 0.2 to 1 mA
+     - ss_hot
+     - 0.105 V
+     - 1.183 V
+     - 150
+
+The loop moves one code a cycle, so both changes take about as many cycles as
+the codes between the two loads. A wake-up collapses VOUT within a cycle,
+because the units that hold 0.2 mA can supply only 0.5 to 0.7 mA even into a
+shorted output, and the always-on domain would lose its state. How far VOUT
+falls depends on the load: the bench load is a current sink that collapses
+below about 0.15 V, which sets the 0.1 V here (the first, unclamped bench
+load gave 0.03 V). A release parks VOUT up to 1.76 V until the loop has
+stepped down. Both stay open on ``signoff/pending``.
+
 CPU time
 --------
 
