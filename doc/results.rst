@@ -54,8 +54,8 @@ Approached from PRESET 255 at 1.71 V and 1 mA, the settled code is 186 at tt,
 202 at ss_cold, 209 at ss_hot and 162 at ff_cold (there at 1.71 V), against
 the limit of 230. These runs rest closest to a trip point. At tt and ff_cold
 VOUT froze 0.12 and 0.15 mV above the nominal upper threshold, just under the
-extracted upper comparator's own trip point (+0.19 mV at the tap at tt, about
-+0.4 mV at VOUT).
+extracted upper comparator's own trip point (+0.19 mV at the tap in a nominal
+offset run at tt, about +0.4 mV at VOUT).
 
 Load step and start-up
 ----------------------
@@ -308,7 +308,9 @@ CPU time
 The CI of the project must finish in 30 minutes on 8 cores and take at most
 200 CPU minutes, so that a machine with 2 cores can still land it. The clean
 CI run on 2026-12-21 took 35.8 minutes on 8 cores and 233.7 CPU minutes in
-all, so it misses both, and ``signoff/pending`` carries the figures. The table
+all, and a second one of the final commit, with the same figures, took 34.7
+minutes and 227.6 CPU minutes. Both miss the aim, and ``signoff/pending``
+carries the figures. The table
 gives each bench's runs in the sign-off run of that CI, timed from the deck's
 start to the end of its log with eight runs at once, which is close to their
 CPU time.
