@@ -11,6 +11,10 @@
 * The 256 pass units sit still between code changes, so device bypass halves
 * the run time with the same waveforms (VOUT within 3 uV over 20 cycles).
 .options bypass=1
+
+* KLU cut a hold run from 15 to 9 CPU minutes with the same code and VOUT.
+* Each option needs a line of its own, because ngspice 45 crashed on
+* "bypass=1 klu" in one line.
 .options klu
 
 xldo vin 0 vout vref clk rst_n

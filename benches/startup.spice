@@ -34,7 +34,7 @@ while checks lt 30
   let recent = time ge now - 25u
   let outside = 10 * (1 - recent)
   let moved = 0
-  foreach node code0 code1 code2 code3 code4 code5 code6 code7 xldo.above xldo.below
+  foreach node code0 code1 code2 code3 code4 code5 code6 code7
     if vecmax(v($node) * recent) - vecmin(v($node) + outside) gt vdd / 2
       let moved = 1
     end

@@ -1,6 +1,10 @@
 * Step: settle at 0.5 mA, then a 0.5 to 0.6 mA load step with a 100 ns edge
 
 .include ldo_fixture.spice
+* PRESET 80 lies within 24 codes of the code that holds 0.5 mA at every
+* corner (57 to 104), so the loop is frozen long before the step. The run
+* ends 80 cycles after the step, so a recovery that misses the 60 cycles
+* still reads as a miss.
 .param iload=0.5m preset=80
 .param load_step=0.1m step_time=60.7u step_edge=100n
 

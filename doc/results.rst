@@ -202,8 +202,8 @@ crossing, and no row is missed.
      - 0.2 mA: code 30, 1.2155 V
 
 The unit resistance stays inside the 75.7 to 106 kohm that the unit budget
-allows. Every hold froze with no code change over the last 40 cycles and no
-edge with both comparators asserted. The settled code at 1.71 V and 1 mA from
+allows. Every hold that a row asks for froze with no code change over the
+last 40 cycles and no edge with both comparators asserted. The settled code at 1.71 V and 1 mA from
 PRESET 255 is 202 at ss_cold_high_supply and 215 at ff_res_high, where the
 weak switch meets the high sheet resistance. That is the highest settled code
 met so far, 15 under the limit of 230. The target also ran the same PRESET

@@ -1,4 +1,6 @@
 * Analog top of the windowed LDO
+* Its 256-wide statements are written by scripts/gen_netlists.py: edit the
+* script, then run `python3 scripts/gen_netlists.py netlist netlist`.
 
 .include ldo_comparator.spice
 .include ldo_divider.spice
@@ -51,7 +53,7 @@ xarray on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on15 on1
 xcap vout vss ldo_output_cap
 
 * estimated wire loads
-* Until the comparator and divider are drawn, each routed net gets about
+* The routes between the blocks are not drawn yet, so each gets about
 * 0.1 fF/um of metal over field for its expected length.
 cw_tap_upper tap_upper vss 5f
 cw_tap_lower tap_lower vss 5f

@@ -1,4 +1,6 @@
 * Accumulator RTL in Icarus through d_cosim, with its input and output bridges
+* Its 256-wide statements are written by scripts/gen_netlists.py: edit the
+* script, then run `python3 scripts/gen_netlists.py netlist netlist`.
 
 .subckt ldo_logic clk rst_n above below preset0 preset1 preset2 preset3 preset4 preset5 preset6
 + preset7 code0 code1 code2 code3 code4 code5 code6 code7 on0 on1 on2 on3 on4 on5 on6 on7 on8 on9

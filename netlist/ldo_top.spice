@@ -1,4 +1,6 @@
 * Windowed LDO: analog top with the accumulator in co-simulation
+* Its 256-wide statements are written by scripts/gen_netlists.py: edit the
+* script, then run `python3 scripts/gen_netlists.py netlist netlist`.
 
 .include ldo_analog.spice
 .include ldo_logic.spice
