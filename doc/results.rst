@@ -308,9 +308,9 @@ CPU time
 The CI of the project must finish in 30 minutes on 8 cores and take at most
 200 CPU minutes, so that a machine with 2 cores can still land it. The clean
 CI run on 2026-12-21 took 35.8 minutes on 8 cores and 233.7 CPU minutes in
-all, and a second one of the final commit, with the same figures, took 34.7
-minutes and 227.6 CPU minutes. Both miss the aim, and ``signoff/pending``
-carries the figures. The table
+all. Two later clean runs, with the same figures, took 34.7 and 33.9 minutes
+and 227.6 and 214.7 CPU minutes. All three miss the aim, and
+``signoff/pending`` carries the figures. The table
 gives each bench's runs in the sign-off run of that CI, timed from the deck's
 start to the end of its log with eight runs at once, which is close to their
 CPU time.
