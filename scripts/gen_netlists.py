@@ -8,7 +8,6 @@ unit lines, and rewrites them in a copy of the hand-written file, so that
 """
 
 import os
-import re
 import sys
 
 UNITS = 256
@@ -55,16 +54,26 @@ def pass_array():
     return "\n".join(lines) + "\n"
 
 
+def level_shifters():
+    """One B source per output line, scaling its bridge's unit swing to VIN."""
+    return [[f"b{line}", line, "vss", f"v=v({line}_unit)*v(vin,vss)"] for line in CODE + ON]
+
+
 def owned_statements():
-    """First word of each owned statement, file by file, and its whole text."""
+    """First word of each owned statement, file by file, and its whole text.
+
+    A list of statements is a group: its lines stand together in the file and
+    are found by the first word of each, so the group can grow or shrink."""
     logic = {
-        ".subckt ldo_logic": [".subckt", "ldo_logic", "clk", "rst_n", "above", "below", *PRESET, *CODE, *ON],
+        ".subckt ldo_logic": [".subckt", "ldo_logic", "vin", "vss", "clk", "rst_n", "above", "below", *PRESET, *CODE, *ON],
         "acosim": ["acosim", *vector(descending(["clk", "rst_n", "above", "below"][::-1], "_d") + descending(PRESET, "_d")),
                    *vector(descending(CODE, "_d") + descending(ON, "_d")), "logic_model"],
+        "adac_code": ["adac_code", *vector(descending(CODE, "_d")), *vector(descending(CODE, "_unit")), "logic_out"],
+        "level shifters": level_shifters(),
     }
     for bank in range(UNITS // BANK):
         lines = ON[bank * BANK:(bank + 1) * BANK]
-        logic[f"adac_bank{bank}"] = [f"adac_bank{bank}", *vector(descending(lines, "_d")), *vector(descending(lines)), "logic_out"]
+        logic[f"adac_bank{bank}"] = [f"adac_bank{bank}", *vector(descending(lines, "_d")), *vector(descending(lines, "_unit")), "logic_out"]
     return {
         "ldo_analog.spice": {
             ".subckt ldo_analog": [".subckt", "ldo_analog", "vin", "vss", "vout", "vref", "clk", "above", "below", *ON],
@@ -72,29 +81,46 @@ def owned_statements():
         },
         "ldo_top.spice": {
             "xanalog": ["xanalog", "vin", "vss", "vout", "vref", "clk", "above", "below", *ON, "ldo_analog"],
-            "xlogic": ["xlogic", "clk", "rst_n", "above", "below", *PRESET, *CODE, *ON, "ldo_logic"],
+            "xlogic": ["xlogic", "vin", "vss", "clk", "rst_n", "above", "below", *PRESET, *CODE, *ON, "ldo_logic"],
         },
         "ldo_logic.spice": logic,
     }
 
 
+def owner(line, members):
+    """The owned statement that line starts, if any, by its first word or two."""
+    words = line.split()
+    return members.get(" ".join(words[:2])) or members.get(" ".join(words[:1]))
+
+
 def rewrite(text, statements):
     """The file with each owned statement (its line and continuations) regenerated."""
+    members = {}
+    for key, statement in statements.items():
+        if isinstance(statement[0], list):
+            members.update({part[0]: key for part in statement})
+        else:
+            members[key] = key
     lines = text.splitlines()
     output, seen, index = [], set(), 0
     while index < len(lines):
-        line = lines[index]
-        key = next((key for key in statements if re.match(re.escape(key) + r"(\s|$)", line)), None)
-        index += 1
+        key = owner(lines[index], members)
         if key is None:
-            output.append(line)
-            continue
-        while index < len(lines) and lines[index].startswith("+"):
+            output.append(lines[index])
             index += 1
+            continue
         if key in seen:
             raise SystemExit(f"gen_netlists.py: {key} appears twice")
         seen.add(key)
-        output.append(wrap(statements[key]))
+        statement = statements[key]
+        group = isinstance(statement[0], list)
+        while index < len(lines) and owner(lines[index], members) == key:
+            index += 1
+            while index < len(lines) and lines[index].startswith("+"):
+                index += 1
+            if not group:
+                break
+        output += [wrap(part) for part in statement] if group else [wrap(statement)]
     if missing := set(statements) - seen:
         raise SystemExit(f"gen_netlists.py: no statement {', '.join(sorted(missing))}")
     return "\n".join(output) + "\n"
