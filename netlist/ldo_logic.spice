@@ -26,25 +26,14 @@ cbelow below 0 2f
 
 * Inputs
 * A flop's input stage switches near half its supply, so each input is taken
-* against half of VIN and the thresholds follow VIN through a supply step. Clock
-* to Q is lumped into the d_cosim delay, so the input bridges only take a token
-* 10 ps.
-bclk_margin clk_margin vss v=v(clk,vss)-v(vin,vss)/2
-brst_n_margin rst_n_margin vss v=v(rst_n,vss)-v(vin,vss)/2
-babove_margin above_margin vss v=v(above,vss)-v(vin,vss)/2
-bbelow_margin below_margin vss v=v(below,vss)-v(vin,vss)/2
-bpreset7_margin preset7_margin vss v=v(preset7,vss)-v(vin,vss)/2
-bpreset6_margin preset6_margin vss v=v(preset6,vss)-v(vin,vss)/2
-bpreset5_margin preset5_margin vss v=v(preset5,vss)-v(vin,vss)/2
-bpreset4_margin preset4_margin vss v=v(preset4,vss)-v(vin,vss)/2
-bpreset3_margin preset3_margin vss v=v(preset3,vss)-v(vin,vss)/2
-bpreset2_margin preset2_margin vss v=v(preset2,vss)-v(vin,vss)/2
-bpreset1_margin preset1_margin vss v=v(preset1,vss)-v(vin,vss)/2
-bpreset0_margin preset0_margin vss v=v(preset0,vss)-v(vin,vss)/2
-aadc [ clk_margin rst_n_margin above_margin below_margin preset7_margin preset6_margin
-+ preset5_margin preset4_margin preset3_margin preset2_margin preset1_margin preset0_margin ] [
-+ clk_d rst_n_d above_d below_d preset7_d preset6_d preset5_d preset4_d preset3_d preset2_d
-+ preset1_d preset0_d ] logic_in
+* against half of VIN and the thresholds follow VIN through a supply step.
+* Clock to Q is lumped into the d_cosim delay, so the input bridges only take a
+* token 10 ps.
+ehalf half vss vin vss 0.5
+aadc [ %vd(clk half) %vd(rst_n half) %vd(above half) %vd(below half) %vd(preset7 half)
++ %vd(preset6 half) %vd(preset5 half) %vd(preset4 half) %vd(preset3 half) %vd(preset2 half)
++ %vd(preset1 half) %vd(preset0 half) ] [ clk_d rst_n_d above_d below_d preset7_d preset6_d
++ preset5_d preset4_d preset3_d preset2_d preset1_d preset0_d ] logic_in
 .model logic_in adc_bridge (in_low=0 in_high=0 rise_delay=10p fall_delay=10p)
 
 * Accumulator
