@@ -7,6 +7,10 @@
 .param load_step=0 step_time=1 step_edge=100n
 .param supply_step=0 supply_up=1 supply_down=2 supply_edge=1u
 
+* VIN outside a supply step, and the level of the bench's own pins. It is the
+* corner's vdd unless a deck sets it, and ngspice takes the last vdd for it.
+.param supply_level={vdd}
+
 .include ../netlist/ldo_top.spice
 
 * The 256 pass units sit still between code changes, so device bypass halves
@@ -25,28 +29,28 @@ xldo vin 0 vout vref clk rst_n
 
 * supply with its source resistance, and a step of supply_step that starts at
 * supply_up and returns at supply_down
-vsupply vin_source 0 pwl(0 {vdd*supply_start} {supply_ramp} {vdd} {supply_up} {vdd}
-+ {supply_up+supply_edge} {vdd+supply_step} {supply_down} {vdd+supply_step}
-+ {supply_down+supply_edge} {vdd})
+vsupply vin_source 0 pwl(0 {supply_level*supply_start} {supply_ramp} {supply_level}
++ {supply_up} {supply_level} {supply_up+supply_edge} {supply_level+supply_step}
++ {supply_down} {supply_level+supply_step} {supply_down+supply_edge} {supply_level})
 rsupply vin_source vin 0.5
 
 * reference
 .include reference.spice
 
 * 1 MHz clock, rising at clock_start plus whole microseconds
-vclock clock_source 0 pulse(0 {vdd} {clock_start} 2n 2n 498n 1u)
+vclock clock_source 0 pulse(0 {supply_level} {clock_start} 2n 2n 498n 1u)
 rclock clock_source clk 50
 
 * reset and preset pins
-vreset rst_n 0 pwl(0 0 {release} 0 {release+2n} {vdd})
-vpreset0 preset0 0 {vdd*(floor(preset/1)-2*floor(preset/2))}
-vpreset1 preset1 0 {vdd*(floor(preset/2)-2*floor(preset/4))}
-vpreset2 preset2 0 {vdd*(floor(preset/4)-2*floor(preset/8))}
-vpreset3 preset3 0 {vdd*(floor(preset/8)-2*floor(preset/16))}
-vpreset4 preset4 0 {vdd*(floor(preset/16)-2*floor(preset/32))}
-vpreset5 preset5 0 {vdd*(floor(preset/32)-2*floor(preset/64))}
-vpreset6 preset6 0 {vdd*(floor(preset/64)-2*floor(preset/128))}
-vpreset7 preset7 0 {vdd*(floor(preset/128)-2*floor(preset/256))}
+vreset rst_n 0 pwl(0 0 {release} 0 {release+2n} {supply_level})
+vpreset0 preset0 0 {supply_level*(floor(preset/1)-2*floor(preset/2))}
+vpreset1 preset1 0 {supply_level*(floor(preset/2)-2*floor(preset/4))}
+vpreset2 preset2 0 {supply_level*(floor(preset/4)-2*floor(preset/8))}
+vpreset3 preset3 0 {supply_level*(floor(preset/8)-2*floor(preset/16))}
+vpreset4 preset4 0 {supply_level*(floor(preset/16)-2*floor(preset/32))}
+vpreset5 preset5 0 {supply_level*(floor(preset/32)-2*floor(preset/64))}
+vpreset6 preset6 0 {supply_level*(floor(preset/64)-2*floor(preset/128))}
+vpreset7 preset7 0 {supply_level*(floor(preset/128)-2*floor(preset/256))}
 
 * load
 * A current sink that collapses below about 0.15 V, so VOUT never goes below

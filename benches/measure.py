@@ -136,12 +136,10 @@ class Run:
     def vout(self, start, stop):
         return between(self.time, self.waves["vout"], start, stop)
 
-    def settled_from(self, edges):
-        """Cycles until the code stays frozen, both comparators read hold and VOUT stays in the band.
-
-        edges are the rising clock edges after the event, the first being cycle 1. A stretch
-        shorter than FROZEN_AT_END cycles at the end of the run is not taken as settled, and
-        the whole run's length is returned, which is a lower bound."""
+    def frozen_from(self, edges):
+        """First cycle of the stretch at the end of edges with the code frozen, both comparators
+        reading hold and VOUT in the band, or None when that stretch is shorter than FROZEN_AT_END
+        cycles. edges are the rising clock edges after an event, the first being cycle 1."""
         codes = [self.code(edge) for edge in edges]
         holds = [self.decision(edge) == (False, False) for edge in edges]
         cycle = len(edges)
@@ -154,8 +152,37 @@ class Run:
                 break
             first += 1
         if len(edges) - first < FROZEN_AT_END:
-            return len(edges)
+            return None
         return first
+
+    def settled_from(self, edges):
+        """Cycles until the code stays frozen, both comparators read hold and VOUT stays in the band.
+
+        A run that is not settled gives the number of edges, a lower bound."""
+        first = self.frozen_from(edges)
+        return len(edges) if first is None else first
+
+    def settled_by_end(self, edges):
+        """settled_from for a deck that stops once settled and otherwise runs to the end it writes
+        as end_at. A run that stopped short of end_at without settling fails, so a run cut short
+        never reads as a pass."""
+        first = self.frozen_from(edges)
+        if first is not None:
+            return first
+        end = constant(self, "end_at")
+        if self.time[-1] < end - self.period / 4:
+            raise MeasureError(f"the run stops at {self.time[-1]:.4g} s, unsettled and short of its end at {end:.4g} s")
+        return len(edges)
+
+    def frozen_before(self, moment, what):
+        """Fails unless the last STEP_BEFORE cycles before moment show a frozen code, both
+        comparators reading hold and VOUT in the band."""
+        edges = [edge for edge in self.rising if moment - STEP_BEFORE * self.period <= edge < moment]
+        samples = self.vout(edges[0], edges[-1]) if edges else []
+        if (len(edges) < STEP_BEFORE or len({self.code(edge) for edge in edges}) != 1
+                or any(self.decision(edge) != (False, False) for edge in edges)
+                or min(samples) < BAND_LOW or max(samples) > BAND_HIGH):
+            raise MeasureError(f"the loop is not frozen in the band before {what}")
 
 
 def held_figures(run, cycles):
@@ -190,15 +217,23 @@ def supply_figures(run):
     return {name: figures[name] for name in ("regulating", "both_asserted")}
 
 
-def event_time(run, name):
-    """A time that the deck writes as a constant column, such as step_at from its step_time."""
+def constant(run, name):
+    """A constant column that the deck writes, such as end_at from its run_end."""
     marks = run.waves.get(name)
     if marks is None:
         raise MeasureError(f"missing waveform: {name}")
     moment = marks[0]
     if any(mark != moment for mark in marks):
         raise MeasureError(f"{name} is not constant")
-    if not run.release < moment < run.time[-1]:
+    if not run.release < moment:
+        raise MeasureError(f"{name} at {moment:.4g} s is not after the release")
+    return moment
+
+
+def event_time(run, name):
+    """A time that the deck writes as a constant column, such as step_at from its step_time."""
+    moment = constant(run, name)
+    if not moment < run.time[-1]:
         raise MeasureError(f"{name} at {moment:.4g} s is not inside the run after the release")
     return moment
 
@@ -209,17 +244,19 @@ def load_step(run):
 
 def step_figures(run):
     step = load_step(run)
+    run.frozen_before(step, "the load step")
     before = time_average(run.time, run.waves["vout"], step - STEP_BEFORE * run.period, step)
     after = [edge for edge in run.rising if edge > step]
     droop = before - min(run.vout(step, run.time[-1]))
-    return {"droop_mv": droop * 1e3, "recovery_cycles": run.settled_from(after)}
+    return {"droop_mv": droop * 1e3, "recovery_cycles": run.settled_by_end(after)}
 
 
 def load_change_figures(run):
     step = load_step(run)
+    run.frozen_before(step, "the load change")
     after = [edge for edge in run.rising if edge > step]
     samples = run.vout(step, run.time[-1])
-    return {"vout_min": min(samples), "vout_max": max(samples), "recovery_cycles": run.settled_from(after)}
+    return {"vout_min": min(samples), "vout_max": max(samples), "recovery_cycles": run.settled_by_end(after)}
 
 
 def supply_step_figures(run):
@@ -238,9 +275,7 @@ def supply_step_figures(run):
     if vin_high - vin_end < SUPPLY_STEP_MIN:
         raise MeasureError(f"VIN does not step back down at {down:.4g} s ({vin_high:.4g} to {vin_end:.4g} V)")
 
-    before = [edge for edge in run.rising if up - STEP_BEFORE * run.period <= edge < up]
-    if len({run.code(edge) for edge in before}) != 1 or any(run.decision(edge) != (False, False) for edge in before):
-        raise MeasureError("the loop is not frozen before the supply step")
+    run.frozen_before(up, "the supply step")
 
     rising = [edge for edge in run.rising if up < edge < down]
     falling = [edge for edge in run.rising if edge > down]
@@ -249,6 +284,7 @@ def supply_step_figures(run):
     return {
         "vin_low": vin_low,
         "vin_high": vin_high,
+        "vin_max": max(run.waves["vin"]),
         "code_low": run.code(up),
         "code_high": run.code(down),
         "vout_peak": peak,
@@ -256,12 +292,12 @@ def supply_step_figures(run):
         "rise_mv": (peak - level("vout", up)) * 1e3,
         "fall_mv": (level("vout", down) - dip) * 1e3,
         "up_cycles": run.settled_from(rising),
-        "down_cycles": run.settled_from(falling),
+        "down_cycles": run.settled_by_end(falling),
     }
 
 
 def startup_figures(run):
-    return {"settle_cycles": run.settled_from(run.rising), "vout_peak": max(run.waves["vout"])}
+    return {"settle_cycles": run.settled_by_end(run.rising), "vout_peak": max(run.waves["vout"])}
 
 
 BENCHES = {

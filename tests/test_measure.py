@@ -21,13 +21,14 @@ def clock(moment):
     return VDD if 0 < phase < 0.5 else 0.0
 
 
-def synthetic(cycles, codes, vout, above=None, below=None, load=None, step_at=None, vin=None, marks=None):
+def synthetic(cycles, codes, vout, above=None, below=None, load=None, step_at=None, vin=None, marks=None, end_at=0):
     """Waveforms of a run with `cycles` clock cycles after the release.
 
     codes(k) is the code registered at the falling edge of cycle k (k = 0 before the first),
     above(k) and below(k) are the decisions of the rising edge that starts cycle k, vout(t)
     and vin(t) are the output and supply voltages, step_at the load step time that a step
-    deck writes, and marks more such constant columns by name."""
+    deck writes, and marks more such constant columns by name. end_at is the deck's planned
+    end, 0 for the run's own end and None for no such column."""
     above = above or (lambda k: False)
     below = below or (lambda k: False)
     stop = (math.ceil(RELEASE / PERIOD) + cycles - 1 + 0.4) * PERIOD
@@ -58,6 +59,8 @@ def synthetic(cycles, codes, vout, above=None, below=None, load=None, step_at=No
         waves["step_at"] = [step_at] * len(time)
     for name, moment in (marks or {}).items():
         waves[name] = [moment] * len(time)
+    if end_at is not None:
+        waves["end_at"] = [end_at or stop] * len(time)
     for moment in time:
         k = cycle_of(moment)
         waves["time"].append(moment)
@@ -191,9 +194,48 @@ class StepTest(unittest.TestCase):
         self.assertLess(figures["droop_mv"], 0)
 
     def test_never_settled_gives_the_run_length(self):
-        codes = lambda k: 75 + k % 2
-        figures = measure.step_figures(measure.Run(synthetic(200, codes, lambda t: 1.2, below=lambda k: k % 2 == 0, load=self.step_load, step_at=STEP)))
+        codes = lambda k: 75 if k <= 100 else 75 + k % 2
+        below = lambda k: k > 100 and k % 2 == 0
+        figures = measure.step_figures(measure.Run(synthetic(200, codes, lambda t: 1.2, below=below, load=self.step_load, step_at=STEP)))
         self.assertEqual(figures["recovery_cycles"], 100)
+
+    def test_early_end_once_settled(self):
+        # frozen from cycle 104, and the deck stops 20 cycles later, short of its end
+        codes = lambda k: 75 if k <= 100 else min(75 + (k - 100), 78)
+        below = lambda k: 100 < k < 104
+        waves = synthetic(124, codes, lambda t: 1.2, below=below, step_at=STEP, end_at=cycle_start(180) + 0.5e-6)
+        self.assertEqual(measure.step_figures(measure.Run(waves))["recovery_cycles"], 4)
+
+    def test_run_cut_short_before_settling_fails(self):
+        # 19 frozen cycles at the end are one short of settled
+        codes = lambda k: 75 if k <= 100 else min(75 + (k - 100), 78)
+        below = lambda k: 100 < k < 104
+        for end_at in (cycle_start(180) + 0.5e-6, None):
+            waves = synthetic(123, codes, lambda t: 1.2, below=below, step_at=STEP, end_at=end_at)
+            with self.assertRaises(measure.MeasureError):
+                measure.step_figures(measure.Run(waves))
+        waves = synthetic(123, codes, lambda t: 1.2, below=below, step_at=STEP)
+        self.assertEqual(measure.step_figures(measure.Run(waves))["recovery_cycles"], 23)
+
+    def test_end_time_that_is_not_constant_fails(self):
+        codes = lambda k: 75 if k <= 100 else 75 + k % 2
+        waves = synthetic(200, codes, lambda t: 1.2, below=lambda k: k > 100 and k % 2 == 0, step_at=STEP)
+        waves["end_at"][0] -= 1e-6
+        with self.assertRaises(measure.MeasureError):
+            measure.step_figures(measure.Run(waves))
+
+    def test_loop_not_frozen_before_the_step_fails(self):
+        moving = (
+            (lambda k: 75 + (k == 97), lambda t: 1.2, None),
+            (lambda k: 75, lambda t: 1.2, lambda k: k == 99),
+            (lambda k: 75, lambda t: 1.26 if cycle_start(98) < t < cycle_start(99) else 1.2, None),
+        )
+        for codes, vout, below in moving:
+            with self.assertRaises(measure.MeasureError):
+                measure.step_figures(measure.Run(synthetic(200, codes, vout, below=below, step_at=STEP)))
+        # a code that moved before the first of the five checked edges
+        figures = measure.step_figures(measure.Run(synthetic(200, lambda k: 75 + (k >= 95), lambda t: 1.2, step_at=STEP)))
+        self.assertEqual(figures["recovery_cycles"], 1)
 
     def test_step_time_comes_from_the_deck_not_the_load(self):
         # VOUT starts near 0 V with one unit on, so the clamped load draws about
@@ -255,6 +297,33 @@ class LoadChangeTest(unittest.TestCase):
         self.assertAlmostEqual(figures["vout_max"], 1.2, delta=1e-6)
         self.assertEqual(figures["recovery_cycles"], 96)
 
+    def test_bench_timing_settled_and_missed(self):
+        # change 20 cycles after the release, hard end 80 cycles after the change
+        step, load = cycle_start(20) + 0.7e-6, None
+        end = cycle_start(100) + 0.5e-6
+        vout = lambda t: 1.2 if t < step + 25e-9 or t > step + 30e-6 else 0.9
+        codes = lambda k: 40 if k <= 20 else min(40 + 3 * (k - 20), 187)
+        below = lambda k: 20 < k <= 69
+        waves = synthetic(90, codes, vout, below=below, step_at=step, end_at=end)
+        figures = measure.load_change_figures(measure.Run(waves))
+        self.assertEqual(figures["recovery_cycles"], 50)
+        self.assertAlmostEqual(figures["vout_min"], 0.9, delta=1e-6)
+        # the same loop still stepping at the hard end reads as the whole 80 cycles
+        below = lambda k: k > 20
+        codes = lambda k: 40 if k <= 20 else 40 + (k - 20)
+        waves = synthetic(100, codes, vout, below=below, step_at=step, end_at=end)
+        self.assertEqual(measure.load_change_figures(measure.Run(waves))["recovery_cycles"], 80)
+        # and stopped ten cycles short of the hard end it fails
+        waves = synthetic(90, codes, vout, below=below, step_at=step, end_at=end)
+        with self.assertRaises(measure.MeasureError):
+            measure.load_change_figures(measure.Run(waves))
+
+    def test_loop_not_frozen_before_the_change_fails(self):
+        step, load = self.load(0.2e-3, 1e-3)
+        codes = lambda k: 22 + (k % 2 if k <= 60 else 0)
+        with self.assertRaises(measure.MeasureError):
+            measure.load_change_figures(measure.Run(synthetic(240, codes, lambda t: 1.2, step_at=step)))
+
 
 UP = cycle_start(50) + 0.2e-6
 DOWN = cycle_start(130) + 0.2e-6
@@ -279,7 +348,7 @@ def supply_vout(t):
     return 1.23 - 0.17 * ramp(t, DOWN, 1e-6) + 0.15 * ramp(t, DOWN + 1e-6, cycle_start(144) - DOWN - 1e-6)
 
 
-def supply_run(vout=supply_vout, vin=supply, codes=supply_codes, marks=None):
+def supply_run(vout=supply_vout, vin=supply, codes=supply_codes, marks=None, end_at=0):
     waves = synthetic(
         210,
         codes,
@@ -288,6 +357,7 @@ def supply_run(vout=supply_vout, vin=supply, codes=supply_codes, marks=None):
         below=lambda k: 130 < k <= 145,
         vin=vin,
         marks={"up_at": UP, "down_at": DOWN} if marks is None else marks,
+        end_at=end_at,
     )
     return measure.supply_step_figures(measure.Run(waves))
 
@@ -297,6 +367,7 @@ class SupplyStepTest(unittest.TestCase):
         figures = supply_run()
         self.assertAlmostEqual(figures["vin_low"], 1.71, delta=1e-6)
         self.assertAlmostEqual(figures["vin_high"], 1.89, delta=1e-6)
+        self.assertAlmostEqual(figures["vin_max"], 1.89, delta=1e-6)
         self.assertEqual(figures["code_low"], 100)
         self.assertEqual(figures["code_high"], 80)
         self.assertAlmostEqual(figures["vout_peak"], 1.40, delta=1e-6)
@@ -340,6 +411,11 @@ class SupplyStepTest(unittest.TestCase):
         self.assertAlmostEqual(figures["vout_peak"], 1.40, delta=1e-6)
         self.assertAlmostEqual(figures["vout_dip"], 1.06, delta=1e-6)
 
+    def test_highest_vin_anywhere_in_the_run(self):
+        for moment, peak in ((cycle_start(10), 2.01), (cycle_start(100), 2.19), (cycle_start(200), 2.01)):
+            figures = supply_run(vin=lambda t: supply(t) + (0.3 if abs(t - moment) < 1e-7 else 0))
+            self.assertAlmostEqual(figures["vin_max"], peak, delta=1e-6)
+
     def test_step_that_goes_down_first_fails(self):
         with self.assertRaises(measure.MeasureError):
             supply_run(vin=lambda t: 3.6 - supply(t))
@@ -362,6 +438,34 @@ class SupplyStepTest(unittest.TestCase):
         figures = supply_run(codes=lambda k: supply_codes(k) if k <= 130 else 95 + k % 2)
         self.assertEqual(figures["up_cycles"], 21)
         self.assertEqual(figures["down_cycles"], 80)
+
+    def test_run_cut_short_after_the_return_fails(self):
+        end = cycle_start(250)
+        with self.assertRaises(measure.MeasureError):
+            supply_run(codes=lambda k: supply_codes(k) if k <= 130 else 95 + k % 2, end_at=end)
+        # settled in 16 cycles, so a run that stopped early still reads
+        self.assertEqual(supply_run(end_at=end)["down_cycles"], 16)
+
+    def test_bench_timing(self):
+        # up 20 cycles after the release, down 40 cycles later, early end once settled
+        up, down = cycle_start(20) + 0.2e-6, cycle_start(60) + 0.2e-6
+
+        def vin(t):
+            return 1.71 + 0.18 * ramp(t, up, 1e-6) - 0.18 * ramp(t, down, 1e-6)
+
+        def vout(t):
+            return 1.225 + 0.18 * ramp(t, up, 1e-6) - 0.18 * ramp(t, down, 1e-6) - 0.18 * ramp(t, up + 1e-6, 7e-6) + 0.18 * ramp(t, down + 1e-6, 6e-6)
+
+        def codes(k):
+            return 104 - min(max(k - 20, 0), 8) + min(max(k - 60, 0), 7)
+
+        waves = synthetic(88, codes, vout, above=lambda k: 20 < k <= 28, below=lambda k: 60 < k <= 67, vin=vin,
+                          marks={"up_at": up, "down_at": down}, end_at=cycle_start(100) + 0.5e-6)
+        figures = measure.supply_step_figures(measure.Run(waves))
+        self.assertAlmostEqual(figures["vin_low"], 1.71, delta=1e-6)
+        self.assertAlmostEqual(figures["vin_high"], 1.89, delta=1e-6)
+        self.assertEqual((figures["code_low"], figures["code_high"]), (104, 96))
+        self.assertEqual((figures["up_cycles"], figures["down_cycles"]), (9, 8))
 
 
 class StartupTest(unittest.TestCase):
