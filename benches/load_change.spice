@@ -1,10 +1,20 @@
 * Load change inside the specified range: settle, then a step of load_step in 100 ns
 
 .include ldo_fixture.spice
-.param iload=1m load_step=-0.8m preset=150
-.param step_time=60.7u step_edge=100n
+* Each run gives its own PRESET a few codes from the code that holds the
+* starting load, on the side that leaves VOUT resting near the threshold the
+* change drives it across. The defaults are the release at ss_hot, where 1 mA
+* holds code 187. The loop freezes within 10 cycles of the release and the
+* load changes 20 cycles after it.
+.param iload=1m load_step=-0.8m preset=191
+.param step_time=22.7u step_edge=100n
 
+* The control block takes its times from here, because ngspice 45 crashes on
+* a let before the first analysis of this deck.
 .csparam step_time={step_time}
+.csparam first_check={(floor(step_time*1e6+1e-3)+21.5)*1e-6}
+.csparam run_end={(floor(step_time*1e6+1e-3)+80.5)*1e-6}
+.csparam logic_half={supply_level/2}
 
 .control
 set num_threads=1
@@ -13,7 +23,51 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save vin vout clk rst_n code0 code1 code2 code3 code4 code5 code6 code7 xldo.above xldo.below
-tran 5n 241u 0 50n
+
+* early end
+* As in the step bench: the run stops once measure.py can read it as settled
+* after the change, and otherwise runs 80 cycles past it, so a recovery that
+* misses the 40 cycles still reads as a miss.
+stop when time > $&first_check
+tran 5n $&run_end 0 50n
+let check = first_check
+let pauses = 0
+while pauses lt 60
+  if time[length(time) - 1] gt run_end - 1n
+    break
+  end
+  let frame = (time ge check - 20.5u) * (time le check - 0.1u)
+  let outside = 10 * (1 - frame)
+  let decided = (time ge check - 20.25u) * (time le check - 0.1u)
+  let moved = 0
+  foreach node code0 code1 code2 code3 code4 code5 code6 code7
+    if vecmax(v($node) * frame) - vecmin(v($node) + outside) gt logic_half
+      let moved = 1
+    end
+  end
+  if vecmax(v(xldo.above) * decided) gt logic_half
+    let moved = 1
+  end
+  if vecmax(v(xldo.below) * decided) gt logic_half
+    let moved = 1
+  end
+  if vecmax(vout * frame) gt 1.25
+    let moved = 1
+  end
+  if vecmin(vout + outside) lt 1.15
+    let moved = 1
+  end
+  if moved = 0
+    break
+  end
+  delete all
+  let check = check + 1u
+  stop when time > $&check
+  resume
+  let pauses = pauses + 1
+end
+
 let step_at = 0 * time + step_time
-wrdata load_change.dat vin vout clk rst_n code0 code1 code2 code3 code4 code5 code6 code7 xldo.above xldo.below step_at
+let end_at = 0 * time + run_end
+wrdata load_change.dat vin vout clk rst_n code0 code1 code2 code3 code4 code5 code6 code7 xldo.above xldo.below step_at end_at
 .endc

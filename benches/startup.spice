@@ -6,9 +6,9 @@
 
 * The control block takes its times from here, because ngspice 45 crashes on
 * a let before the first analysis of this deck.
-.csparam vdd={vdd}
-.csparam run_end={release+300.5u}
-.csparam first_check={release+40.5u}
+.csparam first_check={(floor(release*1e6+1e-3)+21.5)*1e-6}
+.csparam run_end={(floor(release*1e6+1e-3)+300.5)*1e-6}
+.csparam logic_half={supply_level/2}
 
 .control
 set num_threads=1
@@ -19,33 +19,32 @@ option numdgt=7
 save vin vout clk rst_n code0 code1 code2 code3 code4 code5 code6 code7 xldo.above xldo.below
 
 * early end
-* The run pauses every 10 cycles from cycle 40 and ends once the code has held
-* for 25 cycles with both comparators reading hold and VOUT in the band. The
-* measure needs 20 such cycles, and a run that never settles goes on to 300.
+* As in the step bench, from the release: the run stops once measure.py can
+* read it as settled, and otherwise runs 300 cycles.
 stop when time > $&first_check
 tran 5n $&run_end 0 50n
-let checks = 0
-while checks lt 30
-  let last = length(time) - 1
-  let now = time[last]
-  if now gt run_end - 1n
+let check = first_check
+let pauses = 0
+while pauses lt 280
+  if time[length(time) - 1] gt run_end - 1n
     break
   end
-  let recent = time ge now - 25u
-  let outside = 10 * (1 - recent)
+  let frame = (time ge check - 20.5u) * (time le check - 0.1u)
+  let outside = 10 * (1 - frame)
+  let decided = (time ge check - 20.25u) * (time le check - 0.1u)
   let moved = 0
   foreach node code0 code1 code2 code3 code4 code5 code6 code7
-    if vecmax(v($node) * recent) - vecmin(v($node) + outside) gt vdd / 2
+    if vecmax(v($node) * frame) - vecmin(v($node) + outside) gt logic_half
       let moved = 1
     end
   end
-  if vecmax(v(xldo.above) * recent) gt vdd / 2
+  if vecmax(v(xldo.above) * decided) gt logic_half
     let moved = 1
   end
-  if vecmax(v(xldo.below) * recent) gt vdd / 2
+  if vecmax(v(xldo.below) * decided) gt logic_half
     let moved = 1
   end
-  if vecmax(vout * recent) gt 1.25
+  if vecmax(vout * frame) gt 1.25
     let moved = 1
   end
   if vecmin(vout + outside) lt 1.15
@@ -55,11 +54,12 @@ while checks lt 30
     break
   end
   delete all
-  let check = now + 10u
+  let check = check + 1u
   stop when time > $&check
   resume
-  let checks = checks + 1
+  let pauses = pauses + 1
 end
 
-wrdata startup.dat vin vout clk rst_n code0 code1 code2 code3 code4 code5 code6 code7 xldo.above xldo.below
+let end_at = 0 * time + run_end
+wrdata startup.dat vin vout clk rst_n code0 code1 code2 code3 code4 code5 code6 code7 xldo.above xldo.below end_at
 .endc

@@ -1,20 +1,23 @@
-* Supply step: hold at 0.5 mA, then VIN up by 0.18 V in 1 us and back down 80 cycles later
+* Supply step: hold at 0.5 mA, then VIN from 1.71 to 1.89 V in 1 us and back 40 cycles later
 
 .include ldo_fixture.spice
 
-* The step starts from the corner's vdd, so the bench spans 1.71 to 1.89 V
-* only at a corner of 1.71 V (ss_cold, ss_hot, or another with --at
-* vdd=1.71). From PRESET 128, as in the hold rows, the loop comes down from
-* above and freezes near the upper threshold, where a step up ends highest.
-* The step at 70.2 us leaves it 68 cycles, enough to come down to any code
-* over 60 (0.5 mA at 1.71 V needs 92 at tt and 100 to 104 at the ss
-* corners). Each half runs 80 cycles, so a recovery that misses 60 cycles
-* still reads as a miss.
-.param iload=0.5m preset=128
-.param supply_step=0.18 supply_up=70.2u supply_down=150.2u supply_edge=1u
+* VIN spans the supply range whatever the corner's vdd, and the pins follow
+* its lower level. PRESET 108 is four codes above the 104 that holds 0.5 mA
+* at ss_hot, so the loop comes down from above and rests near the upper
+* threshold, where a step up ends highest. Another corner needs its own
+* PRESET. The loop freezes within 10 cycles of the release and VIN steps up
+* 20 cycles after it.
+.param iload=0.5m preset=108
+.param supply_level=1.71 supply_step=0.18 supply_up=22.2u supply_down=62.2u supply_edge=1u
 
+* The control block takes its times from here, because ngspice 45 crashes on
+* a let before the first analysis of this deck.
 .csparam supply_up={supply_up}
 .csparam supply_down={supply_down}
+.csparam first_check={(floor(supply_down*1e6+1e-3)+21.5)*1e-6}
+.csparam run_end={(floor(supply_down*1e6+1e-3)+40.5)*1e-6}
+.csparam logic_half={supply_level/2}
 
 .control
 set num_threads=1
@@ -23,8 +26,53 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save vin vout clk rst_n code0 code1 code2 code3 code4 code5 code6 code7 xldo.above xldo.below
-tran 5n 230.5u 0 50n
+
+* early end
+* As in the step bench, but after VIN steps back down: the run stops once
+* measure.py can read it as settled, and otherwise runs 40 cycles past the
+* return. The step up always has its 40 cycles, so either edge that misses
+* still reads as a miss.
+stop when time > $&first_check
+tran 5n $&run_end 0 50n
+let check = first_check
+let pauses = 0
+while pauses lt 20
+  if time[length(time) - 1] gt run_end - 1n
+    break
+  end
+  let frame = (time ge check - 20.5u) * (time le check - 0.1u)
+  let outside = 10 * (1 - frame)
+  let decided = (time ge check - 20.25u) * (time le check - 0.1u)
+  let moved = 0
+  foreach node code0 code1 code2 code3 code4 code5 code6 code7
+    if vecmax(v($node) * frame) - vecmin(v($node) + outside) gt logic_half
+      let moved = 1
+    end
+  end
+  if vecmax(v(xldo.above) * decided) gt logic_half
+    let moved = 1
+  end
+  if vecmax(v(xldo.below) * decided) gt logic_half
+    let moved = 1
+  end
+  if vecmax(vout * frame) gt 1.25
+    let moved = 1
+  end
+  if vecmin(vout + outside) lt 1.15
+    let moved = 1
+  end
+  if moved = 0
+    break
+  end
+  delete all
+  let check = check + 1u
+  stop when time > $&check
+  resume
+  let pauses = pauses + 1
+end
+
 let up_at = 0 * time + supply_up
 let down_at = 0 * time + supply_down
-wrdata supply_step.dat vin vout clk rst_n code0 code1 code2 code3 code4 code5 code6 code7 xldo.above xldo.below up_at down_at
+let end_at = 0 * time + run_end
+wrdata supply_step.dat vin vout clk rst_n code0 code1 code2 code3 code4 code5 code6 code7 xldo.above xldo.below up_at down_at end_at
 .endc
