@@ -56,6 +56,10 @@ vpreset7 preset7 0 {supply_level*(floor(preset/128)-2*floor(preset/256))}
 * A current sink that collapses below about 0.15 V, so VOUT never goes below
 * ground while the array is nearly off. The logistic has no corner, because
 * a tanh of max(v, 0) stopped a start-up run with KLU on a too small time
-* step. vload_sense reads the load current.
+* step. vload_sense reads the load current. The step's ramp comes from a PWL
+* source, which puts time points at its corners. With the ramp inside the B
+* source a 50 ns time step straddled its start, and VOUT read 5 mV high at the
+* step.
 vload_sense vout load 0
-bload load 0 i=(iload+load_step*min(max((time-step_time)/step_edge, 0), 1))*0.5*(1+tanh((v(load)-0.1)/0.025))
+vload_ramp load_ramp 0 pwl(0 0 {step_time} 0 {step_time+step_edge} 1)
+bload load 0 i=(iload+load_step*v(load_ramp))*0.5*(1+tanh((v(load)-0.1)/0.025))

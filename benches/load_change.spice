@@ -1,12 +1,13 @@
 * Load change inside the specified range: settle, then a step of load_step in 100 ns
 
 .include ldo_fixture.spice
-* Each run gives its own PRESET a few codes from the code that holds the
+* Each run gives its own PRESET a few codes beyond the code that holds the
 * starting load, on the side that leaves VOUT resting near the threshold the
-* change drives it across. The defaults are the release at ss_hot, where 1 mA
-* holds code 187. The loop freezes within 10 cycles of the release and the
-* load changes 20 cycles after it.
-.param iload=1m load_step=-0.8m preset=191
+* change drives it across. The defaults are the release at ss_hot, where
+* codes 187 to 209 all hold 1 mA inside the window, so the loop comes down
+* from 213 and rests just under the upper threshold. The loop freezes within
+* 10 cycles of the release and the load changes 20 cycles after it.
+.param iload=1m load_step=-0.8m preset=213
 .param step_time=22.7u step_edge=100n
 
 * The control block takes its times from here, because ngspice 45 crashes on

@@ -67,14 +67,14 @@ acosim [ clk_d rst_n_d above_d below_d preset7_d preset6_d preset5_d preset4_d p
 .model logic_model d_cosim simulation="ivlng" delay=310p sim_args=["$ROOT/build/rtl/ldo_accumulator_cosim"]
 
 * Outputs
-* Stand-in for the dfrtn_1 output stage: each line is a dac_bridge of unit swing
-* with the cell's edges into one inverter input and its wire (about 5 fF: 64 ps
-* rising and 51 ps falling from 20 to 80 %, so 100 ps and 85 ps end to end),
-* scaled to VIN by a B source, so the levels follow VIN through a supply step.
-* The B sources are ideal, and the logic's switching current is not drawn from
-* VIN. The lines are split over several dac_bridges because ngspice 45 fails
-* while reading the deck ("realloc: can't allocate") with one instance of this
-* width.
+* Stand-in for the dfrtn_1 output stage: each line is a dac_bridge of unit
+* swing with the cell's edges into one inverter input and its wire (about 5 fF:
+* 64 ps rising and 51 ps falling from 20 to 80 %, so 100 ps and 85 ps end to
+* end), multiplied by VIN, so the levels follow VIN through a supply step. The
+* stage is ideal, and the logic's switching current is not drawn from VIN. The
+* XSPICE multiplier took 10 % less CPU time than a B source per line. The lines
+* are split over several dac_bridges because ngspice 45 fails while reading the
+* deck ("realloc: can't allocate") with one instance of this width.
 adac_code [ code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d ] [ code7_unit
 + code6_unit code5_unit code4_unit code3_unit code2_unit code1_unit code0_unit ] logic_out
 adac_bank7 [ on255_d on254_d on253_d on252_d on251_d on250_d on249_d on248_d on247_d on246_d on245_d
@@ -133,270 +133,271 @@ adac_bank0 [ on31_d on30_d on29_d on28_d on27_d on26_d on25_d on24_d on23_d on22
 + on17_unit on16_unit on15_unit on14_unit on13_unit on12_unit on11_unit on10_unit on9_unit on8_unit
 + on7_unit on6_unit on5_unit on4_unit on3_unit on2_unit on1_unit on0_unit ] logic_out
 .model logic_out dac_bridge (out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=85p)
+.model line_level mult (in_offset=[0 0] in_gain=[1 1] out_gain=1 out_offset=0)
 
-bcode0 code0 vss v=v(code0_unit)*v(vin,vss)
-bcode1 code1 vss v=v(code1_unit)*v(vin,vss)
-bcode2 code2 vss v=v(code2_unit)*v(vin,vss)
-bcode3 code3 vss v=v(code3_unit)*v(vin,vss)
-bcode4 code4 vss v=v(code4_unit)*v(vin,vss)
-bcode5 code5 vss v=v(code5_unit)*v(vin,vss)
-bcode6 code6 vss v=v(code6_unit)*v(vin,vss)
-bcode7 code7 vss v=v(code7_unit)*v(vin,vss)
-bon0 on0 vss v=v(on0_unit)*v(vin,vss)
-bon1 on1 vss v=v(on1_unit)*v(vin,vss)
-bon2 on2 vss v=v(on2_unit)*v(vin,vss)
-bon3 on3 vss v=v(on3_unit)*v(vin,vss)
-bon4 on4 vss v=v(on4_unit)*v(vin,vss)
-bon5 on5 vss v=v(on5_unit)*v(vin,vss)
-bon6 on6 vss v=v(on6_unit)*v(vin,vss)
-bon7 on7 vss v=v(on7_unit)*v(vin,vss)
-bon8 on8 vss v=v(on8_unit)*v(vin,vss)
-bon9 on9 vss v=v(on9_unit)*v(vin,vss)
-bon10 on10 vss v=v(on10_unit)*v(vin,vss)
-bon11 on11 vss v=v(on11_unit)*v(vin,vss)
-bon12 on12 vss v=v(on12_unit)*v(vin,vss)
-bon13 on13 vss v=v(on13_unit)*v(vin,vss)
-bon14 on14 vss v=v(on14_unit)*v(vin,vss)
-bon15 on15 vss v=v(on15_unit)*v(vin,vss)
-bon16 on16 vss v=v(on16_unit)*v(vin,vss)
-bon17 on17 vss v=v(on17_unit)*v(vin,vss)
-bon18 on18 vss v=v(on18_unit)*v(vin,vss)
-bon19 on19 vss v=v(on19_unit)*v(vin,vss)
-bon20 on20 vss v=v(on20_unit)*v(vin,vss)
-bon21 on21 vss v=v(on21_unit)*v(vin,vss)
-bon22 on22 vss v=v(on22_unit)*v(vin,vss)
-bon23 on23 vss v=v(on23_unit)*v(vin,vss)
-bon24 on24 vss v=v(on24_unit)*v(vin,vss)
-bon25 on25 vss v=v(on25_unit)*v(vin,vss)
-bon26 on26 vss v=v(on26_unit)*v(vin,vss)
-bon27 on27 vss v=v(on27_unit)*v(vin,vss)
-bon28 on28 vss v=v(on28_unit)*v(vin,vss)
-bon29 on29 vss v=v(on29_unit)*v(vin,vss)
-bon30 on30 vss v=v(on30_unit)*v(vin,vss)
-bon31 on31 vss v=v(on31_unit)*v(vin,vss)
-bon32 on32 vss v=v(on32_unit)*v(vin,vss)
-bon33 on33 vss v=v(on33_unit)*v(vin,vss)
-bon34 on34 vss v=v(on34_unit)*v(vin,vss)
-bon35 on35 vss v=v(on35_unit)*v(vin,vss)
-bon36 on36 vss v=v(on36_unit)*v(vin,vss)
-bon37 on37 vss v=v(on37_unit)*v(vin,vss)
-bon38 on38 vss v=v(on38_unit)*v(vin,vss)
-bon39 on39 vss v=v(on39_unit)*v(vin,vss)
-bon40 on40 vss v=v(on40_unit)*v(vin,vss)
-bon41 on41 vss v=v(on41_unit)*v(vin,vss)
-bon42 on42 vss v=v(on42_unit)*v(vin,vss)
-bon43 on43 vss v=v(on43_unit)*v(vin,vss)
-bon44 on44 vss v=v(on44_unit)*v(vin,vss)
-bon45 on45 vss v=v(on45_unit)*v(vin,vss)
-bon46 on46 vss v=v(on46_unit)*v(vin,vss)
-bon47 on47 vss v=v(on47_unit)*v(vin,vss)
-bon48 on48 vss v=v(on48_unit)*v(vin,vss)
-bon49 on49 vss v=v(on49_unit)*v(vin,vss)
-bon50 on50 vss v=v(on50_unit)*v(vin,vss)
-bon51 on51 vss v=v(on51_unit)*v(vin,vss)
-bon52 on52 vss v=v(on52_unit)*v(vin,vss)
-bon53 on53 vss v=v(on53_unit)*v(vin,vss)
-bon54 on54 vss v=v(on54_unit)*v(vin,vss)
-bon55 on55 vss v=v(on55_unit)*v(vin,vss)
-bon56 on56 vss v=v(on56_unit)*v(vin,vss)
-bon57 on57 vss v=v(on57_unit)*v(vin,vss)
-bon58 on58 vss v=v(on58_unit)*v(vin,vss)
-bon59 on59 vss v=v(on59_unit)*v(vin,vss)
-bon60 on60 vss v=v(on60_unit)*v(vin,vss)
-bon61 on61 vss v=v(on61_unit)*v(vin,vss)
-bon62 on62 vss v=v(on62_unit)*v(vin,vss)
-bon63 on63 vss v=v(on63_unit)*v(vin,vss)
-bon64 on64 vss v=v(on64_unit)*v(vin,vss)
-bon65 on65 vss v=v(on65_unit)*v(vin,vss)
-bon66 on66 vss v=v(on66_unit)*v(vin,vss)
-bon67 on67 vss v=v(on67_unit)*v(vin,vss)
-bon68 on68 vss v=v(on68_unit)*v(vin,vss)
-bon69 on69 vss v=v(on69_unit)*v(vin,vss)
-bon70 on70 vss v=v(on70_unit)*v(vin,vss)
-bon71 on71 vss v=v(on71_unit)*v(vin,vss)
-bon72 on72 vss v=v(on72_unit)*v(vin,vss)
-bon73 on73 vss v=v(on73_unit)*v(vin,vss)
-bon74 on74 vss v=v(on74_unit)*v(vin,vss)
-bon75 on75 vss v=v(on75_unit)*v(vin,vss)
-bon76 on76 vss v=v(on76_unit)*v(vin,vss)
-bon77 on77 vss v=v(on77_unit)*v(vin,vss)
-bon78 on78 vss v=v(on78_unit)*v(vin,vss)
-bon79 on79 vss v=v(on79_unit)*v(vin,vss)
-bon80 on80 vss v=v(on80_unit)*v(vin,vss)
-bon81 on81 vss v=v(on81_unit)*v(vin,vss)
-bon82 on82 vss v=v(on82_unit)*v(vin,vss)
-bon83 on83 vss v=v(on83_unit)*v(vin,vss)
-bon84 on84 vss v=v(on84_unit)*v(vin,vss)
-bon85 on85 vss v=v(on85_unit)*v(vin,vss)
-bon86 on86 vss v=v(on86_unit)*v(vin,vss)
-bon87 on87 vss v=v(on87_unit)*v(vin,vss)
-bon88 on88 vss v=v(on88_unit)*v(vin,vss)
-bon89 on89 vss v=v(on89_unit)*v(vin,vss)
-bon90 on90 vss v=v(on90_unit)*v(vin,vss)
-bon91 on91 vss v=v(on91_unit)*v(vin,vss)
-bon92 on92 vss v=v(on92_unit)*v(vin,vss)
-bon93 on93 vss v=v(on93_unit)*v(vin,vss)
-bon94 on94 vss v=v(on94_unit)*v(vin,vss)
-bon95 on95 vss v=v(on95_unit)*v(vin,vss)
-bon96 on96 vss v=v(on96_unit)*v(vin,vss)
-bon97 on97 vss v=v(on97_unit)*v(vin,vss)
-bon98 on98 vss v=v(on98_unit)*v(vin,vss)
-bon99 on99 vss v=v(on99_unit)*v(vin,vss)
-bon100 on100 vss v=v(on100_unit)*v(vin,vss)
-bon101 on101 vss v=v(on101_unit)*v(vin,vss)
-bon102 on102 vss v=v(on102_unit)*v(vin,vss)
-bon103 on103 vss v=v(on103_unit)*v(vin,vss)
-bon104 on104 vss v=v(on104_unit)*v(vin,vss)
-bon105 on105 vss v=v(on105_unit)*v(vin,vss)
-bon106 on106 vss v=v(on106_unit)*v(vin,vss)
-bon107 on107 vss v=v(on107_unit)*v(vin,vss)
-bon108 on108 vss v=v(on108_unit)*v(vin,vss)
-bon109 on109 vss v=v(on109_unit)*v(vin,vss)
-bon110 on110 vss v=v(on110_unit)*v(vin,vss)
-bon111 on111 vss v=v(on111_unit)*v(vin,vss)
-bon112 on112 vss v=v(on112_unit)*v(vin,vss)
-bon113 on113 vss v=v(on113_unit)*v(vin,vss)
-bon114 on114 vss v=v(on114_unit)*v(vin,vss)
-bon115 on115 vss v=v(on115_unit)*v(vin,vss)
-bon116 on116 vss v=v(on116_unit)*v(vin,vss)
-bon117 on117 vss v=v(on117_unit)*v(vin,vss)
-bon118 on118 vss v=v(on118_unit)*v(vin,vss)
-bon119 on119 vss v=v(on119_unit)*v(vin,vss)
-bon120 on120 vss v=v(on120_unit)*v(vin,vss)
-bon121 on121 vss v=v(on121_unit)*v(vin,vss)
-bon122 on122 vss v=v(on122_unit)*v(vin,vss)
-bon123 on123 vss v=v(on123_unit)*v(vin,vss)
-bon124 on124 vss v=v(on124_unit)*v(vin,vss)
-bon125 on125 vss v=v(on125_unit)*v(vin,vss)
-bon126 on126 vss v=v(on126_unit)*v(vin,vss)
-bon127 on127 vss v=v(on127_unit)*v(vin,vss)
-bon128 on128 vss v=v(on128_unit)*v(vin,vss)
-bon129 on129 vss v=v(on129_unit)*v(vin,vss)
-bon130 on130 vss v=v(on130_unit)*v(vin,vss)
-bon131 on131 vss v=v(on131_unit)*v(vin,vss)
-bon132 on132 vss v=v(on132_unit)*v(vin,vss)
-bon133 on133 vss v=v(on133_unit)*v(vin,vss)
-bon134 on134 vss v=v(on134_unit)*v(vin,vss)
-bon135 on135 vss v=v(on135_unit)*v(vin,vss)
-bon136 on136 vss v=v(on136_unit)*v(vin,vss)
-bon137 on137 vss v=v(on137_unit)*v(vin,vss)
-bon138 on138 vss v=v(on138_unit)*v(vin,vss)
-bon139 on139 vss v=v(on139_unit)*v(vin,vss)
-bon140 on140 vss v=v(on140_unit)*v(vin,vss)
-bon141 on141 vss v=v(on141_unit)*v(vin,vss)
-bon142 on142 vss v=v(on142_unit)*v(vin,vss)
-bon143 on143 vss v=v(on143_unit)*v(vin,vss)
-bon144 on144 vss v=v(on144_unit)*v(vin,vss)
-bon145 on145 vss v=v(on145_unit)*v(vin,vss)
-bon146 on146 vss v=v(on146_unit)*v(vin,vss)
-bon147 on147 vss v=v(on147_unit)*v(vin,vss)
-bon148 on148 vss v=v(on148_unit)*v(vin,vss)
-bon149 on149 vss v=v(on149_unit)*v(vin,vss)
-bon150 on150 vss v=v(on150_unit)*v(vin,vss)
-bon151 on151 vss v=v(on151_unit)*v(vin,vss)
-bon152 on152 vss v=v(on152_unit)*v(vin,vss)
-bon153 on153 vss v=v(on153_unit)*v(vin,vss)
-bon154 on154 vss v=v(on154_unit)*v(vin,vss)
-bon155 on155 vss v=v(on155_unit)*v(vin,vss)
-bon156 on156 vss v=v(on156_unit)*v(vin,vss)
-bon157 on157 vss v=v(on157_unit)*v(vin,vss)
-bon158 on158 vss v=v(on158_unit)*v(vin,vss)
-bon159 on159 vss v=v(on159_unit)*v(vin,vss)
-bon160 on160 vss v=v(on160_unit)*v(vin,vss)
-bon161 on161 vss v=v(on161_unit)*v(vin,vss)
-bon162 on162 vss v=v(on162_unit)*v(vin,vss)
-bon163 on163 vss v=v(on163_unit)*v(vin,vss)
-bon164 on164 vss v=v(on164_unit)*v(vin,vss)
-bon165 on165 vss v=v(on165_unit)*v(vin,vss)
-bon166 on166 vss v=v(on166_unit)*v(vin,vss)
-bon167 on167 vss v=v(on167_unit)*v(vin,vss)
-bon168 on168 vss v=v(on168_unit)*v(vin,vss)
-bon169 on169 vss v=v(on169_unit)*v(vin,vss)
-bon170 on170 vss v=v(on170_unit)*v(vin,vss)
-bon171 on171 vss v=v(on171_unit)*v(vin,vss)
-bon172 on172 vss v=v(on172_unit)*v(vin,vss)
-bon173 on173 vss v=v(on173_unit)*v(vin,vss)
-bon174 on174 vss v=v(on174_unit)*v(vin,vss)
-bon175 on175 vss v=v(on175_unit)*v(vin,vss)
-bon176 on176 vss v=v(on176_unit)*v(vin,vss)
-bon177 on177 vss v=v(on177_unit)*v(vin,vss)
-bon178 on178 vss v=v(on178_unit)*v(vin,vss)
-bon179 on179 vss v=v(on179_unit)*v(vin,vss)
-bon180 on180 vss v=v(on180_unit)*v(vin,vss)
-bon181 on181 vss v=v(on181_unit)*v(vin,vss)
-bon182 on182 vss v=v(on182_unit)*v(vin,vss)
-bon183 on183 vss v=v(on183_unit)*v(vin,vss)
-bon184 on184 vss v=v(on184_unit)*v(vin,vss)
-bon185 on185 vss v=v(on185_unit)*v(vin,vss)
-bon186 on186 vss v=v(on186_unit)*v(vin,vss)
-bon187 on187 vss v=v(on187_unit)*v(vin,vss)
-bon188 on188 vss v=v(on188_unit)*v(vin,vss)
-bon189 on189 vss v=v(on189_unit)*v(vin,vss)
-bon190 on190 vss v=v(on190_unit)*v(vin,vss)
-bon191 on191 vss v=v(on191_unit)*v(vin,vss)
-bon192 on192 vss v=v(on192_unit)*v(vin,vss)
-bon193 on193 vss v=v(on193_unit)*v(vin,vss)
-bon194 on194 vss v=v(on194_unit)*v(vin,vss)
-bon195 on195 vss v=v(on195_unit)*v(vin,vss)
-bon196 on196 vss v=v(on196_unit)*v(vin,vss)
-bon197 on197 vss v=v(on197_unit)*v(vin,vss)
-bon198 on198 vss v=v(on198_unit)*v(vin,vss)
-bon199 on199 vss v=v(on199_unit)*v(vin,vss)
-bon200 on200 vss v=v(on200_unit)*v(vin,vss)
-bon201 on201 vss v=v(on201_unit)*v(vin,vss)
-bon202 on202 vss v=v(on202_unit)*v(vin,vss)
-bon203 on203 vss v=v(on203_unit)*v(vin,vss)
-bon204 on204 vss v=v(on204_unit)*v(vin,vss)
-bon205 on205 vss v=v(on205_unit)*v(vin,vss)
-bon206 on206 vss v=v(on206_unit)*v(vin,vss)
-bon207 on207 vss v=v(on207_unit)*v(vin,vss)
-bon208 on208 vss v=v(on208_unit)*v(vin,vss)
-bon209 on209 vss v=v(on209_unit)*v(vin,vss)
-bon210 on210 vss v=v(on210_unit)*v(vin,vss)
-bon211 on211 vss v=v(on211_unit)*v(vin,vss)
-bon212 on212 vss v=v(on212_unit)*v(vin,vss)
-bon213 on213 vss v=v(on213_unit)*v(vin,vss)
-bon214 on214 vss v=v(on214_unit)*v(vin,vss)
-bon215 on215 vss v=v(on215_unit)*v(vin,vss)
-bon216 on216 vss v=v(on216_unit)*v(vin,vss)
-bon217 on217 vss v=v(on217_unit)*v(vin,vss)
-bon218 on218 vss v=v(on218_unit)*v(vin,vss)
-bon219 on219 vss v=v(on219_unit)*v(vin,vss)
-bon220 on220 vss v=v(on220_unit)*v(vin,vss)
-bon221 on221 vss v=v(on221_unit)*v(vin,vss)
-bon222 on222 vss v=v(on222_unit)*v(vin,vss)
-bon223 on223 vss v=v(on223_unit)*v(vin,vss)
-bon224 on224 vss v=v(on224_unit)*v(vin,vss)
-bon225 on225 vss v=v(on225_unit)*v(vin,vss)
-bon226 on226 vss v=v(on226_unit)*v(vin,vss)
-bon227 on227 vss v=v(on227_unit)*v(vin,vss)
-bon228 on228 vss v=v(on228_unit)*v(vin,vss)
-bon229 on229 vss v=v(on229_unit)*v(vin,vss)
-bon230 on230 vss v=v(on230_unit)*v(vin,vss)
-bon231 on231 vss v=v(on231_unit)*v(vin,vss)
-bon232 on232 vss v=v(on232_unit)*v(vin,vss)
-bon233 on233 vss v=v(on233_unit)*v(vin,vss)
-bon234 on234 vss v=v(on234_unit)*v(vin,vss)
-bon235 on235 vss v=v(on235_unit)*v(vin,vss)
-bon236 on236 vss v=v(on236_unit)*v(vin,vss)
-bon237 on237 vss v=v(on237_unit)*v(vin,vss)
-bon238 on238 vss v=v(on238_unit)*v(vin,vss)
-bon239 on239 vss v=v(on239_unit)*v(vin,vss)
-bon240 on240 vss v=v(on240_unit)*v(vin,vss)
-bon241 on241 vss v=v(on241_unit)*v(vin,vss)
-bon242 on242 vss v=v(on242_unit)*v(vin,vss)
-bon243 on243 vss v=v(on243_unit)*v(vin,vss)
-bon244 on244 vss v=v(on244_unit)*v(vin,vss)
-bon245 on245 vss v=v(on245_unit)*v(vin,vss)
-bon246 on246 vss v=v(on246_unit)*v(vin,vss)
-bon247 on247 vss v=v(on247_unit)*v(vin,vss)
-bon248 on248 vss v=v(on248_unit)*v(vin,vss)
-bon249 on249 vss v=v(on249_unit)*v(vin,vss)
-bon250 on250 vss v=v(on250_unit)*v(vin,vss)
-bon251 on251 vss v=v(on251_unit)*v(vin,vss)
-bon252 on252 vss v=v(on252_unit)*v(vin,vss)
-bon253 on253 vss v=v(on253_unit)*v(vin,vss)
-bon254 on254 vss v=v(on254_unit)*v(vin,vss)
-bon255 on255 vss v=v(on255_unit)*v(vin,vss)
+acode0 [ code0_unit %vd(vin vss) ] %vd(code0 vss) line_level
+acode1 [ code1_unit %vd(vin vss) ] %vd(code1 vss) line_level
+acode2 [ code2_unit %vd(vin vss) ] %vd(code2 vss) line_level
+acode3 [ code3_unit %vd(vin vss) ] %vd(code3 vss) line_level
+acode4 [ code4_unit %vd(vin vss) ] %vd(code4 vss) line_level
+acode5 [ code5_unit %vd(vin vss) ] %vd(code5 vss) line_level
+acode6 [ code6_unit %vd(vin vss) ] %vd(code6 vss) line_level
+acode7 [ code7_unit %vd(vin vss) ] %vd(code7 vss) line_level
+aon0 [ on0_unit %vd(vin vss) ] %vd(on0 vss) line_level
+aon1 [ on1_unit %vd(vin vss) ] %vd(on1 vss) line_level
+aon2 [ on2_unit %vd(vin vss) ] %vd(on2 vss) line_level
+aon3 [ on3_unit %vd(vin vss) ] %vd(on3 vss) line_level
+aon4 [ on4_unit %vd(vin vss) ] %vd(on4 vss) line_level
+aon5 [ on5_unit %vd(vin vss) ] %vd(on5 vss) line_level
+aon6 [ on6_unit %vd(vin vss) ] %vd(on6 vss) line_level
+aon7 [ on7_unit %vd(vin vss) ] %vd(on7 vss) line_level
+aon8 [ on8_unit %vd(vin vss) ] %vd(on8 vss) line_level
+aon9 [ on9_unit %vd(vin vss) ] %vd(on9 vss) line_level
+aon10 [ on10_unit %vd(vin vss) ] %vd(on10 vss) line_level
+aon11 [ on11_unit %vd(vin vss) ] %vd(on11 vss) line_level
+aon12 [ on12_unit %vd(vin vss) ] %vd(on12 vss) line_level
+aon13 [ on13_unit %vd(vin vss) ] %vd(on13 vss) line_level
+aon14 [ on14_unit %vd(vin vss) ] %vd(on14 vss) line_level
+aon15 [ on15_unit %vd(vin vss) ] %vd(on15 vss) line_level
+aon16 [ on16_unit %vd(vin vss) ] %vd(on16 vss) line_level
+aon17 [ on17_unit %vd(vin vss) ] %vd(on17 vss) line_level
+aon18 [ on18_unit %vd(vin vss) ] %vd(on18 vss) line_level
+aon19 [ on19_unit %vd(vin vss) ] %vd(on19 vss) line_level
+aon20 [ on20_unit %vd(vin vss) ] %vd(on20 vss) line_level
+aon21 [ on21_unit %vd(vin vss) ] %vd(on21 vss) line_level
+aon22 [ on22_unit %vd(vin vss) ] %vd(on22 vss) line_level
+aon23 [ on23_unit %vd(vin vss) ] %vd(on23 vss) line_level
+aon24 [ on24_unit %vd(vin vss) ] %vd(on24 vss) line_level
+aon25 [ on25_unit %vd(vin vss) ] %vd(on25 vss) line_level
+aon26 [ on26_unit %vd(vin vss) ] %vd(on26 vss) line_level
+aon27 [ on27_unit %vd(vin vss) ] %vd(on27 vss) line_level
+aon28 [ on28_unit %vd(vin vss) ] %vd(on28 vss) line_level
+aon29 [ on29_unit %vd(vin vss) ] %vd(on29 vss) line_level
+aon30 [ on30_unit %vd(vin vss) ] %vd(on30 vss) line_level
+aon31 [ on31_unit %vd(vin vss) ] %vd(on31 vss) line_level
+aon32 [ on32_unit %vd(vin vss) ] %vd(on32 vss) line_level
+aon33 [ on33_unit %vd(vin vss) ] %vd(on33 vss) line_level
+aon34 [ on34_unit %vd(vin vss) ] %vd(on34 vss) line_level
+aon35 [ on35_unit %vd(vin vss) ] %vd(on35 vss) line_level
+aon36 [ on36_unit %vd(vin vss) ] %vd(on36 vss) line_level
+aon37 [ on37_unit %vd(vin vss) ] %vd(on37 vss) line_level
+aon38 [ on38_unit %vd(vin vss) ] %vd(on38 vss) line_level
+aon39 [ on39_unit %vd(vin vss) ] %vd(on39 vss) line_level
+aon40 [ on40_unit %vd(vin vss) ] %vd(on40 vss) line_level
+aon41 [ on41_unit %vd(vin vss) ] %vd(on41 vss) line_level
+aon42 [ on42_unit %vd(vin vss) ] %vd(on42 vss) line_level
+aon43 [ on43_unit %vd(vin vss) ] %vd(on43 vss) line_level
+aon44 [ on44_unit %vd(vin vss) ] %vd(on44 vss) line_level
+aon45 [ on45_unit %vd(vin vss) ] %vd(on45 vss) line_level
+aon46 [ on46_unit %vd(vin vss) ] %vd(on46 vss) line_level
+aon47 [ on47_unit %vd(vin vss) ] %vd(on47 vss) line_level
+aon48 [ on48_unit %vd(vin vss) ] %vd(on48 vss) line_level
+aon49 [ on49_unit %vd(vin vss) ] %vd(on49 vss) line_level
+aon50 [ on50_unit %vd(vin vss) ] %vd(on50 vss) line_level
+aon51 [ on51_unit %vd(vin vss) ] %vd(on51 vss) line_level
+aon52 [ on52_unit %vd(vin vss) ] %vd(on52 vss) line_level
+aon53 [ on53_unit %vd(vin vss) ] %vd(on53 vss) line_level
+aon54 [ on54_unit %vd(vin vss) ] %vd(on54 vss) line_level
+aon55 [ on55_unit %vd(vin vss) ] %vd(on55 vss) line_level
+aon56 [ on56_unit %vd(vin vss) ] %vd(on56 vss) line_level
+aon57 [ on57_unit %vd(vin vss) ] %vd(on57 vss) line_level
+aon58 [ on58_unit %vd(vin vss) ] %vd(on58 vss) line_level
+aon59 [ on59_unit %vd(vin vss) ] %vd(on59 vss) line_level
+aon60 [ on60_unit %vd(vin vss) ] %vd(on60 vss) line_level
+aon61 [ on61_unit %vd(vin vss) ] %vd(on61 vss) line_level
+aon62 [ on62_unit %vd(vin vss) ] %vd(on62 vss) line_level
+aon63 [ on63_unit %vd(vin vss) ] %vd(on63 vss) line_level
+aon64 [ on64_unit %vd(vin vss) ] %vd(on64 vss) line_level
+aon65 [ on65_unit %vd(vin vss) ] %vd(on65 vss) line_level
+aon66 [ on66_unit %vd(vin vss) ] %vd(on66 vss) line_level
+aon67 [ on67_unit %vd(vin vss) ] %vd(on67 vss) line_level
+aon68 [ on68_unit %vd(vin vss) ] %vd(on68 vss) line_level
+aon69 [ on69_unit %vd(vin vss) ] %vd(on69 vss) line_level
+aon70 [ on70_unit %vd(vin vss) ] %vd(on70 vss) line_level
+aon71 [ on71_unit %vd(vin vss) ] %vd(on71 vss) line_level
+aon72 [ on72_unit %vd(vin vss) ] %vd(on72 vss) line_level
+aon73 [ on73_unit %vd(vin vss) ] %vd(on73 vss) line_level
+aon74 [ on74_unit %vd(vin vss) ] %vd(on74 vss) line_level
+aon75 [ on75_unit %vd(vin vss) ] %vd(on75 vss) line_level
+aon76 [ on76_unit %vd(vin vss) ] %vd(on76 vss) line_level
+aon77 [ on77_unit %vd(vin vss) ] %vd(on77 vss) line_level
+aon78 [ on78_unit %vd(vin vss) ] %vd(on78 vss) line_level
+aon79 [ on79_unit %vd(vin vss) ] %vd(on79 vss) line_level
+aon80 [ on80_unit %vd(vin vss) ] %vd(on80 vss) line_level
+aon81 [ on81_unit %vd(vin vss) ] %vd(on81 vss) line_level
+aon82 [ on82_unit %vd(vin vss) ] %vd(on82 vss) line_level
+aon83 [ on83_unit %vd(vin vss) ] %vd(on83 vss) line_level
+aon84 [ on84_unit %vd(vin vss) ] %vd(on84 vss) line_level
+aon85 [ on85_unit %vd(vin vss) ] %vd(on85 vss) line_level
+aon86 [ on86_unit %vd(vin vss) ] %vd(on86 vss) line_level
+aon87 [ on87_unit %vd(vin vss) ] %vd(on87 vss) line_level
+aon88 [ on88_unit %vd(vin vss) ] %vd(on88 vss) line_level
+aon89 [ on89_unit %vd(vin vss) ] %vd(on89 vss) line_level
+aon90 [ on90_unit %vd(vin vss) ] %vd(on90 vss) line_level
+aon91 [ on91_unit %vd(vin vss) ] %vd(on91 vss) line_level
+aon92 [ on92_unit %vd(vin vss) ] %vd(on92 vss) line_level
+aon93 [ on93_unit %vd(vin vss) ] %vd(on93 vss) line_level
+aon94 [ on94_unit %vd(vin vss) ] %vd(on94 vss) line_level
+aon95 [ on95_unit %vd(vin vss) ] %vd(on95 vss) line_level
+aon96 [ on96_unit %vd(vin vss) ] %vd(on96 vss) line_level
+aon97 [ on97_unit %vd(vin vss) ] %vd(on97 vss) line_level
+aon98 [ on98_unit %vd(vin vss) ] %vd(on98 vss) line_level
+aon99 [ on99_unit %vd(vin vss) ] %vd(on99 vss) line_level
+aon100 [ on100_unit %vd(vin vss) ] %vd(on100 vss) line_level
+aon101 [ on101_unit %vd(vin vss) ] %vd(on101 vss) line_level
+aon102 [ on102_unit %vd(vin vss) ] %vd(on102 vss) line_level
+aon103 [ on103_unit %vd(vin vss) ] %vd(on103 vss) line_level
+aon104 [ on104_unit %vd(vin vss) ] %vd(on104 vss) line_level
+aon105 [ on105_unit %vd(vin vss) ] %vd(on105 vss) line_level
+aon106 [ on106_unit %vd(vin vss) ] %vd(on106 vss) line_level
+aon107 [ on107_unit %vd(vin vss) ] %vd(on107 vss) line_level
+aon108 [ on108_unit %vd(vin vss) ] %vd(on108 vss) line_level
+aon109 [ on109_unit %vd(vin vss) ] %vd(on109 vss) line_level
+aon110 [ on110_unit %vd(vin vss) ] %vd(on110 vss) line_level
+aon111 [ on111_unit %vd(vin vss) ] %vd(on111 vss) line_level
+aon112 [ on112_unit %vd(vin vss) ] %vd(on112 vss) line_level
+aon113 [ on113_unit %vd(vin vss) ] %vd(on113 vss) line_level
+aon114 [ on114_unit %vd(vin vss) ] %vd(on114 vss) line_level
+aon115 [ on115_unit %vd(vin vss) ] %vd(on115 vss) line_level
+aon116 [ on116_unit %vd(vin vss) ] %vd(on116 vss) line_level
+aon117 [ on117_unit %vd(vin vss) ] %vd(on117 vss) line_level
+aon118 [ on118_unit %vd(vin vss) ] %vd(on118 vss) line_level
+aon119 [ on119_unit %vd(vin vss) ] %vd(on119 vss) line_level
+aon120 [ on120_unit %vd(vin vss) ] %vd(on120 vss) line_level
+aon121 [ on121_unit %vd(vin vss) ] %vd(on121 vss) line_level
+aon122 [ on122_unit %vd(vin vss) ] %vd(on122 vss) line_level
+aon123 [ on123_unit %vd(vin vss) ] %vd(on123 vss) line_level
+aon124 [ on124_unit %vd(vin vss) ] %vd(on124 vss) line_level
+aon125 [ on125_unit %vd(vin vss) ] %vd(on125 vss) line_level
+aon126 [ on126_unit %vd(vin vss) ] %vd(on126 vss) line_level
+aon127 [ on127_unit %vd(vin vss) ] %vd(on127 vss) line_level
+aon128 [ on128_unit %vd(vin vss) ] %vd(on128 vss) line_level
+aon129 [ on129_unit %vd(vin vss) ] %vd(on129 vss) line_level
+aon130 [ on130_unit %vd(vin vss) ] %vd(on130 vss) line_level
+aon131 [ on131_unit %vd(vin vss) ] %vd(on131 vss) line_level
+aon132 [ on132_unit %vd(vin vss) ] %vd(on132 vss) line_level
+aon133 [ on133_unit %vd(vin vss) ] %vd(on133 vss) line_level
+aon134 [ on134_unit %vd(vin vss) ] %vd(on134 vss) line_level
+aon135 [ on135_unit %vd(vin vss) ] %vd(on135 vss) line_level
+aon136 [ on136_unit %vd(vin vss) ] %vd(on136 vss) line_level
+aon137 [ on137_unit %vd(vin vss) ] %vd(on137 vss) line_level
+aon138 [ on138_unit %vd(vin vss) ] %vd(on138 vss) line_level
+aon139 [ on139_unit %vd(vin vss) ] %vd(on139 vss) line_level
+aon140 [ on140_unit %vd(vin vss) ] %vd(on140 vss) line_level
+aon141 [ on141_unit %vd(vin vss) ] %vd(on141 vss) line_level
+aon142 [ on142_unit %vd(vin vss) ] %vd(on142 vss) line_level
+aon143 [ on143_unit %vd(vin vss) ] %vd(on143 vss) line_level
+aon144 [ on144_unit %vd(vin vss) ] %vd(on144 vss) line_level
+aon145 [ on145_unit %vd(vin vss) ] %vd(on145 vss) line_level
+aon146 [ on146_unit %vd(vin vss) ] %vd(on146 vss) line_level
+aon147 [ on147_unit %vd(vin vss) ] %vd(on147 vss) line_level
+aon148 [ on148_unit %vd(vin vss) ] %vd(on148 vss) line_level
+aon149 [ on149_unit %vd(vin vss) ] %vd(on149 vss) line_level
+aon150 [ on150_unit %vd(vin vss) ] %vd(on150 vss) line_level
+aon151 [ on151_unit %vd(vin vss) ] %vd(on151 vss) line_level
+aon152 [ on152_unit %vd(vin vss) ] %vd(on152 vss) line_level
+aon153 [ on153_unit %vd(vin vss) ] %vd(on153 vss) line_level
+aon154 [ on154_unit %vd(vin vss) ] %vd(on154 vss) line_level
+aon155 [ on155_unit %vd(vin vss) ] %vd(on155 vss) line_level
+aon156 [ on156_unit %vd(vin vss) ] %vd(on156 vss) line_level
+aon157 [ on157_unit %vd(vin vss) ] %vd(on157 vss) line_level
+aon158 [ on158_unit %vd(vin vss) ] %vd(on158 vss) line_level
+aon159 [ on159_unit %vd(vin vss) ] %vd(on159 vss) line_level
+aon160 [ on160_unit %vd(vin vss) ] %vd(on160 vss) line_level
+aon161 [ on161_unit %vd(vin vss) ] %vd(on161 vss) line_level
+aon162 [ on162_unit %vd(vin vss) ] %vd(on162 vss) line_level
+aon163 [ on163_unit %vd(vin vss) ] %vd(on163 vss) line_level
+aon164 [ on164_unit %vd(vin vss) ] %vd(on164 vss) line_level
+aon165 [ on165_unit %vd(vin vss) ] %vd(on165 vss) line_level
+aon166 [ on166_unit %vd(vin vss) ] %vd(on166 vss) line_level
+aon167 [ on167_unit %vd(vin vss) ] %vd(on167 vss) line_level
+aon168 [ on168_unit %vd(vin vss) ] %vd(on168 vss) line_level
+aon169 [ on169_unit %vd(vin vss) ] %vd(on169 vss) line_level
+aon170 [ on170_unit %vd(vin vss) ] %vd(on170 vss) line_level
+aon171 [ on171_unit %vd(vin vss) ] %vd(on171 vss) line_level
+aon172 [ on172_unit %vd(vin vss) ] %vd(on172 vss) line_level
+aon173 [ on173_unit %vd(vin vss) ] %vd(on173 vss) line_level
+aon174 [ on174_unit %vd(vin vss) ] %vd(on174 vss) line_level
+aon175 [ on175_unit %vd(vin vss) ] %vd(on175 vss) line_level
+aon176 [ on176_unit %vd(vin vss) ] %vd(on176 vss) line_level
+aon177 [ on177_unit %vd(vin vss) ] %vd(on177 vss) line_level
+aon178 [ on178_unit %vd(vin vss) ] %vd(on178 vss) line_level
+aon179 [ on179_unit %vd(vin vss) ] %vd(on179 vss) line_level
+aon180 [ on180_unit %vd(vin vss) ] %vd(on180 vss) line_level
+aon181 [ on181_unit %vd(vin vss) ] %vd(on181 vss) line_level
+aon182 [ on182_unit %vd(vin vss) ] %vd(on182 vss) line_level
+aon183 [ on183_unit %vd(vin vss) ] %vd(on183 vss) line_level
+aon184 [ on184_unit %vd(vin vss) ] %vd(on184 vss) line_level
+aon185 [ on185_unit %vd(vin vss) ] %vd(on185 vss) line_level
+aon186 [ on186_unit %vd(vin vss) ] %vd(on186 vss) line_level
+aon187 [ on187_unit %vd(vin vss) ] %vd(on187 vss) line_level
+aon188 [ on188_unit %vd(vin vss) ] %vd(on188 vss) line_level
+aon189 [ on189_unit %vd(vin vss) ] %vd(on189 vss) line_level
+aon190 [ on190_unit %vd(vin vss) ] %vd(on190 vss) line_level
+aon191 [ on191_unit %vd(vin vss) ] %vd(on191 vss) line_level
+aon192 [ on192_unit %vd(vin vss) ] %vd(on192 vss) line_level
+aon193 [ on193_unit %vd(vin vss) ] %vd(on193 vss) line_level
+aon194 [ on194_unit %vd(vin vss) ] %vd(on194 vss) line_level
+aon195 [ on195_unit %vd(vin vss) ] %vd(on195 vss) line_level
+aon196 [ on196_unit %vd(vin vss) ] %vd(on196 vss) line_level
+aon197 [ on197_unit %vd(vin vss) ] %vd(on197 vss) line_level
+aon198 [ on198_unit %vd(vin vss) ] %vd(on198 vss) line_level
+aon199 [ on199_unit %vd(vin vss) ] %vd(on199 vss) line_level
+aon200 [ on200_unit %vd(vin vss) ] %vd(on200 vss) line_level
+aon201 [ on201_unit %vd(vin vss) ] %vd(on201 vss) line_level
+aon202 [ on202_unit %vd(vin vss) ] %vd(on202 vss) line_level
+aon203 [ on203_unit %vd(vin vss) ] %vd(on203 vss) line_level
+aon204 [ on204_unit %vd(vin vss) ] %vd(on204 vss) line_level
+aon205 [ on205_unit %vd(vin vss) ] %vd(on205 vss) line_level
+aon206 [ on206_unit %vd(vin vss) ] %vd(on206 vss) line_level
+aon207 [ on207_unit %vd(vin vss) ] %vd(on207 vss) line_level
+aon208 [ on208_unit %vd(vin vss) ] %vd(on208 vss) line_level
+aon209 [ on209_unit %vd(vin vss) ] %vd(on209 vss) line_level
+aon210 [ on210_unit %vd(vin vss) ] %vd(on210 vss) line_level
+aon211 [ on211_unit %vd(vin vss) ] %vd(on211 vss) line_level
+aon212 [ on212_unit %vd(vin vss) ] %vd(on212 vss) line_level
+aon213 [ on213_unit %vd(vin vss) ] %vd(on213 vss) line_level
+aon214 [ on214_unit %vd(vin vss) ] %vd(on214 vss) line_level
+aon215 [ on215_unit %vd(vin vss) ] %vd(on215 vss) line_level
+aon216 [ on216_unit %vd(vin vss) ] %vd(on216 vss) line_level
+aon217 [ on217_unit %vd(vin vss) ] %vd(on217 vss) line_level
+aon218 [ on218_unit %vd(vin vss) ] %vd(on218 vss) line_level
+aon219 [ on219_unit %vd(vin vss) ] %vd(on219 vss) line_level
+aon220 [ on220_unit %vd(vin vss) ] %vd(on220 vss) line_level
+aon221 [ on221_unit %vd(vin vss) ] %vd(on221 vss) line_level
+aon222 [ on222_unit %vd(vin vss) ] %vd(on222 vss) line_level
+aon223 [ on223_unit %vd(vin vss) ] %vd(on223 vss) line_level
+aon224 [ on224_unit %vd(vin vss) ] %vd(on224 vss) line_level
+aon225 [ on225_unit %vd(vin vss) ] %vd(on225 vss) line_level
+aon226 [ on226_unit %vd(vin vss) ] %vd(on226 vss) line_level
+aon227 [ on227_unit %vd(vin vss) ] %vd(on227 vss) line_level
+aon228 [ on228_unit %vd(vin vss) ] %vd(on228 vss) line_level
+aon229 [ on229_unit %vd(vin vss) ] %vd(on229 vss) line_level
+aon230 [ on230_unit %vd(vin vss) ] %vd(on230 vss) line_level
+aon231 [ on231_unit %vd(vin vss) ] %vd(on231 vss) line_level
+aon232 [ on232_unit %vd(vin vss) ] %vd(on232 vss) line_level
+aon233 [ on233_unit %vd(vin vss) ] %vd(on233 vss) line_level
+aon234 [ on234_unit %vd(vin vss) ] %vd(on234 vss) line_level
+aon235 [ on235_unit %vd(vin vss) ] %vd(on235 vss) line_level
+aon236 [ on236_unit %vd(vin vss) ] %vd(on236 vss) line_level
+aon237 [ on237_unit %vd(vin vss) ] %vd(on237 vss) line_level
+aon238 [ on238_unit %vd(vin vss) ] %vd(on238 vss) line_level
+aon239 [ on239_unit %vd(vin vss) ] %vd(on239 vss) line_level
+aon240 [ on240_unit %vd(vin vss) ] %vd(on240 vss) line_level
+aon241 [ on241_unit %vd(vin vss) ] %vd(on241 vss) line_level
+aon242 [ on242_unit %vd(vin vss) ] %vd(on242 vss) line_level
+aon243 [ on243_unit %vd(vin vss) ] %vd(on243 vss) line_level
+aon244 [ on244_unit %vd(vin vss) ] %vd(on244 vss) line_level
+aon245 [ on245_unit %vd(vin vss) ] %vd(on245 vss) line_level
+aon246 [ on246_unit %vd(vin vss) ] %vd(on246 vss) line_level
+aon247 [ on247_unit %vd(vin vss) ] %vd(on247 vss) line_level
+aon248 [ on248_unit %vd(vin vss) ] %vd(on248 vss) line_level
+aon249 [ on249_unit %vd(vin vss) ] %vd(on249 vss) line_level
+aon250 [ on250_unit %vd(vin vss) ] %vd(on250 vss) line_level
+aon251 [ on251_unit %vd(vin vss) ] %vd(on251 vss) line_level
+aon252 [ on252_unit %vd(vin vss) ] %vd(on252 vss) line_level
+aon253 [ on253_unit %vd(vin vss) ] %vd(on253 vss) line_level
+aon254 [ on254_unit %vd(vin vss) ] %vd(on254 vss) line_level
+aon255 [ on255_unit %vd(vin vss) ] %vd(on255 vss) line_level
 
 .ends ldo_logic

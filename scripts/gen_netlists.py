@@ -55,8 +55,8 @@ def pass_array():
 
 
 def level_shifters():
-    """One B source per output line, scaling its bridge's unit swing to VIN."""
-    return [[f"b{line}", line, "vss", f"v=v({line}_unit)*v(vin,vss)"] for line in CODE + ON]
+    """One XSPICE multiplier per output line, scaling its bridge's unit swing to VIN."""
+    return [[f"a{line}", "[", f"{line}_unit", "%vd(vin", "vss)", "]", f"%vd({line}", "vss)", "line_level"] for line in CODE + ON]
 
 
 def owned_statements():
