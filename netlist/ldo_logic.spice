@@ -71,10 +71,11 @@ acosim [ clk_d rst_n_d above_d below_d preset7_d preset6_d preset5_d preset4_d p
 * swing with the cell's edges into one inverter input and its wire (about 5 fF:
 * 64 ps rising and 51 ps falling from 20 to 80 %, so 100 ps and 85 ps end to
 * end), multiplied by VIN, so the levels follow VIN through a supply step. The
-* stage is ideal, and the logic's switching current is not drawn from VIN. The
-* XSPICE multiplier took 10 % less CPU time than a B source per line. The lines
-* are split over several dac_bridges because ngspice 45 fails while reading the
-* deck ("realloc: can't allocate") with one instance of this width.
+* stage is ideal, and the logic's switching current is not drawn from VIN. A B
+* source per line in place of the XSPICE multiplier cost about 5 % more CPU
+* time in a hold run. The lines are split over several dac_bridges because
+* ngspice 45 fails while reading the deck ("realloc: can't allocate") with one
+* instance of this width.
 adac_code [ code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d ] [ code7_unit
 + code6_unit code5_unit code4_unit code3_unit code2_unit code1_unit code0_unit ] logic_out
 adac_bank7 [ on255_d on254_d on253_d on252_d on251_d on250_d on249_d on248_d on247_d on246_d on245_d
