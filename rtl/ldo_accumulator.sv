@@ -1,12 +1,10 @@
 // The accumulator turns the window comparators' decisions into the pass array's
-// thermometer code. On every falling edge of clk it steps the code up on `below`
-// alone, down on `above` alone and holds otherwise, saturating at 0 and 255.
-// The code and unit_on load together from the same next code, so a decision
-// reaches the array half a cycle after the comparators make it. A low rst_n
-// clears the code to 0 at once, and after its release the code loads PRESET on
-// two falling edges before it starts to count. The code and thermometer
-// registers are clocked through a clock gate that opens only for those loads
-// and for a step, so a holding code draws no clock power in them.
+// thermometer code, moving on each falling edge of clk: up on `below` alone,
+// down on `above` alone, and holding otherwise. It steps by one unit until
+// three equal decisions come in a row, and from then on by a sixteenth of the
+// code, clipped at 0 and 255. The code and unit_on load together from the same
+// next code behind a clock gate that opens only for a change or a PRESET load,
+// and a low rst_n clears the code at once and loads PRESET after its release.
 
 `timescale 1ns / 1ps
 
@@ -20,12 +18,32 @@ module ldo_accumulator (
     output logic [255:0] unit_on
 );
 
-    logic [1:0]   release_sync;
-    logic         counting;
-    logic [7:0]   next_code;
-    logic [255:1] lines;
-    logic         load;
-    logic         gated_clk;
+    // Fast steps
+    // The third equal decision in a row and every one after it step by
+    // (code + 1) >> FAST_SHIFT units, at least one.
+    localparam int FAST_RUN = 3;
+    localparam int FAST_SHIFT = 4;
+    localparam int RUN_BITS = $clog2(FAST_RUN + 1);
+    localparam int STEP_BITS = 9 - FAST_SHIFT;
+
+    logic [1:0]           release_sync;
+    logic                 counting;
+    logic                 up;
+    logic                 down;
+    logic [RUN_BITS-1:0]  run;
+    logic [RUN_BITS-1:0]  next_run;
+    logic                 rising;
+    logic [8:0]           code_plus_one;
+    logic [STEP_BITS-1:0] fast_step;
+    logic [STEP_BITS-1:0] step;
+    logic [8:0]           raised;
+    logic [8:0]           lowered;
+    logic [7:0]           code_up;
+    logic [7:0]           code_down;
+    logic [7:0]           next_code;
+    logic [255:1]         lines;
+    logic                 load;
+    logic                 gated_clk;
 
     // Reset release synchroniser
     // Both flops clear at once from the raw rst_n and release on our own
@@ -43,14 +61,61 @@ module ldo_accumulator (
 
     assign counting = release_sync[1];
 
+    // Decision
+    assign up = below && !above;
+    assign down = above && !below;
+
+    // Run of equal decisions
+    always_comb begin
+        if (!counting || !(up || down))
+            next_run = '0;
+        else if (run != '0 && up == rising)
+            next_run = (run == RUN_BITS'(FAST_RUN)) ? run : run + 1'b1;
+        else
+            next_run = RUN_BITS'(1);
+    end
+
+    // The run and its direction sit on the free clock, not behind the register
+    // gate. A hold leaves the code alone and so closes that gate, yet it must
+    // still clear the run, or the first decision after a long hold would take a
+    // fast step.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            run <= '0;
+            rising <= 1'b0;
+        end else begin
+            run <= next_run;
+            if (counting && (up || down))
+                rising <= up;
+        end
+    end
+
+    // Step size
+    assign code_plus_one = {1'b0, code} + 9'd1;
+    assign fast_step = code_plus_one[8:FAST_SHIFT];
+
+    always_comb begin
+        if (next_run == RUN_BITS'(FAST_RUN) && fast_step != '0)
+            step = fast_step;
+        else
+            step = STEP_BITS'(1);
+    end
+
     // Next code
+    // The sum and the difference carry a ninth bit, so a step past either end
+    // shows as a carry or a borrow and clips instead of wrapping.
+    assign raised = {1'b0, code} + 9'(step);
+    assign lowered = {1'b0, code} - 9'(step);
+    assign code_up = raised[8] ? 8'd255 : raised[7:0];
+    assign code_down = lowered[8] ? 8'd0 : lowered[7:0];
+
     always_comb begin
         if (!counting)
             next_code = preset;
-        else if (below && !above && code != 8'd255)
-            next_code = code + 8'd1;
-        else if (above && !below && code != 8'd0)
-            next_code = code - 8'd1;
+        else if (up)
+            next_code = code_up;
+        else if (down)
+            next_code = code_down;
         else
             next_code = code;
     end

@@ -22,6 +22,7 @@ module tb_reset;
     logic [7:0]   mixed_code;
     logic [255:1] mixed_lines;
     logic [1:0]   mixed_sync;
+    logic         mixed_rising;
 
     logic [7:0] presets[6] = '{8'd127, 8'd128, 8'd0, 8'd255, 8'd16, 8'd85};
 
@@ -115,6 +116,8 @@ module tb_reset;
         @(posedge clk);
         #200 rst_n = 1'b0;
         #0.001 expect_code(0, "asynchronous clear while running");
+        if (dut.run !== '0)
+            fail("run not cleared at once");
         preset = value;
         repeat (2) falling_edge();
         expect_code(0, "reset held");
@@ -126,8 +129,9 @@ module tb_reset;
     //   mode 2  same instant, flops see reset
     //   mode 3  1 ps after the edge
     // With inject set, the flops are overwritten right after that edge with
-    // a mixed code and a first synchroniser flop that resolved either way, as
-    // a marginal release can leave them on silicon.
+    // a mixed code, a full run in the held direction and a first synchroniser
+    // flop that resolved either way, as a marginal release can leave them on
+    // silicon.
     task automatic release_near_edge(input logic [7:0] value, input logic up,
                                      input int mode, input logic inject,
                                      input logic resolved_high);
@@ -160,13 +164,18 @@ module tb_reset;
             mixed_code = (code ^ value) | 8'h81;
             mixed_lines = 255'(~thermometer(mixed_code) >> 1);
             mixed_sync = {1'b0, resolved_high};
+            mixed_rising = up;
             force dut.code = mixed_code;
             force dut.lines = mixed_lines;
             force dut.release_sync = mixed_sync;
+            force dut.run = '1;
+            force dut.rising = mixed_rising;
             #0.001;
             release dut.code;
             release dut.lines;
             release dut.release_sync;
+            release dut.run;
+            release dut.rising;
             loads_expected = resolved_high ? 1 : 2;
         end else begin
             #1;
