@@ -120,11 +120,16 @@ if {$corner eq "fast"} {
 
 # Own current
 # Activities are in transitions per clock period at 1 MHz. Every input is
-# static in both cases: a hold has above and below low and a step has below
-# high. The clock gate's enable is low through a hold and high through every
-# cycle of a step. In a step the code counts up by one a cycle, so code bit k
-# toggles once every 2^k cycles and exactly one of the 255 thermometer flops
-# toggles a cycle. Everything else is propagated from these by the timer.
+# static, and every register holds its state unless it is set below. That
+# leaves the synchroniser, the run of decisions and its direction still, with
+# the run's clock gate closed, as a hold or a long run keeps them. A hold has
+# above and below low and the register clock gate closed. A step counts the
+# code up by one a cycle with that gate open, so code bit k toggles once every
+# 2^k cycles and exactly one of the 255 thermometer flops toggles a cycle. A
+# fast step moves 16 lines every cycle, the largest step of the rule, with the
+# code's upper four bits counting and the lower four still. No code sequence
+# keeps that up for long, so it bounds the current of a fast acquisition.
+# Everything else is propagated from these by the timer.
 proc supply_ua {power} {
     return [expr {$power / $::vdd * 1e6}]
 }
@@ -142,10 +147,28 @@ proc register_q {port} {
     return [get_pins -of_objects [lindex $registers 0] -filter "direction == output"]
 }
 
-proc set_workload {stepping} {
-    set gates [get_cells -hierarchical -filter "ref_name =~ sky130_fd_sc_hd__dlclkp*"]
-    if {[llength $gates] != 1} {
-        error "expected one register clock gate, found [llength $gates]"
+proc set_workload {workload} {
+    switch $workload {
+        hold      { set stepping 0; set counted_bits {}; set lines_moved 0 }
+        step      { set stepping 1; set counted_bits {0 1 2 3 4 5 6 7}; set lines_moved 1 }
+        fast_step { set stepping 1; set counted_bits {4 5 6 7}; set lines_moved 16 }
+        default   { error "unknown workload $workload" }
+    }
+
+    foreach purpose {register run} {
+        set gate($purpose) {}
+    }
+    foreach cell [get_cells -hierarchical -filter "ref_name =~ sky130_fd_sc_hd__dlclkp*"] {
+        if {![regexp {^(register|run)_gate\.} [get_full_name $cell] -> purpose]
+            || $gate($purpose) ne {}} {
+            error "unexpected clock gate [get_full_name $cell]"
+        }
+        set gate($purpose) $cell
+    }
+    foreach purpose {register run} {
+        if {$gate($purpose) eq {}} {
+            error "no $purpose clock gate"
+        }
     }
 
     # The default also seeds the tie cells, which would otherwise toggle.
@@ -154,16 +177,23 @@ proc set_workload {stepping} {
     set_power_activity -input_ports [get_ports rst_n] -activity 0 -duty 1
     set_power_activity -input_ports [get_ports above] -activity 0 -duty 0
     set_power_activity -input_ports [get_ports below] -activity 0 -duty $stepping
-    set_power_activity -pins [get_pins -of_objects $gates -filter "name == GATE"] \
+    set_power_activity -pins [get_pins -of_objects $gate(register) -filter "name == GATE"] \
         -activity 0 -duty $stepping
+    set_power_activity -pins [get_pins -of_objects $gate(run) -filter "name == GATE"] \
+        -activity 0 -duty 0
 
-    for {set bit 0} {$bit < 8} {incr bit} {
+    foreach register $::register_names {
+        set_power_activity -pins [get_pins -of_objects [get_cells $register] \
+            -filter "direction == output"] -activity 0 -duty 0.5
+    }
+    set lowest [lindex $counted_bits 0]
+    foreach bit $counted_bits {
         set_power_activity -pins [register_q [get_ports "code\[$bit\]"]] \
-            -activity [expr {$stepping ? pow(2, -$bit) : 0}] -duty 0.5
+            -activity [expr {pow(2, $lowest - $bit)}] -duty 0.5
     }
     for {set line 1} {$line < 256} {incr line} {
         set_power_activity -pins [register_q [get_ports "unit_on\[$line\]"]] \
-            -activity [expr {$stepping ? 1.0 / 255 : 0}] -duty 0.5
+            -activity [expr {$lines_moved / 255.0}] -duty 0.5
     }
 }
 
@@ -172,14 +202,16 @@ if {$corner eq "typical"} {
     foreach register [all_registers -cells] {
         lappend register_names [get_full_name $register]
     }
-    set_workload 0
+    set_workload hold
     report_power
     lassign [sta::design_power [sta::cmd_scene]] internal switching leakage total
     puts "logic_leakage_ua = [format %.3g [supply_ua $leakage]]"
     puts "logic_hold_ua = [format %.3f [supply_ua $total]]"
 
-    set_workload 1
-    report_power
-    lassign [sta::design_power [sta::cmd_scene]] internal switching leakage total
-    puts "logic_step_ua = [format %.3f [supply_ua $total]]"
+    foreach workload {step fast_step} {
+        set_workload $workload
+        report_power
+        lassign [sta::design_power [sta::cmd_scene]] internal switching leakage total
+        puts "logic_${workload}_ua = [format %.3f [supply_ua $total]]"
+    }
 }

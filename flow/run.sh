@@ -84,5 +84,6 @@ echo "route_violations = $violations"
 figure logic_leakage_ua typical
 figure logic_hold_ua typical
 figure logic_step_ua typical
+figure logic_fast_step_ua typical
 
 exit $status

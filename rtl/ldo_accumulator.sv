@@ -1,10 +1,10 @@
-// The accumulator turns the window comparators' decisions into the pass array's
-// thermometer code, moving on each falling edge of clk: up on `below` alone,
-// down on `above` alone, and holding otherwise. It steps by one unit until
-// three equal decisions come in a row, and from then on by a sixteenth of the
-// code, clipped at 0 and 255. The code and unit_on load together from the same
-// next code behind a clock gate that opens only for a change or a PRESET load,
-// and a low rst_n clears the code at once and loads PRESET after its release.
+// The accumulator turns the window comparators' decisions into the pass
+// array's thermometer code. On each falling edge of clk it steps up on `below`
+// alone, down on `above` alone and holds otherwise, by one unit at first and
+// by a sixteenth of the code from the third equal decision in a row, clipped
+// at 0 and 255. The code and unit_on load together from the same next code
+// behind a clock gate that opens only for a change or a PRESET load. A low
+// rst_n clears the code at once, and PRESET loads after its release.
 
 `timescale 1ns / 1ps
 
@@ -33,6 +33,9 @@ module ldo_accumulator (
     logic [RUN_BITS-1:0]  run;
     logic [RUN_BITS-1:0]  next_run;
     logic                 rising;
+    logic                 next_rising;
+    logic                 run_change;
+    logic                 run_clk;
     logic [8:0]           code_plus_one;
     logic [STEP_BITS-1:0] fast_step;
     logic [STEP_BITS-1:0] step;
@@ -67,26 +70,38 @@ module ldo_accumulator (
 
     // Run of equal decisions
     always_comb begin
-        if (!counting || !(up || down))
+        next_rising = rising;
+        if (!counting || !(up || down)) begin
             next_run = '0;
-        else if (run != '0 && up == rising)
-            next_run = (run == RUN_BITS'(FAST_RUN)) ? run : run + 1'b1;
-        else
-            next_run = RUN_BITS'(1);
+        end else begin
+            next_rising = up;
+            if (run != '0 && up == rising)
+                next_run = (run == RUN_BITS'(FAST_RUN)) ? run : run + 1'b1;
+            else
+                next_run = RUN_BITS'(1);
+        end
     end
 
-    // The run and its direction sit on the free clock, not behind the register
-    // gate. A hold leaves the code alone and so closes that gate, yet it must
-    // still clear the run, or the first decision after a long hold would take a
-    // fast step.
-    always_ff @(negedge clk or negedge rst_n) begin
+    // Run clock gate
+    // The run and its direction have a gate of their own that opens whenever
+    // they change. They cannot sit behind the register gate, because a hold
+    // closes that gate and must still clear the run, or the first decision
+    // after a long hold would take a fast step.
+    assign run_change = next_run != run || next_rising != rising;
+
+    ldo_clock_gate run_gate (
+        .clk       (!clk),
+        .enable    (run_change),
+        .gated_clk (run_clk)
+    );
+
+    always_ff @(posedge run_clk or negedge rst_n) begin
         if (!rst_n) begin
             run <= '0;
             rising <= 1'b0;
         end else begin
             run <= next_run;
-            if (counting && (up || down))
-                rising <= up;
+            rising <= next_rising;
         end
     end
 
@@ -123,8 +138,10 @@ module ldo_accumulator (
     // Register clock gate
     // The gate also stays open while PRESET is selected, even when PRESET
     // equals the code, because a marginal release can leave the thermometer
-    // lines out of step with the code and only a load mends them.
-    assign load = !counting || next_code != code;
+    // lines out of step with the code and only a load mends them. A step is
+    // at least one unit, so the code changes whenever it is not already at the
+    // end it is stepping towards.
+    assign load = !counting || (up && code != 8'd255) || (down && code != 8'd0);
 
     ldo_clock_gate register_gate (
         .clk       (!clk),

@@ -34,6 +34,10 @@ module tb_accumulator;
     int largest_step = 0;
     int register_edges = 0;
     int previous_register_edges = 0;
+    int run_edges = 0;
+    int previous_run_edges = 0;
+    int previous_model_run = 0;
+    int previous_model_direction = 0;
     logic model_counting = 1'b0;
     logic [255:0] previous_lines;
     int previous_code;
@@ -119,14 +123,20 @@ module tb_accumulator;
     always @(posedge dut.gated_clk)
         register_edges++;
 
+    // and those that reach the run and its direction
+    always @(posedge dut.run_clk)
+        run_edges++;
+
     // Checks after every falling edge
     always @(negedge clk) begin
         int moved;
         int clocked;
+        int run_clocked;
         #1;
         checked_edges++;
         moved = $countones(unit_on ^ previous_lines);
         clocked = register_edges - previous_register_edges;
+        run_clocked = run_edges - previous_run_edges;
 
         if (code !== model_code[7:0])
             fail($sformatf("code %0d, model %0d", code, model_code));
@@ -148,6 +158,10 @@ module tb_accumulator;
         end else if (rst_n && clocked != 1) begin
             fail($sformatf("registers clocked %0d times for a change or load", clocked));
         end
+        if (rst_n && run_clocked != ((model_run != previous_model_run ||
+                                      model_direction != previous_model_direction) ? 1 : 0))
+            fail($sformatf("run registers clocked %0d times for run %0d to %0d",
+                           run_clocked, previous_model_run, model_run));
 
         if (model_counting && moved > largest_step)
             largest_step = moved;
@@ -160,6 +174,9 @@ module tb_accumulator;
         previous_lines = unit_on;
         previous_code = code;
         previous_register_edges = register_edges;
+        previous_run_edges = run_edges;
+        previous_model_run = model_run;
+        previous_model_direction = model_direction;
     end
 
     // Nothing may move between falling edges
@@ -247,6 +264,11 @@ module tb_accumulator;
         expect_step(1, 0, 112);
         expect_step(1, 0, 113);
         expect_step(1, 0, 120);
+        expect_step(0, 1, 119);
+        expect_step(1, 0, 120);
+        expect_step(0, 1, 119);
+        expect_step(0, 1, 118);
+        expect_step(0, 1, 111);
 
         // Both comparators asserted inside a run
         restart(8'd60);
