@@ -123,7 +123,7 @@ module tb_accumulator;
     always @(posedge dut.gated_clk)
         register_edges++;
 
-    // and those that reach the run and its direction
+    // Clock edges that reach the run and its direction
     always @(posedge dut.run_clk)
         run_edges++;
 
