@@ -15,12 +15,23 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ldo_model as model  # noqa: E402
+import scenarios  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model" / "decks"
 
-# Mismatch samples of the comparator pair on the divider, fixed seeds
-SEEDS = (1, 2, 3, 4, 5)
+# Mismatch samples of the comparator pair on the divider, fixed seeds. Every
+# sample gives each preamplifier's balance point, and the first few also the
+# trip point from a transient search. The balance points of a seed are those
+# of the offset bench's sample of the same seed.
+BALANCE_SEEDS = tuple(range(1, 31))
+SEARCH_SEEDS = tuple(range(1, 9))
+
+# one-sided confidence of the bound on the sigma of the latch's share
+CONFIDENCE = 0.9
+
+# pass unit tables, one for each supply of the nested sweep
+SUPPLIES = (1.71, 1.80, 1.89)
 
 STEP_LOAD = 0.5e-3
 TRANSISTOR_LOADS = (0.2e-3, 0.5e-3, 1e-3)
@@ -171,13 +182,28 @@ class Simulator:
         return log
 
 
-def pass_unit(simulator):
+def supply_units(table):
+    """One pass unit for each supply of the nested sweep, whose rows run through
+    VOUT at the first supply, then at the next."""
+    count = len(SUPPLIES)
+    if len(table) % count:
+        raise BenchError(f"the pass unit table has {len(table)} rows, not {count} sweeps of equal length")
+    blocks = np.split(table, count)
+    for block, supply in zip(blocks, SUPPLIES):
+        if not np.array_equal(block[:, 0], blocks[0][:, 0]):
+            raise BenchError("the pass unit sweeps have different VOUT points")
+        if np.abs(block[:, 3] - supply).max() > 1e-6:
+            raise BenchError(f"a pass unit sweep is not at VIN {supply} V")
+    units = [model.PassUnit(block[:, 0], block[:, 1], block[:, 2]) for block in blocks]
+    for unit, supply in zip(units, SUPPLIES):
+        if not unit.on(model.TARGET) > 0:
+            raise BenchError(f"a unit switched on carries no current into 1.2 V at VIN {supply} V")
+    return model.SupplyUnits(SUPPLIES, units)
+
+
+def pass_units(simulator):
     simulator.run("pass_unit", simulator.deck("pass_unit"))
-    table = read_table(simulator.folder / "pass_unit.dat", 3)
-    unit = model.PassUnit(table[:, 0], table[:, 1], table[:, 2])
-    if not unit.on(model.TARGET) > 0:
-        raise BenchError("a unit switched on carries no current into 1.2 V")
-    return unit
+    return supply_units(read_table(simulator.folder / "pass_unit.dat", 4))
 
 
 def divider(simulator):
@@ -233,16 +259,85 @@ def noise(simulator):
 
 
 def trip_points(simulator, header):
-    """Each comparator's trip point at VOUT in every mismatch sample."""
-    upper, lower = [], []
-    for seed in SEEDS:
+    """Each comparator's preamplifier balance point at VOUT in every mismatch
+    sample, and its trip point in the samples of SEARCH_SEEDS."""
+    search = (DECKS / "trip_search.control").read_text()
+    balances = {"upper": [], "lower": []}
+    trips = {"upper": [], "lower": []}
+    for seed in BALANCE_SEEDS:
         seeded = simulator.folder / f"header_seed{seed}.spice"
         seeded.write_text(mismatch_header(header, seed))
-        log = simulator.run(f"trip_points_seed{seed}", simulator.deck("trip_points", HEADER=seeded))
-        values = printed(log, ["upper_trip", "lower_trip"])
-        upper.append(values["upper_trip"])
-        lower.append(values["lower_trip"])
-    return np.array(upper), np.array(lower)
+        searched = seed in SEARCH_SEEDS
+        log = simulator.run(f"trip_points_seed{seed}", simulator.deck("trip_points", HEADER=seeded, SEARCH=search if searched else ""))
+        values = printed(log, ["upper_balance", "lower_balance_tap", "lower_ratio", *(["upper_trip", "lower_trip_tap"] if searched else [])])
+        ratio = values["lower_ratio"]
+        if abs(ratio / (41 / 80) - 1) > 0.01:
+            raise BenchError(f"seed {seed}: the divider's lower ratio is {ratio:.5f}, not near {41 / 80:.5f}")
+        balances["upper"].append(values["upper_balance"])
+        balances["lower"].append(values["lower_balance_tap"] / ratio)
+        if searched:
+            trips["upper"].append(values["upper_trip"])
+            trips["lower"].append(values["lower_trip_tap"] / ratio)
+    return {side: trip_statistics(balances[side], trips[side]) for side in ("upper", "lower")}
+
+
+def chi_square_cdf(value, freedom):
+    """Chance that a chi-square variable of `freedom` degrees lies under value,
+    from the series of the regularized lower incomplete gamma function."""
+    if value <= 0:
+        return 0.0
+    shape, half = freedom / 2, value / 2
+    term = total = 1 / shape
+    for count in range(1, 1000):
+        term *= half / (shape + count)
+        total += term
+        if term < total * 1e-16:
+            break
+    return total * math.exp(-half + shape * math.log(half) - math.lgamma(shape))
+
+
+def chi_square_quantile(probability, freedom):
+    low, high = 0.0, 10.0 * freedom + 100
+    for _ in range(200):
+        middle = (low + high) / 2
+        if chi_square_cdf(middle, freedom) < probability:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def trip_statistics(balances, trips):
+    """Trip point mean and sigma from the balance points of every sample and the
+    trip points of the first few.
+
+    The trip point is the preamplifier's balance point plus the share of the
+    StrongARM and latch, whose devices mismatch independently of the
+    preamplifier's. Its variance is the balance points' variance over every
+    sample plus the variance of the difference between trip and balance, which
+    only the searched samples give and which is taken at its one-sided upper
+    bound of CONFIDENCE."""
+    balances = np.asarray(balances, dtype=float)
+    trips = np.asarray(trips, dtype=float)
+    if len(trips) != len(SEARCH_SEEDS) or len(balances) != len(BALANCE_SEEDS):
+        raise BenchError(f"{len(balances)} balance points and {len(trips)} trip points, not {len(BALANCE_SEEDS)} and {len(SEARCH_SEEDS)}")
+    if not (np.isfinite(balances).all() and np.isfinite(trips).all()):
+        raise BenchError("a balance or trip point is not finite")
+    differences = trips - balances[:len(trips)]
+    freedom = len(trips) - 1
+    balance_sigma = float(balances.std(ddof=1))
+    latch_sigma = float(differences.std(ddof=1))
+    latch_bound = latch_sigma * math.sqrt(freedom / chi_square_quantile(1 - CONFIDENCE, freedom))
+    return {
+        "mean": float(balances.mean() + differences.mean()),
+        "sigma": math.hypot(balance_sigma, latch_bound),
+        "balance_sigma": balance_sigma,
+        "latch_sigma": latch_sigma,
+        "latch_bound": latch_bound,
+        "search_sigma": float(trips.std(ddof=1)),
+        "balances": balances.tolist(),
+        "trips": trips.tolist(),
+    }
 
 
 def array(simulator, ldo):
@@ -320,53 +415,6 @@ def comparator_figures(found):
     }
 
 
-# figures of the loop
-
-def after(trace, moment):
-    return int(np.searchsorted(trace.edges, moment))
-
-
-def loop_figures(ldo):
-    figures = {}
-
-    # load step, as the step bench runs it
-    scenario = model.Scenario(preset=80, load=0.5e-3, load_step=0.1e-3, step_time=60.7e-6, stop=141e-6)
-    trace = model.run(ldo, scenario)
-    before = trace.average(scenario.step_time - model.STEP_BEFORE * model.PERIOD, scenario.step_time)
-    lowest = float(trace.vout[trace.time >= scenario.step_time].min())
-    figures["droop_mv"] = (before - lowest) * 1e3
-    figures["recovery_cycles"] = trace.settled_from(after(trace, scenario.step_time))
-
-    # start-up from PRESET 16, as the start-up bench runs it
-    for load, label in ((0.2e-3, "0p2ma"), (1e-3, "1ma")):
-        scenario = model.Scenario(preset=16, load=load, release=30e-6, clock_start=25e-6, stop=330.5e-6)
-        trace = model.run(ldo, scenario)
-        figures[f"startup_cycles_{label}"] = trace.settled_from(0)
-        figures[f"startup_peak_{label}_v"] = float(trace.vout.max())
-
-    # in-range load changes, as the load_change bench runs them
-    changes = (("wake_up", 0.2e-3, 0.8e-3, 30), ("release", 1e-3, -0.8e-3, 150))
-    for name, load, change, preset in changes:
-        scenario = model.Scenario(preset=preset, load=load, load_step=change, step_time=60.7e-6, stop=241e-6)
-        trace = model.run(ldo, scenario)
-        following = trace.vout[trace.time >= scenario.step_time]
-        figures[f"{name}_cycles"] = trace.settled_from(after(trace, scenario.step_time))
-        figures[f"{name}_vout_min_v"] = float(following.min())
-        figures[f"{name}_vout_max_v"] = float(following.max())
-
-    # hold from PRESET 128, with the resting distance to the nearer trip point
-    rests = []
-    for load, label in ((0.2e-3, "0p2ma"), (0.5e-3, "0p5ma"), (1e-3, "1ma")):
-        trace = model.run(ldo, model.Scenario(preset=128, load=load, stop=202.5e-6))
-        rest = ldo.rest_distance(trace.average(trace.edges[-41], trace.edges[-1]))
-        figures[f"hold_code_{label}"] = int(trace.codes[-1])
-        figures[f"hold_rest_{label}_mv"] = rest * 1e3
-        rests.append(rest)
-    figures["rest_min_mv"] = min(rests) * 1e3
-    figures["trip_probability_rest"] = model.noise_step_probability(min(rests), ldo.noise)
-    return figures
-
-
 # bench
 
 def environment():
@@ -386,23 +434,26 @@ def main():
         simulator = Simulator(folder, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"])
 
         # blocks
-        unit = pass_unit(simulator)
+        supply = pass_units(simulator)
+        unit = supply.at(vin)
         ratios = divider(simulator)
         comparator = noise(simulator)
-        upper_trips, lower_trips = trip_points(simulator, header)
+        trips = trip_points(simulator, header)
 
         # model, without its output capacitance until the array has given it
-        def comparator_of(side, trips):
+        def comparator_of(side):
             found = comparator[side]
-            return model.Comparator(float(trips.mean()), float(trips.std(ddof=1)), found["noise"], found["tap_delay"], found["preamp_delay"])
+            return model.Comparator(trips[side]["mean"], trips[side]["sigma"], found["noise"], found["tap_delay"], found["preamp_delay"])
 
-        ldo = model.Ldo(unit, model.TARGET / ratios["divider_current"], vin,
-                        comparator_of("upper", upper_trips), comparator_of("lower", lower_trips))
+        ldo = model.Ldo(unit, model.TARGET / ratios["divider_current"], vin, comparator_of("upper"), comparator_of("lower"),
+                        supply=supply)
         transistors, ldo.capacitance = array(simulator, ldo)
 
         # figures
         figures = {}
         figures["unit_kohm"] = (vin - model.TARGET) / float(unit.on(model.TARGET)) / 1e3
+        for supply_vin in SUPPLIES:
+            figures[f"unit_kohm_{supply_vin:.2f}v".replace(".", "p")] = (supply_vin - model.TARGET) / float(supply.at(supply_vin).on(model.TARGET)) / 1e3
         figures["upper_threshold_v"] = model.VREF / ratios["upper_ratio"]
         figures["lower_threshold_v"] = model.VREF / ratios["lower_ratio"]
         figures["output_cap_pf"] = ldo.capacitance * 1e12
@@ -410,8 +461,16 @@ def main():
         figures["lower_trip_v"] = ldo.lower.trip
         figures["upper_offset_mv"] = (ldo.upper.trip * 39 / 80 - model.VREF) * 1e3
         figures["lower_offset_mv"] = (ldo.lower.trip * 41 / 80 - model.VREF) * 1e3
-        figures["upper_sigma_mv"] = ldo.upper.sigma * 39 / 80 * 1e3
-        figures["lower_sigma_mv"] = ldo.lower.sigma * 41 / 80 * 1e3
+
+        # trip point sigma at the tap, with its parts
+        figures["trip_samples"] = len(BALANCE_SEEDS)
+        figures["searched_samples"] = len(SEARCH_SEEDS)
+        for side, ratio in (("upper", 39 / 80), ("lower", 41 / 80)):
+            figures[f"{side}_sigma_mv"] = trips[side]["sigma"] * ratio * 1e3
+            figures[f"{side}_balance_sigma_mv"] = trips[side]["balance_sigma"] * ratio * 1e3
+            figures[f"{side}_latch_sigma_mv"] = trips[side]["latch_sigma"] * ratio * 1e3
+            figures[f"{side}_latch_bound_mv"] = trips[side]["latch_bound"] * ratio * 1e3
+            figures[f"{side}_searched_sigma_mv"] = trips[side]["search_sigma"] * ratio * 1e3
         figures.update(comparator_figures(comparator))
         # estimates from .noise, since the transient runs are silent
         figures["noise_estimate_upper_uv"] = ldo.upper.noise * 1e6
@@ -428,7 +487,7 @@ def main():
         steps = {load: ldo.step(load) for load in MODEL_LOADS}
         figures["step_max_mv"] = max(ldo.bracketing_step(load) for load in MODEL_LOADS) * 1e3
         figures["hold_margin_mv"] = ldo.hold_margin(MODEL_LOADS, SPREAD) * 1e3
-        figures.update(loop_figures(ldo))
+        figures.update(scenarios.figures(ldo))
 
         # step per code against load for the datasheet
         with open(folder / "step_per_code.csv", "w", newline="") as file:
@@ -440,11 +499,8 @@ def main():
                 writer.writerow([settings["SIGNOFF_CORNER"], f"{load * 1e3:.2f}", f"{result['step'] * 1e3:.4f}", "transistors"])
         parameters = {
             "corner": settings["SIGNOFF_CORNER"],
-            "vin": vin,
-            "divider_resistance": ldo.divider_resistance,
-            "capacitance": ldo.capacitance,
-            "upper_trips": upper_trips.tolist(),
-            "lower_trips": lower_trips.tolist(),
+            "model": model.parameters(ldo),
+            "trips": trips,
             "comparator": comparator,
             "transistors": {f"{load * 1e3:g}": result for load, result in transistors.items()},
         }

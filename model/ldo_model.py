@@ -2,7 +2,7 @@
 
 import bisect
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -75,6 +75,35 @@ class PassUnit:
 
 
 @dataclass
+class SupplyUnits:
+    """Pass unit tables at several supplies on one VOUT grid, linear in VIN between them."""
+
+    supplies: np.ndarray
+    units: list
+
+    def __post_init__(self):
+        self.supplies = np.asarray(self.supplies, dtype=float)
+        if len(self.supplies) < 2 or len(self.units) != len(self.supplies):
+            raise ModelError("the supply tables need two supplies or more, one unit table each")
+        if np.any(np.diff(self.supplies) <= 0):
+            raise ModelError("the supplies of the unit tables do not rise")
+        if any(not np.array_equal(unit.vout, self.units[0].vout) for unit in self.units):
+            raise ModelError("the unit tables have different VOUT points")
+        self._cache = {}
+
+    def at(self, vin):
+        if not self.supplies[0] - 1e-9 <= vin <= self.supplies[-1] + 1e-9:
+            raise ModelError(f"VIN {vin:.4g} V lies outside the unit tables ({self.supplies[0]:g} to {self.supplies[-1]:g} V)")
+        if vin not in self._cache:
+            index = min(max(int(np.searchsorted(self.supplies, vin)) - 1, 0), len(self.supplies) - 2)
+            share = (vin - self.supplies[index]) / (self.supplies[index + 1] - self.supplies[index])
+            low, high = self.units[index], self.units[index + 1]
+            self._cache[vin] = PassUnit(low.vout, low.on_current + share * (high.on_current - low.on_current),
+                                        low.off_current + share * (high.off_current - low.off_current))
+        return self._cache[vin]
+
+
+@dataclass
 class Comparator:
     """Trip point, offset sigma and rms noise, all referred to VOUT, and the time
     constants of the divider tap and of the preamplifier, through which the
@@ -100,6 +129,20 @@ class Ldo:
     upper: Comparator
     lower: Comparator
     capacitance: float = math.nan
+    supply: SupplyUnits = None
+
+    def at_supply(self, vin):
+        """The same LDO at another VIN, from the supply tables."""
+        if self.supply is None:
+            raise ModelError("the model has no unit tables at other supplies")
+        return replace(self, unit=self.supply.at(vin), vin=vin)
+
+    def unit_at(self, vin):
+        if vin == self.vin:
+            return self.unit
+        if self.supply is None:
+            raise ModelError("the model has no unit tables at other supplies")
+        return self.supply.at(vin)
 
     # static behaviour
 
@@ -179,11 +222,109 @@ def rc_droop(load_step, resistance, capacitance, time):
     return load_step * resistance * (1 - math.exp(-time / (resistance * capacitance)))
 
 
+# step rule
+
+@dataclass(frozen=True)
+class StepRule:
+    """Step size against the code and the run of equal decisions.
+
+    The step is one unit until `fast_after` equal decisions in a row, and
+    max(1, (N + 1) // divisor) from then on. A second stage can take over at
+    `grow_after` equal decisions with its own divisor. With `doubling`, the
+    fast step starts at 2 units and doubles each cycle, never above the
+    proportional step. Down steps may have a divisor of their own."""
+
+    fast_after: int = 3
+    divisor: int = 16
+    down_divisor: int = 0
+    grow_after: int = 0
+    grow_divisor: int = 0
+    doubling: bool = False
+    label: str = field(default="", compare=False)
+
+    def __post_init__(self):
+        if self.fast_after < 1 or self.divisor < 1 or self.down_divisor < 0:
+            raise ModelError(f"step rule {self} has no meaning")
+        if self.grow_after and not (self.grow_after > self.fast_after and self.grow_divisor >= 1):
+            raise ModelError(f"step rule {self} grows before its fast steps")
+
+    @property
+    def run_limit(self):
+        """Where the run saturates: the last run length that changes the step."""
+        if self.doubling:
+            return self.fast_after + 7
+        return max(self.fast_after, self.grow_after)
+
+    @property
+    def name(self):
+        if self.label:
+            return self.label
+        words = [f"run {self.fast_after}"]
+        if self.doubling:
+            words.append("doubling")
+        words.append(f"(N+1)/{self.divisor}")
+        if self.down_divisor and self.down_divisor != self.divisor:
+            words.append(f"down (N+1)/{self.down_divisor}")
+        if self.grow_after:
+            words.append(f"from run {self.grow_after} (N+1)/{self.grow_divisor}")
+        return " ".join(words)
+
+    def size(self, code, run, decision):
+        if run < self.fast_after:
+            return 1
+        divisor = self.down_divisor if decision < 0 and self.down_divisor else self.divisor
+        if self.grow_after and run >= self.grow_after:
+            divisor = self.grow_divisor
+        proportional = max(1, (code + 1) // divisor)
+        if self.doubling:
+            return min(2 ** (run - self.fast_after + 1), proportional)
+        return proportional
+
+
+FIRST_CUT = StepRule()
+DEFAULT_RULE = FIRST_CUT
+
+# the signed-off loop, one unit a cycle whatever the run
+ONE_UNIT = StepRule(fast_after=255, divisor=256, label="one unit")
+
+
+@dataclass(frozen=True)
+class Step:
+    decision: int   # +1 up, -1 down, 0 hold
+    run: int
+    size: int
+    code: int
+
+
+def step_rule(code, run, last, above, below, rule=DEFAULT_RULE):
+    """One falling edge of the counting accumulator.
+
+    run is the number of equal non-hold decisions in a row up to the last
+    edge and last is the decision taken there. A hold clears the run and
+    leaves the code, a reversal restarts the run at 1, and the code is
+    clipped at 0 and 255."""
+    if below and not above:
+        decision = 1
+    elif above and not below:
+        decision = -1
+    else:
+        return Step(0, 0, 0, code)
+    run = min(run + 1, rule.run_limit) if run > 0 and decision == last else 1
+    size = rule.size(code, run, decision)
+    return Step(decision, run, size, min(max(code + decision * size, 0), CODE_MAX))
+
+
 # cycle-by-cycle loop
+
+def _ramp(time, start, edge):
+    return min(max((time - start) / edge, 0.0), 1.0)
+
 
 @dataclass
 class Scenario:
-    """A run of a whole-circuit bench: reset, release with PRESET, load and its step."""
+    """A run of a whole-circuit bench: reset, release with PRESET, a load with a
+    linear change of load_step over step_edge, and VIN with a step of
+    supply_step up at supply_up and back at supply_down."""
 
     preset: int
     load: float
@@ -193,10 +334,26 @@ class Scenario:
     step_edge: float = 100e-9
     release: float = 2.2e-6
     clock_start: float = 1e-6
+    vin: float = None
+    supply_step: float = 0.0
+    supply_up: float = math.inf
+    supply_down: float = math.inf
+    supply_edge: float = 1e-6
 
     def load_at(self, time):
-        share = min(max((time - self.step_time) / self.step_edge, 0.0), 1.0)
-        return self.load + self.load_step * share
+        return self.load + self.load_step * _ramp(time, self.step_time, self.step_edge)
+
+    def vin_at(self, time, own):
+        """VIN at a moment; own is the model's VIN, taken unless the scenario gives one."""
+        start = own if self.vin is None else self.vin
+        if not self.supply_step:
+            return start
+        share = _ramp(time, self.supply_up, self.supply_edge) - _ramp(time, self.supply_down, self.supply_edge)
+        return start + self.supply_step * share
+
+    @property
+    def supply_moves(self):
+        return bool(self.supply_step)
 
 
 @dataclass
@@ -216,19 +373,42 @@ class Trace:
         vout = np.interp(time, self.time, self.vout)
         return float(np.trapezoid(vout, time) / (stop - start))
 
-    def settled_from(self, first_edge):
+    def between(self, start, stop=math.inf):
+        """VOUT samples from start to stop."""
+        inside = (self.time >= start) & (self.time <= stop)
+        if not inside.any():
+            raise ModelError(f"no trace from {start:.4g} s on")
+        return self.vout[inside]
+
+    def after(self, moment):
+        """Index of the first rising edge after a moment."""
+        return int(np.searchsorted(self.edges, moment, side="right"))
+
+    def frozen(self, first_edge, last_edge):
+        """Whether the code holds and both comparators read hold over edges first_edge to last_edge - 1."""
+        if not 0 <= first_edge < last_edge <= len(self.edges):
+            raise ModelError(f"edges {first_edge} to {last_edge} are not in the run")
+        codes = self.codes[first_edge:last_edge]
+        moved = self.above[first_edge:last_edge] | self.below[first_edge:last_edge]
+        return bool(np.all(codes == codes[0]) and not moved.any())
+
+    def settled_from(self, first_edge, last_edge=None):
         """Cycles from first_edge until the code stays frozen, both comparators read hold
-        and VOUT stays in the band, the first edge being cycle 1; the run's length when
-        fewer than FROZEN_AT_END such cycles end it."""
-        edges = self.edges[first_edge:]
-        codes = self.codes[first_edge:]
-        holds = ~(self.above[first_edge:] | self.below[first_edge:])
+        and VOUT stays in the band up to the edge before last_edge (the run's end unless
+        given), the first edge being cycle 1; the stretch's length when fewer than
+        FROZEN_AT_END such cycles end it."""
+        last_edge = len(self.edges) if last_edge is None else last_edge
+        edges = self.edges[first_edge:last_edge]
+        codes = self.codes[first_edge:last_edge]
+        holds = ~(self.above[first_edge:last_edge] | self.below[first_edge:last_edge])
+        if len(edges) == 0:
+            raise ModelError("no edges to settle over")
         cycle = len(edges)
         while cycle >= 1 and holds[cycle - 1] and codes[cycle - 1] == codes[-1]:
             cycle -= 1
         first = cycle + 1
         while first <= len(edges):
-            inside = self.vout[self.time >= edges[first - 1]]
+            inside = self.between(edges[first - 1], edges[-1])
             if inside.min() >= BAND_LOW and inside.max() <= BAND_HIGH:
                 break
             first += 1
@@ -237,22 +417,26 @@ class Trace:
         return first
 
 
-def run(ldo, scenario, time_step=TIME_STEP):
+def run(ldo, scenario, rule=DEFAULT_RULE, time_step=TIME_STEP):
     """The loop from the release of RST_N to scenario.stop.
 
     VOUT integrates on the output capacitance between clock edges. Each
     comparator sees VOUT through the divider tap and the preamplifier, a
     single time constant each, and decides on the rising edge against its
-    trip point. The accumulator registers the next code on the falling edge,
-    half a cycle later, and loads PRESET on the first two falling edges after
-    the release. The run starts from the state that RST_N leaves: code 0,
-    with VOUT where one unit meets the load."""
+    trip point. The accumulator takes the next code from step_rule on the
+    falling edge, half a cycle later, and loads PRESET on the first two
+    falling edges after the release with its run held at 0. The run starts
+    from the state that RST_N leaves: code 0, with VOUT where one unit meets
+    the load."""
     code = 0
+    run_length = 0
+    last = 0
     synchroniser = [0, 0]
     above = below = False
     if not ldo.capacitance > 0:
         raise ModelError("the loop needs the output capacitance")
-    vout = held_vout(ldo, code, scenario.load)
+    unit = ldo.unit_at(scenario.vin_at(scenario.release, ldo.vin))
+    vout = held_vout(ldo, code, scenario.load_at(scenario.release), unit)
     comparators = (ldo.upper, ldo.lower)
     taps = [vout, vout]
     preamps = [vout, vout]
@@ -276,10 +460,13 @@ def run(ldo, scenario, time_step=TIME_STEP):
         tap_decay = [math.exp(-length / comparator.tap_tau) for comparator in comparators]
         preamp_decay = [math.exp(-length / comparator.preamp_tau) for comparator in comparators]
         for _ in range(steps):
-            level = scenario.load_at(now + length / 2)
+            middle = now + length / 2
+            level = scenario.load_at(middle)
+            if scenario.supply_moves:
+                unit = ldo.unit_at(scenario.vin_at(middle, ldo.vin))
 
             # C dV/dt = I(V), integrated exactly for I linear in V about this point
-            current, slope = _output_current(ldo, code, level, vout)
+            current, slope = _output_current(ldo, unit, code, level, vout)
             rate = slope * length / ldo.capacitance
             growth = math.expm1(rate) / rate if abs(rate) > 1e-12 else 1.0
             vout = vout + current * length / ldo.capacitance * growth
@@ -301,20 +488,19 @@ def run(ldo, scenario, time_step=TIME_STEP):
             belows.append(below)
         elif kind == "falling":
             if not synchroniser[1]:
-                code = scenario.preset
-            elif below and not above:
-                code = min(code + 1, CODE_MAX)
-            elif above and not below:
-                code = max(code - 1, 0)
+                code, run_length, last = scenario.preset, 0, 0
+            else:
+                step = step_rule(code, run_length, last, above, below, rule)
+                code, run_length, last = step.code, step.run, step.decision
             synchroniser = [1, synchroniser[0]]
 
     return Trace(np.array(times), np.array(vouts), np.array(edges), np.array(codes, dtype=int),
                  np.array(aboves, dtype=bool), np.array(belows, dtype=bool))
 
 
-def _output_current(ldo, code, level, vout):
+def _output_current(ldo, unit, code, level, vout):
     """Current into the output capacitance and its slope dI/dV."""
-    on, on_slope, off, off_slope = ldo.unit.at(vout)
+    on, on_slope, off, off_slope = unit.at(vout)
     units_on = code + 1
     units_off = UNITS - units_on
     shape = math.tanh((vout - 0.1) / 0.025)
@@ -325,13 +511,49 @@ def _output_current(ldo, code, level, vout):
     return current, slope
 
 
-def held_vout(ldo, code, level):
+def held_vout(ldo, code, level, unit=None):
     """VOUT that a fixed code holds with the testbench load."""
-    low, high = ldo.unit.vout[0], ldo.unit.vout[-1]
+    unit = ldo.unit if unit is None else unit
+    low, high = unit.vout[0], unit.vout[-1]
     for _ in range(60):
         middle = (low + high) / 2
-        if ldo.net_current(code, middle, bench_load(level, middle)) > 0:
+        units_on = code + 1
+        current = units_on * unit.on(middle) + (UNITS - units_on) * unit.off(middle)
+        if current - bench_load(level, middle) - middle / ldo.divider_resistance > 0:
             low = middle
         else:
             high = middle
     return float((low + high) / 2)
+
+
+# parameters on file
+
+def parameters(ldo):
+    """Everything that rebuilds the model, as plain numbers and lists."""
+    if ldo.supply is None:
+        raise ModelError("the model has no unit tables at other supplies to save")
+    return {
+        "vin": ldo.vin,
+        "divider_resistance": ldo.divider_resistance,
+        "capacitance": ldo.capacitance,
+        "upper": vars(ldo.upper),
+        "lower": vars(ldo.lower),
+        "supplies": ldo.supply.supplies.tolist(),
+        "unit_vout": ldo.supply.units[0].vout.tolist(),
+        "unit_on": [unit.on_current.tolist() for unit in ldo.supply.units],
+        "unit_off": [unit.off_current.tolist() for unit in ldo.supply.units],
+    }
+
+
+def from_parameters(found):
+    try:
+        units = [PassUnit(found["unit_vout"], on, off) for on, off in zip(found["unit_on"], found["unit_off"], strict=True)]
+        supply = SupplyUnits(found["supplies"], units)
+        ldo = Ldo(supply.at(found["vin"]), float(found["divider_resistance"]), float(found["vin"]),
+                  Comparator(**found["upper"]), Comparator(**found["lower"]), float(found["capacitance"]), supply)
+    except (KeyError, TypeError, ValueError) as error:
+        raise ModelError(f"model parameters are incomplete or garbled: {error!r}") from None
+    numbers = (ldo.divider_resistance, ldo.capacitance, *vars(ldo.upper).values(), *vars(ldo.lower).values())
+    if not all(isinstance(number, (int, float)) and math.isfinite(number) for number in numbers):
+        raise ModelError("model parameters hold a value that is not a finite number")
+    return ldo

@@ -1,5 +1,6 @@
 """Known-answer tests of the behavioural model and its bench, model/."""
 
+import json
 import math
 import os
 import subprocess
@@ -15,6 +16,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "model"))
 import bench  # noqa: E402
 import ldo_model as model  # noqa: E402
+import scenarios  # noqa: E402
 
 VIN = 1.8
 UNIT = 88e3
@@ -110,21 +112,30 @@ class LoopTimingTest(unittest.TestCase):
         # Release at 2.2 us, rising edges at whole microseconds. PRESET loads at
         # 2.5 and 3.5 us, and the decision of 4 us moves the code at 4.5 us.
         ldo = ideal_ldo(upper=10.0, lower=9.0)
-        trace = model.run(ldo, model.Scenario(preset=20, load=0.5e-3, stop=8.2e-6))
+        trace = model.run(ldo, model.Scenario(preset=20, load=0.5e-3, stop=8.2e-6), model.ONE_UNIT)
         np.testing.assert_allclose(trace.edges, [3e-6, 4e-6, 5e-6, 6e-6, 7e-6, 8e-6])
         self.assertEqual(trace.codes.tolist(), [20, 20, 21, 22, 23, 24])
         self.assertTrue(trace.below.all())
 
+    def test_run_is_zero_while_preset_loads(self):
+        # The decisions of 3 and 4 us meet the two PRESET loads and start no
+        # run, so the third equal decision is that of 6 us, whose fast step of
+        # 103 // 16 = 6 shows at 7 us.
+        ldo = ideal_ldo(upper=10.0, lower=9.0)
+        trace = model.run(ldo, model.Scenario(preset=100, load=0.5e-3, stop=8.2e-6))
+        self.assertEqual(trace.codes.tolist(), [100, 100, 101, 102, 108, 114])
+
     def test_above_steps_down_and_below_steps_up(self):
         cases = ((-10.0, -11.0, -1), (11.0, 10.0, +1))
         for upper, lower, direction in cases:
-            trace = model.run(ideal_ldo(upper=upper, lower=lower), model.Scenario(preset=100, load=0.5e-3, stop=12.2e-6))
+            trace = model.run(ideal_ldo(upper=upper, lower=lower), model.Scenario(preset=100, load=0.5e-3, stop=12.2e-6), model.ONE_UNIT)
             self.assertEqual(trace.codes[-1] - trace.codes[1], direction * (len(trace.codes) - 2))
 
     def test_code_saturates_at_both_ends(self):
-        for preset, upper, lower, end in ((255, 11.0, 10.0, 255), (0, -10.0, -11.0, 0)):
+        for preset, upper, lower, end in ((255, 11.0, 10.0, 255), (0, -10.0, -11.0, 0), (250, 11.0, 10.0, 255)):
             trace = model.run(ideal_ldo(upper=upper, lower=lower), model.Scenario(preset=preset, load=0.5e-3, stop=10.2e-6))
-            self.assertTrue(np.all(trace.codes == end))
+            self.assertEqual(trace.codes[-1], end)
+            self.assertTrue(np.all(np.diff(trace.codes) * (end - preset) >= 0))
 
     def test_edge_at_the_release_is_the_first_cycle(self):
         scenario = model.Scenario(preset=16, load=0.2e-3, release=30e-6, clock_start=25e-6, stop=33.2e-6)
@@ -137,7 +148,7 @@ class LoopTimingTest(unittest.TestCase):
         # is applied VOUT is still 0.5 mV under the lower threshold, with a
         # time constant of 0.25 us. The loop goes on to 70 (1.1803 V), which
         # is the code at the edge of 14 us, cycle 12.
-        trace = model.run(ideal_ldo(tap_tau=1e-12, preamp_tau=1e-12), model.Scenario(preset=60, load=0.5e-3, stop=60.2e-6))
+        trace = model.run(ideal_ldo(tap_tau=1e-12, preamp_tau=1e-12), model.Scenario(preset=60, load=0.5e-3, stop=60.2e-6), model.ONE_UNIT)
         self.assertEqual(trace.codes[-1], 70)
         self.assertEqual(trace.settled_from(0), 12)
 
@@ -256,11 +267,212 @@ class SimulatorOutputTest(unittest.TestCase):
         self.assertAlmostEqual(1e9 / (2 * math.pi * bench.corner_pole(frequency, response)), 150.0, delta=1.0)
 
 
+class StepRuleTest(unittest.TestCase):
+    def steps(self, code, decisions, rule=model.FIRST_CUT):
+        """Codes, runs and step sizes after each of a list of decisions ('u', 'd', 'h', 'b' for both)."""
+        run, last, found = 0, 0, []
+        for decision in decisions:
+            above, below = {"u": (False, True), "d": (True, False), "h": (False, False), "b": (True, True)}[decision]
+            step = model.step_rule(code, run, last, above, below, rule)
+            code, run, last = step.code, step.run, step.decision
+            found.append((code, run, step.size))
+        return found
+
+    def test_third_equal_decision_steps_fast(self):
+        # 102 + 103 // 16 = 108, then 108 + 109 // 16 = 114, with the run held at 3
+        self.assertEqual(self.steps(100, "uuuu"), [(101, 1, 1), (102, 2, 1), (108, 3, 6), (114, 3, 6)])
+        self.assertEqual(self.steps(114, "ddd"), [(113, 1, 1), (112, 2, 1), (105, 3, 7)])
+
+    def test_hold_clears_the_run_and_the_same_decision_steps_by_one(self):
+        self.assertEqual(self.steps(100, "uuhu"), [(101, 1, 1), (102, 2, 1), (102, 0, 0), (103, 1, 1)])
+        self.assertEqual(self.steps(100, "uuuhu"), [(101, 1, 1), (102, 2, 1), (108, 3, 6), (108, 0, 0), (109, 1, 1)])
+
+    def test_both_asserted_holds(self):
+        self.assertEqual(self.steps(100, "uuub"), [(101, 1, 1), (102, 2, 1), (108, 3, 6), (108, 0, 0)])
+
+    def test_reversal_in_a_fast_run_steps_by_one(self):
+        # 202 + 203 // 16 = 214, 214 + 215 // 16 = 227; 198 - 199 // 16 = 186, 186 - 187 // 16 = 175
+        self.assertEqual(self.steps(200, "uuuud")[-2:], [(227, 3, 13), (226, 1, 1)])
+        self.assertEqual(self.steps(200, "ddddu")[-2:], [(175, 3, 11), (176, 1, 1)])
+
+    def test_clipped_at_both_ends_and_never_wrapped(self):
+        self.assertEqual(self.steps(250, "uuu"), [(251, 1, 1), (252, 2, 1), (255, 3, 15)])
+        self.assertEqual(self.steps(255, "u"), [(255, 1, 1)])
+        self.assertEqual(self.steps(1, "ddd"), [(0, 1, 1), (0, 2, 1), (0, 3, 1)])
+
+    def test_step_at_a_few_codes(self):
+        rule = model.FIRST_CUT
+        for code, size in ((0, 1), (14, 1), (15, 1), (30, 1), (31, 2), (47, 3), (127, 8), (254, 15), (255, 16)):
+            self.assertEqual(rule.size(code, 3, 1), size, code)
+            self.assertEqual(rule.size(code, 2, 1), 1, code)
+
+    def test_other_rules(self):
+        grows = model.StepRule(fast_after=3, divisor=16, grow_after=5, grow_divisor=8)
+        self.assertEqual([size for _, _, size in self.steps(100, "uuuuuu", grows)], [1, 1, 6, 6, 14, 16])
+        doubling = model.StepRule(fast_after=2, divisor=16, doubling=True)
+        self.assertEqual([size for _, _, size in self.steps(100, "uuuuu", doubling)], [1, 2, 4, 6, 7])
+        asymmetric = model.StepRule(divisor=16, down_divisor=8)
+        self.assertEqual(asymmetric.size(127, 3, 1), 8)
+        self.assertEqual(asymmetric.size(127, 3, -1), 16)
+        self.assertEqual([size for _, _, size in self.steps(100, "uuuu", model.ONE_UNIT)], [1, 1, 1, 1])
+
+    def test_rule_without_meaning_fails(self):
+        for details in ({"divisor": 0}, {"fast_after": 0}, {"grow_after": 2, "grow_divisor": 8}):
+            with self.assertRaises(model.ModelError, msg=details):
+                model.StepRule(**details)
+
+
+def ideal_supply(resistance=UNIT):
+    vout = np.linspace(0, 1.89, 379)
+    units = [model.PassUnit(vout, (vin - vout) / resistance, np.zeros_like(vout)) for vin in (1.71, 1.89)]
+    return model.SupplyUnits([1.71, 1.89], units)
+
+
+def supplied_ldo(vin=1.8, upper=model.THRESHOLD_UPPER, lower=model.THRESHOLD_LOWER, **details):
+    supply = ideal_supply()
+    return model.Ldo(supply.at(vin), NO_DIVIDER, vin, comparator(upper, **details), comparator(lower, **details), CAPACITANCE, supply)
+
+
+class SupplyTest(unittest.TestCase):
+    def test_unit_current_linear_in_vin(self):
+        supply = ideal_supply()
+        for vin in (1.71, 1.75, 1.8, 1.89):
+            self.assertAlmostEqual(float(supply.at(vin).on(1.2)), (vin - 1.2) / UNIT, delta=1e-12)
+
+    def test_outside_the_tables_or_on_other_grids_fails(self):
+        with self.assertRaises(model.ModelError):
+            ideal_supply().at(1.95)
+        vout = np.linspace(0, 1.89, 379)
+        units = [model.PassUnit(vout, (1.71 - vout) / UNIT, np.zeros_like(vout)),
+                 model.PassUnit(vout[:-1], (1.89 - vout[:-1]) / UNIT, np.zeros(378))]
+        with self.assertRaises(model.ModelError):
+            model.SupplyUnits([1.71, 1.89], units)
+        with self.assertRaises(model.ModelError):
+            model.SupplyUnits([1.89, 1.71], ideal_supply().units)
+
+    def test_vin_of_a_supply_step(self):
+        scenario = model.Scenario(preset=100, load=0.5e-3, stop=50e-6, vin=1.71, supply_step=0.18, supply_up=10e-6, supply_down=30e-6)
+        for time, vin in ((9e-6, 1.71), (10.5e-6, 1.80), (20e-6, 1.89), (30.25e-6, 1.845), (40e-6, 1.71)):
+            self.assertAlmostEqual(scenario.vin_at(time, 1.8), vin, delta=1e-12)
+        self.assertEqual(model.Scenario(preset=1, load=0.5e-3, stop=1e-6).vin_at(5e-6, 1.8), 1.8)
+
+    def test_load_ramp(self):
+        scenario = model.Scenario(preset=1, load=0.2e-3, load_step=0.8e-3, step_time=10e-6, step_edge=40e-6, stop=1e-3)
+        for time, load in ((5e-6, 0.2e-3), (20e-6, 0.4e-3), (50e-6, 1e-3), (90e-6, 1e-3)):
+            self.assertAlmostEqual(scenario.load_at(time), load, delta=1e-12)
+
+    def test_supply_step_raises_vout_of_a_frozen_code(self):
+        # With the trip points outside the rails the code stays at PRESET, and
+        # VOUT follows VIN through the units that are on, less the load.
+        ldo = supplied_ldo(upper=10.0, lower=-10.0)
+        scenario = model.Scenario(preset=72, load=0.5e-3, stop=40e-6, vin=1.71, supply_step=0.18, supply_up=10e-6, supply_down=25e-6)
+        trace = model.run(ldo, scenario)
+        drop = 0.5e-3 * UNIT / 73
+        for moment, vin in ((9.9e-6, 1.71), (24.9e-6, 1.89), (39.9e-6, 1.71)):
+            self.assertAlmostEqual(float(np.interp(moment, trace.time, trace.vout)), vin - drop, delta=0.2e-3)
+
+    def test_resting_code_max(self):
+        # 1 mA through 88 kohm units at 1.71 V rests under 1.2308 V up to code
+        # 182 (1.22913 V); code 183 gives 1.23174 V
+        ldo = supplied_ldo(vin=1.71)
+        self.assertEqual(scenarios.resting_code_max(ldo, 1e-3), 182)
+
+    def test_parameters_round_trip_and_garbled_ones_fail(self):
+        ldo = supplied_ldo()
+        again = model.from_parameters(json.loads(json.dumps(model.parameters(ldo))))
+        self.assertEqual(again.upper, ldo.upper)
+        self.assertAlmostEqual(float(again.unit.on(1.2)), float(ldo.unit.on(1.2)), delta=1e-15)
+        for spoil in ("capacitance", "upper", "unit_on"):
+            found = model.parameters(ldo)
+            del found[spoil]
+            with self.assertRaises(model.ModelError, msg=spoil):
+                model.from_parameters(found)
+        found = model.parameters(ldo)
+        found["upper"]["trip"] = "1.23"
+        with self.assertRaises(model.ModelError):
+            model.from_parameters(found)
+
+
+class SettledStretchTest(unittest.TestCase):
+    def test_settled_before_a_later_event(self):
+        # frozen from edge 3 to 30, then moving again from edge 30 on
+        codes = [10, 11, 12] + [13] * 28 + [14 + k for k in range(10)]
+        trace = SettledTest.trace(codes, 1.2)
+        self.assertEqual(trace.settled_from(0, 30), 4)
+        self.assertEqual(trace.settled_from(0), len(codes))
+        self.assertTrue(trace.frozen(5, 30))
+        self.assertFalse(trace.frozen(25, 35))
+
+
+class RampSearchTest(unittest.TestCase):
+    def search(self, leaves):
+        original = scenarios.leaves_band
+        scenarios.leaves_band = lambda ldo, rule, ramp: leaves(ramp)
+        try:
+            return scenarios.slowest_ramp(None, None)
+        finally:
+            scenarios.leaves_band = original
+
+    def test_threshold_found_within_the_bisection(self):
+        self.assertAlmostEqual(self.search(lambda ramp: ramp < 37e-6) / 37e-6, 1, delta=0.003)
+
+    def test_slowest_of_two_leaving_stretches(self):
+        found = self.search(lambda ramp: ramp < 10e-6 or 90e-6 <= ramp < 150e-6)
+        self.assertAlmostEqual(found / 150e-6, 1, delta=0.003)
+
+    def test_no_or_every_ramp_leaving_fails(self):
+        for leaves in (lambda ramp: False, lambda ramp: True):
+            with self.assertRaises(model.ModelError):
+                self.search(leaves)
+
+
+class TripStatisticsTest(unittest.TestCase):
+    def test_sigma_of_balance_and_latch(self):
+        # balances: 30 points with a sigma of 3 mV about 1.232 V; trips: the
+        # first eight plus 0.5 mV and a spread of sigma 1 mV, whose 90 % upper
+        # bound is 1 mV sqrt(7 / 2.833107)
+        balances = 1.232 + np.tile([-1.5, -0.5, 0.5, 1.5, 0.0, 0.0], 5)
+        balances = 1.232 + (balances - 1.232) * 3e-3 / np.std(balances, ddof=1)
+        spread = np.array([1, -1, 1, -1, 1, -1, 0, 0]) * math.sqrt(7 / 6) * 1e-3
+        trips = balances[:8] + 0.5e-3 + spread
+        found = bench.trip_statistics(balances, trips)
+        self.assertAlmostEqual(found["balance_sigma"], 3e-3, delta=1e-12)
+        self.assertAlmostEqual(found["latch_sigma"], 1e-3, delta=1e-12)
+        self.assertAlmostEqual(found["latch_bound"], 1.571877e-3, delta=1e-8)
+        self.assertAlmostEqual(found["sigma"], math.hypot(3e-3, 1.571877e-3), delta=1e-8)
+        self.assertAlmostEqual(found["mean"], 1.232 + 0.5e-3, delta=1e-12)
+
+    def test_chi_square_quantiles(self):
+        for probability, freedom, value in ((0.1, 4, 1.063623), (0.1, 7, 2.833107), (0.1, 29, 19.767744), (0.9, 7, 12.017037)):
+            self.assertAlmostEqual(bench.chi_square_quantile(probability, freedom), value, delta=1e-5)
+
+    def test_missing_or_not_finite_samples_fail(self):
+        balances = np.linspace(1.228, 1.236, 30)
+        for spoiled in ((balances[:29], balances[:8]), (balances, balances[:7]), (balances, np.append(balances[:7], np.nan))):
+            with self.assertRaises(bench.BenchError):
+                bench.trip_statistics(*spoiled)
+
+    def test_pass_unit_tables_of_three_supplies(self):
+        vout = np.linspace(0, 1.89, 379)
+        table = np.vstack([np.column_stack([vout, (vin - vout) / UNIT, np.full_like(vout, 1e-10), np.full_like(vout, vin)])
+                           for vin in (1.71, 1.80, 1.89)])
+        supply = bench.supply_units(table)
+        self.assertAlmostEqual(float(supply.at(1.8).on(1.2)), 0.6 / UNIT, delta=1e-15)
+        swapped = table.copy()
+        swapped[:379, 3] = 1.89
+        for spoiled in (swapped, table[:-1], np.vstack([table[379:], table[:379]])):
+            with self.assertRaises(bench.BenchError):
+                bench.supply_units(spoiled)
+
+
 class BenchRunTest(unittest.TestCase):
     """The whole bench with a stand-in simulator that leaves no or garbled data."""
 
     def run_bench(self, table=None):
-        with tempfile.TemporaryDirectory() as folder:
+        with tempfile.TemporaryDirectory() as folder, tempfile.TemporaryDirectory() as tables:
+            if table:
+                path = Path(tables) / "pass_unit.dat"
+                path.write_text(table)
             environment = dict(os.environ)
             environment.update({
                 "PATH": f"{CASES / 'fake_ngspice'}{os.pathsep}{os.environ['PATH']}",
@@ -272,7 +484,7 @@ class BenchRunTest(unittest.TestCase):
             })
             environment.pop("FAKE_TABLE", None)
             if table:
-                environment["FAKE_TABLE"] = str(CASES / table)
+                environment["FAKE_TABLE"] = str(path)
             return subprocess.run([sys.executable, str(ROOT / "model" / "bench.py")], env=environment, capture_output=True, text=True)
 
     def test_missing_output_fails(self):
@@ -282,7 +494,7 @@ class BenchRunTest(unittest.TestCase):
         self.assertEqual(result.stdout, "")
 
     def test_garbled_output_fails(self):
-        result = self.run_bench("pass_unit_garbled.dat")
+        result = self.run_bench(" v-sweep on_current off_current v(vin)\n0 2e-05 4e-10 1.71\n5e-03 2.0e-05 4e-10 1.7.1\n")
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("not a number", result.stderr)
         self.assertEqual(result.stdout, "")

@@ -1,11 +1,11 @@
-Model pass unit: current of one unit switched on and one switched off against VOUT
+Model pass unit: current of one unit switched on and one switched off against VOUT, at three supplies
 
 .include @HEADER@
 .include @CELLS@
 
-* supply, control lines from flop outputs
+* supply, and control lines from flop outputs that follow it
 vvin vin 0 {vdd}
-von on_high 0 {vdd}
+eon on_high 0 vin 0 1
 voff on_low 0 0
 
 * one VOUT source for both units, each through its own ammeter
@@ -20,11 +20,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-let supply = @vvin[dc]
-dc vsweep 0 $&supply 5m
+
+* VOUT from 0 to the top of the supply range at VIN 1.71, 1.80 and 1.89 V,
+* whatever the corner's own vdd; the stop value sits above 1.89 V so that
+* rounding keeps the last supply
+dc vsweep 0 1.89 5m vvin 1.71 1.8945 0.09
 let on_current = -i(vsense_on)
 let off_current = -i(vsense_off)
-wrdata pass_unit.dat on_current off_current
+wrdata pass_unit.dat on_current off_current v(vin)
 .endc
 
 .end

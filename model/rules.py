@@ -1,0 +1,167 @@
+#!/usr/bin/env python3
+"""Runs every loop scenario of the model for each candidate step rule, from the model bench's model.json files."""
+
+import argparse
+import json
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ldo_model as model  # noqa: E402
+import scenarios  # noqa: E402
+
+R = model.StepRule
+CANDIDATES = (
+    model.ONE_UNIT,
+    model.FIRST_CUT,
+    R(fast_after=2, divisor=16),
+    R(fast_after=4, divisor=16),
+    R(fast_after=2, divisor=8),
+    R(fast_after=3, divisor=8),
+    R(fast_after=4, divisor=8),
+    R(fast_after=2, divisor=32),
+    R(fast_after=3, divisor=32),
+    R(fast_after=4, divisor=32),
+    R(fast_after=3, divisor=16, grow_after=5, grow_divisor=8),
+    R(fast_after=2, divisor=16, grow_after=4, grow_divisor=8),
+    R(fast_after=3, divisor=32, grow_after=5, grow_divisor=16),
+    R(fast_after=2, divisor=16, doubling=True),
+    R(fast_after=2, divisor=8, doubling=True),
+    R(fast_after=3, divisor=8, doubling=True),
+    R(fast_after=3, divisor=16, down_divisor=32),
+    R(fast_after=3, divisor=32, down_divisor=16),
+)
+
+# Figures that judge a rule: limit, whether larger is worse, and the
+# specification's or the project's row that sets the limit. Figures with no
+# limit are printed for comparison.
+JUDGED = (
+    ("hold_regulating_0p2ma", 1, False),
+    ("hold_regulating_0p5ma", 1, False),
+    ("hold_regulating_1ma", 1, False),
+    ("startup_cycles_0p2ma", 255, True),
+    ("startup_cycles_1ma", 255, True),
+    ("startup_peak_0p2ma_v", 1.25, True),
+    ("startup_peak_1ma_v", 1.25, True),
+    ("recovery_cycles", 60, True),
+    ("droop_mv", 200, True),
+    ("settled_code", 230, True),
+    ("wake_up_cycles", 40, True),
+    ("release_cycles", 40, True),
+    ("supply_up_cycles", 10, True),
+    ("supply_down_cycles", 10, True),
+    ("wake_up_vout_min_v", None, False),
+    ("release_vout_max_v", None, True),
+    ("supply_rise_mv", None, True),
+    ("supply_fall_mv", None, True),
+    ("slowest_ramp_us", None, True),
+)
+
+
+class RulesError(Exception):
+    pass
+
+
+def load_models(folders):
+    """Every model.json under the given run folders, by corner."""
+    models = {}
+    for folder in folders:
+        paths = sorted(Path(folder).rglob("model.json"))
+        if not paths:
+            raise RulesError(f"no model.json under {folder}")
+        for path in paths:
+            try:
+                found = json.loads(path.read_text())
+                corner = found["corner"]
+                ldo = model.from_parameters(found["model"])
+            except (OSError, ValueError, KeyError, TypeError) as error:
+                raise RulesError(f"{path}: {error!r}") from None
+            except model.ModelError as error:
+                raise RulesError(f"{path}: {error}") from None
+            if corner in models:
+                raise RulesError(f"corner {corner} appears twice, the second time in {path}")
+            models[corner] = ldo
+    return models
+
+
+def worst(results, name, larger_worse):
+    """The worst value of one figure over the corners, and its corner."""
+    values = [(figures[name], corner) for corner, figures in results.items()]
+    if not values:
+        raise RulesError(f"no corner gives {name}")
+    return max(values) if larger_worse else min(values)
+
+
+def meets(value, limit, larger_worse):
+    if limit is None:
+        return True
+    return value <= limit if larger_worse else value >= limit
+
+
+def _figures(job):
+    rule, corner, ldo = job
+    try:
+        return rule, corner, scenarios.figures(ldo, rule), ""
+    except model.ModelError as error:
+        return rule, corner, None, str(error)
+
+
+def sweep(models, rules, jobs):
+    work = [(rule, corner, ldo) for rule in rules for corner, ldo in models.items()]
+    results = {rule: {} for rule in rules}
+    failures = []
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        for rule, corner, figures, error in pool.map(_figures, work):
+            if figures is None:
+                failures.append(f"{rule.name} at {corner}: {error}")
+            else:
+                results[rule][corner] = figures
+    return results, failures
+
+
+def table(results):
+    """One row for each rule: its worst figures with their corners, and the limits it misses."""
+    lines = ["| rule | " + " | ".join(name for name, _, _ in JUDGED) + " | misses |",
+             "|---" * (len(JUDGED) + 2) + "|"]
+    for rule, found in results.items():
+        cells, misses = [], []
+        for name, limit, larger_worse in JUDGED:
+            value, corner = worst(found, name, larger_worse)
+            cells.append(f"{value:.4g} ({corner})")
+            if not meets(value, limit, larger_worse):
+                misses.append(name)
+        lines.append(f"| {rule.name} | " + " | ".join(cells) + f" | {', '.join(misses) or 'none'} |")
+    return "\n".join(lines) + "\n"
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("runs", nargs="+", help="run folders of the model bench")
+    parser.add_argument("--out", required=True, help="table of the sweep, in Markdown")
+    parser.add_argument("--figures", help="every figure of every rule and corner, as JSON")
+    parser.add_argument("--jobs", type=int, default=2)
+    options = parser.parse_args(arguments)
+    try:
+        models = load_models(options.runs)
+        results, failures = sweep(models, CANDIDATES, options.jobs)
+    except RulesError as error:
+        print(f"rules.py: {error}", file=sys.stderr)
+        return 1
+
+    # A rule whose scenario could not run is reported and left out of the table.
+    for failure in failures:
+        print(f"rules.py: {failure}", file=sys.stderr)
+    complete = {rule: found for rule, found in results.items() if len(found) == len(models)}
+    text = f"Corners: {', '.join(models)}\n\n" + table(complete)
+    Path(options.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(options.out).write_text(text)
+    if options.figures:
+        dump = {rule.name: found for rule, found in results.items()}
+        Path(options.figures).write_text(json.dumps(dump, indent=1) + "\n")
+    print(text)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,178 @@
+"""Runs of the model's loop that mirror the whole-circuit benches, and their figures."""
+
+import math
+
+import numpy as np
+
+import ldo_model as model
+
+PERIOD = model.PERIOD
+HOLD_LOADS = ((0.2e-3, "0p2ma"), (0.5e-3, "0p5ma"), (1e-3, "1ma"))
+HOLD_WINDOW = 40
+
+# The event benches release RST_N at 2.2 us with PRESET at the code that
+# holds the starting load, and change the load or VIN about 20 cycles later.
+EVENT_AT = 22.7e-6
+SUPPLY_UP = 22.2e-6
+SUPPLY_DOWN = 57.2e-6
+CYCLES_AFTER = 100
+SUPPLY_CYCLES_AFTER = 40
+SUPPLY_LOW = 1.71
+SUPPLY_HIGH = 1.89
+SUPPLY_LOAD = 0.5e-3
+SUPPLY_PRESET_ABOVE = 2
+
+# Slowest ramp that leaves the band. VOUT's excursion does not grow steadily
+# with the ramp's speed, because the code steps fall at different moments of
+# each ramp, so a log grid of ramp times is checked first and a bisection
+# then refines between the slowest ramp on it that leaves the band and the
+# next slower one.
+RAMP_GRID = tuple(0.1e-6 * 10 ** (k / 4) for k in range(17))
+RAMP_STEPS = 8
+RAMP_CYCLES_AFTER = 60
+
+
+def _before_frozen(trace, moment, label):
+    """The loop must hold its code with both comparators reading hold over the
+    five cycles before an event, or the event's figures mean nothing."""
+    last = trace.after(moment)
+    if last < model.STEP_BEFORE or not trace.frozen(last - model.STEP_BEFORE, last):
+        raise model.ModelError(f"the loop is not frozen before the {label}")
+
+
+def load_step(ldo, rule):
+    """The step bench: PRESET 80 at 0.5 mA, 0.5 to 0.6 mA at 40.7 us."""
+    scenario = model.Scenario(preset=80, load=0.5e-3, load_step=0.1e-3, step_time=40.7e-6, stop=121e-6)
+    trace = model.run(ldo, scenario, rule)
+    before = trace.average(scenario.step_time - model.STEP_BEFORE * PERIOD, scenario.step_time)
+    return {
+        "droop_mv": (before - trace.between(scenario.step_time).min()) * 1e3,
+        "recovery_cycles": trace.settled_from(trace.after(scenario.step_time)),
+    }
+
+
+def startup(ldo, rule):
+    """The start-up bench: PRESET 16, released at 30 us with the clock running from 25 us."""
+    figures = {}
+    for load, label in ((0.2e-3, "0p2ma"), (1e-3, "1ma")):
+        scenario = model.Scenario(preset=16, load=load, release=30e-6, clock_start=25e-6, stop=330.5e-6)
+        trace = model.run(ldo, scenario, rule)
+        figures[f"startup_cycles_{label}"] = trace.settled_from(0)
+        figures[f"startup_peak_{label}_v"] = float(trace.vout.max())
+    return figures
+
+
+def hold(ldo, rule):
+    """The hold bench: PRESET 128, 200 cycles, at each load."""
+    figures, rests = {}, []
+    for load, label in HOLD_LOADS:
+        trace = model.run(ldo, model.Scenario(preset=128, load=load, stop=202.5e-6), rule)
+        window = trace.vout[trace.time >= trace.edges[-HOLD_WINDOW - 1]]
+        regulating = trace.frozen(len(trace.edges) - HOLD_WINDOW - 1, len(trace.edges))
+        regulating = regulating and window.min() >= model.BAND_LOW and window.max() <= model.BAND_HIGH
+        rest = ldo.rest_distance(trace.average(trace.edges[-HOLD_WINDOW - 1], trace.edges[-1]))
+        figures[f"hold_code_{label}"] = int(trace.codes[-1])
+        figures[f"hold_regulating_{label}"] = int(regulating)
+        figures[f"hold_rest_{label}_mv"] = rest * 1e3
+        rests.append(rest)
+    figures["rest_min_mv"] = min(rests) * 1e3
+    figures["trip_probability_rest"] = model.noise_step_probability(min(rests), ldo.noise)
+    return figures
+
+
+def load_changes(ldo, rule):
+    """Wake-up 0.2 to 1 mA and release 1 to 0.2 mA in 100 ns, each from the code
+    that holds the starting load."""
+    figures = {}
+    for name, load, change in (("wake_up", 0.2e-3, 0.8e-3), ("release", 1e-3, -0.8e-3)):
+        scenario = model.Scenario(preset=ldo.operating_code(load), load=load, load_step=change, step_time=EVENT_AT,
+                                  stop=EVENT_AT + (CYCLES_AFTER - 0.2) * PERIOD)
+        trace = model.run(ldo, scenario, rule)
+        _before_frozen(trace, scenario.step_time, name.replace("_", "-"))
+        following = trace.between(scenario.step_time)
+        figures[f"{name}_cycles"] = trace.settled_from(trace.after(scenario.step_time))
+        figures[f"{name}_vout_min_v"] = float(following.min())
+        figures[f"{name}_vout_max_v"] = float(following.max())
+    return figures
+
+
+def supply_step(ldo, rule):
+    """VIN 1.71 to 1.89 V in 1 us and back 35 cycles later at 0.5 mA, from a hold
+    entered from two codes above the highest code that rests in the window
+    at 1.71 V, where a step up ends highest."""
+    low = ldo.at_supply(SUPPLY_LOW)
+    scenario = model.Scenario(preset=min(resting_code_max(low, SUPPLY_LOAD) + SUPPLY_PRESET_ABOVE, model.CODE_MAX),
+                              load=SUPPLY_LOAD, vin=SUPPLY_LOW, supply_step=SUPPLY_HIGH - SUPPLY_LOW,
+                              supply_up=SUPPLY_UP, supply_down=SUPPLY_DOWN,
+                              stop=SUPPLY_DOWN + (SUPPLY_CYCLES_AFTER + 0.3) * PERIOD)
+    trace = model.run(ldo, scenario, rule)
+    _before_frozen(trace, scenario.supply_up, "supply step")
+    up, down = trace.after(scenario.supply_up), trace.after(scenario.supply_down)
+    before_up = trace.average(scenario.supply_up - model.STEP_BEFORE * PERIOD, scenario.supply_up)
+    before_down = trace.average(scenario.supply_down - model.STEP_BEFORE * PERIOD, scenario.supply_down)
+    return {
+        "supply_up_cycles": trace.settled_from(up, down),
+        "supply_down_cycles": trace.settled_from(down),
+        "supply_rise_mv": (trace.between(scenario.supply_up, scenario.supply_down).max() - before_up) * 1e3,
+        "supply_fall_mv": (before_down - trace.between(scenario.supply_down).min()) * 1e3,
+    }
+
+
+def low_supply_code(ldo, rule):
+    """The settled code at 1.71 V and 1 mA from PRESET 255, and the highest code
+    at which VOUT can rest between the trip points there."""
+    low = ldo.at_supply(SUPPLY_LOW)
+    trace = model.run(ldo, model.Scenario(preset=255, load=1e-3, vin=SUPPLY_LOW, stop=202.5e-6), rule)
+    return {"settled_code": int(trace.codes[-1]), "resting_code_max": resting_code_max(low, 1e-3)}
+
+
+def resting_code_max(ldo, load):
+    codes = np.arange(model.UNITS)
+    levels = ldo.vout(codes, load)
+    resting = codes[(levels > ldo.lower.trip) & (levels < ldo.upper.trip)]
+    if len(resting) == 0:
+        raise model.ModelError(f"no code rests between the trip points at {load * 1e3:g} mA")
+    return int(resting.max())
+
+
+def leaves_band(ldo, rule, ramp):
+    """Whether a linear ramp from 0.2 to 1 mA over `ramp` seconds, from a hold at
+    0.2 mA, takes VOUT out of the band before the run ends."""
+    scenario = model.Scenario(preset=ldo.operating_code(0.2e-3), load=0.2e-3, load_step=0.8e-3, step_time=EVENT_AT,
+                              step_edge=ramp, stop=EVENT_AT + ramp + RAMP_CYCLES_AFTER * PERIOD)
+    trace = model.run(ldo, scenario, rule)
+    _before_frozen(trace, scenario.step_time, "load ramp")
+    following = trace.between(scenario.step_time)
+    return bool(following.min() < model.BAND_LOW or following.max() > model.BAND_HIGH)
+
+
+def slowest_ramp(ldo, rule, grid=RAMP_GRID, steps=RAMP_STEPS):
+    """The slowest ramp that leaves the band, in seconds."""
+    leaving = [ramp for ramp in grid if leaves_band(ldo, rule, ramp)]
+    if not leaving:
+        raise model.ModelError(f"even a {grid[0] * 1e6:g} us ramp keeps VOUT in the band")
+    fast = max(leaving)
+    if fast == max(grid):
+        raise model.ModelError(f"a {fast * 1e6:g} us ramp still takes VOUT out of the band")
+    slow = min(ramp for ramp in grid if ramp > fast)
+    for _ in range(steps):
+        middle = math.sqrt(fast * slow)
+        if leaves_band(ldo, rule, middle):
+            fast = middle
+        else:
+            slow = middle
+    return fast
+
+
+def figures(ldo, rule=model.DEFAULT_RULE, ramp=True):
+    """Every loop figure of the model at one corner."""
+    found = {}
+    found.update(load_step(ldo, rule))
+    found.update(startup(ldo, rule))
+    found.update(load_changes(ldo, rule))
+    found.update(supply_step(ldo, rule))
+    found.update(hold(ldo, rule))
+    found.update(low_supply_code(ldo, rule))
+    if ramp:
+        found["slowest_ramp_us"] = slowest_ramp(ldo, rule) * 1e6
+    return found
