@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all build rtl netlist layout layout-png hold test unit logic flow signoff load-change crossings hold-mismatch
-.PHONY: model-records datasheet datasheet-runs datasheet-plots clean
+.PHONY: model-records model-crossings model-rules datasheet datasheet-runs datasheet-plots clean
 
 all: build
 
@@ -93,6 +93,18 @@ hold-mismatch: build
 model-records: build
 	$(SIGNOFF) sim signoff/ldo.toml model --corner tt,ss_cold,ss_hot,ff_cold -j 2 --out build/model/runs
 	$(PYTHON) model/records.py build/model/runs/spec/model build/model/records/step_per_code.csv
+
+# the model bench at the crossings, outside CI
+model-crossings: build
+	$(SIGNOFF) sim sweeps/crossings.toml model --corner $(CROSSINGS) --samples 0 -j 2 --out build/model/crossings
+
+# Candidate step rules through every loop scenario of the model, from the
+# model.json files of earlier model bench runs, with no simulation. The
+# corners come from model-records and the crossings from model-crossings.
+MODEL_RUNS ?= build/model/runs build/model/crossings
+
+model-rules:
+	$(PYTHON) model/rules.py $(MODEL_RUNS) --out build/model/rules.md --figures build/model/rules.json
 
 # datasheet curves, outside CI
 # Each run lands in build/datasheet/NAME, and datasheet-plots redraws the

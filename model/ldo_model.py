@@ -232,7 +232,8 @@ class StepRule:
     max(1, (N + 1) // divisor) from then on. A second stage can take over at
     `grow_after` equal decisions with its own divisor. With `doubling`, the
     fast step starts at 2 units and doubles each cycle, never above the
-    proportional step. Down steps may have a divisor of their own."""
+    proportional step. Down steps may have a divisor of their own, and the
+    fast step may have a floor above one unit."""
 
     fast_after: int = 3
     divisor: int = 16
@@ -240,10 +241,11 @@ class StepRule:
     grow_after: int = 0
     grow_divisor: int = 0
     doubling: bool = False
+    least: int = 1
     label: str = field(default="", compare=False)
 
     def __post_init__(self):
-        if self.fast_after < 1 or self.divisor < 1 or self.down_divisor < 0:
+        if self.fast_after < 1 or self.divisor < 1 or self.down_divisor < 0 or self.least < 1:
             raise ModelError(f"step rule {self} has no meaning")
         if self.grow_after and not (self.grow_after > self.fast_after and self.grow_divisor >= 1):
             raise ModelError(f"step rule {self} grows before its fast steps")
@@ -267,6 +269,8 @@ class StepRule:
             words.append(f"down (N+1)/{self.down_divisor}")
         if self.grow_after:
             words.append(f"from run {self.grow_after} (N+1)/{self.grow_divisor}")
+        if self.least > 1:
+            words.append(f"at least {self.least}")
         return " ".join(words)
 
     def size(self, code, run, decision):
@@ -275,7 +279,7 @@ class StepRule:
         divisor = self.down_divisor if decision < 0 and self.down_divisor else self.divisor
         if self.grow_after and run >= self.grow_after:
             divisor = self.grow_divisor
-        proportional = max(1, (code + 1) // divisor)
+        proportional = max(self.least, (code + 1) // divisor)
         if self.doubling:
             return min(2 ** (run - self.fast_after + 1), proportional)
         return proportional

@@ -31,6 +31,9 @@ CANDIDATES = (
     R(fast_after=3, divisor=8, doubling=True),
     R(fast_after=3, divisor=16, down_divisor=32),
     R(fast_after=3, divisor=32, down_divisor=16),
+    R(fast_after=3, divisor=8, down_divisor=16),
+    R(fast_after=3, divisor=16, least=2),
+    R(fast_after=2, divisor=16, least=2),
 )
 
 # Figures that judge a rule: limit, whether larger is worse, and the

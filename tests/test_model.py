@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "model"))
 import bench  # noqa: E402
+import rules  # noqa: E402
 import ldo_model as model  # noqa: E402
 import scenarios  # noqa: E402
 
@@ -315,9 +316,11 @@ class StepRuleTest(unittest.TestCase):
         self.assertEqual(asymmetric.size(127, 3, 1), 8)
         self.assertEqual(asymmetric.size(127, 3, -1), 16)
         self.assertEqual([size for _, _, size in self.steps(100, "uuuu", model.ONE_UNIT)], [1, 1, 1, 1])
+        floor = model.StepRule(least=2)
+        self.assertEqual([size for _, _, size in self.steps(10, "uuuu", floor)], [1, 1, 2, 2])
 
     def test_rule_without_meaning_fails(self):
-        for details in ({"divisor": 0}, {"fast_after": 0}, {"grow_after": 2, "grow_divisor": 8}):
+        for details in ({"divisor": 0}, {"fast_after": 0}, {"grow_after": 2, "grow_divisor": 8}, {"least": 0}):
             with self.assertRaises(model.ModelError, msg=details):
                 model.StepRule(**details)
 
@@ -463,6 +466,51 @@ class TripStatisticsTest(unittest.TestCase):
         for spoiled in (swapped, table[:-1], np.vstack([table[379:], table[:379]])):
             with self.assertRaises(bench.BenchError):
                 bench.supply_units(spoiled)
+
+
+class RulesTest(unittest.TestCase):
+    def test_worst_in_both_orders(self):
+        for results in ({"tt": {"x": 1.0}, "ss_hot": {"x": 2.0}}, {"ss_hot": {"x": 2.0}, "tt": {"x": 1.0}}):
+            self.assertEqual(rules.worst(results, "x", True), (2.0, "ss_hot"))
+            self.assertEqual(rules.worst(results, "x", False), (1.0, "tt"))
+
+    def test_limits(self):
+        self.assertTrue(rules.meets(40, 40, True))
+        self.assertFalse(rules.meets(41, 40, True))
+        self.assertFalse(rules.meets(0, 1, False))
+        self.assertTrue(rules.meets(1e9, None, True))
+
+    def write_model(self, folder, corner, spoil=None):
+        found = {"corner": corner, "model": model.parameters(supplied_ldo())}
+        if spoil:
+            spoil(found)
+        path = Path(folder) / corner / "model.json"
+        path.parent.mkdir(parents=True)
+        path.write_text(json.dumps(found))
+
+    def test_models_by_corner(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_model(folder, "tt")
+            self.write_model(folder, "ss_hot")
+            self.assertEqual(sorted(rules.load_models([folder])), ["ss_hot", "tt"])
+
+    def test_missing_garbled_or_repeated_models_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(rules.RulesError):
+                rules.load_models([folder])
+            self.write_model(folder, "tt", lambda found: found["model"].pop("supplies"))
+            with self.assertRaises(rules.RulesError):
+                rules.load_models([folder])
+        with tempfile.TemporaryDirectory() as folder:
+            (Path(folder) / "tt").mkdir()
+            (Path(folder) / "tt" / "model.json").write_text('{"corner": "tt", "model": ')
+            with self.assertRaises(rules.RulesError):
+                rules.load_models([folder])
+        with tempfile.TemporaryDirectory() as first, tempfile.TemporaryDirectory() as second:
+            self.write_model(first, "tt")
+            self.write_model(second, "tt")
+            with self.assertRaises(rules.RulesError):
+                rules.load_models([first, second])
 
 
 class BenchRunTest(unittest.TestCase):
