@@ -377,12 +377,14 @@ class Trace:
         vout = np.interp(time, self.time, self.vout)
         return float(np.trapezoid(vout, time) / (stop - start))
 
-    def between(self, start, stop=math.inf):
-        """VOUT samples from start to stop."""
-        inside = (self.time >= start) & (self.time <= stop)
-        if not inside.any():
-            raise ModelError(f"no trace from {start:.4g} s on")
-        return self.vout[inside]
+    def between(self, start, stop=None):
+        """VOUT from start to stop (the run's end unless given), both ends interpolated."""
+        stop = self.time[-1] if stop is None else stop
+        if not self.time[0] <= start <= stop <= self.time[-1]:
+            raise ModelError(f"no trace over {start:.4g} to {stop:.4g} s")
+        inside = (self.time > start) & (self.time < stop)
+        ends = np.interp([start, stop], self.time, self.vout)
+        return np.concatenate([[ends[0]], self.vout[inside], [ends[1]]])
 
     def after(self, moment):
         """Index of the first rising edge after a moment."""

@@ -5,6 +5,7 @@ import argparse
 import json
 import sys
 from concurrent.futures import ProcessPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -62,6 +63,11 @@ JUDGED = (
 )
 
 
+# Each corner also runs with its window narrowed by three sigma of each trip
+# point, which leaves about 37 mV at VOUT. The slowest ramp is left out there.
+NARROW = " narrow"
+
+
 class RulesError(Exception):
     pass
 
@@ -88,9 +94,17 @@ def load_models(folders):
     return models
 
 
+def narrowed(ldo, spread=3):
+    """The same LDO with each trip point moved `spread` sigma into the window,
+    where a fast step crosses the window most easily."""
+    upper = replace(ldo.upper, trip=ldo.upper.trip - spread * ldo.upper.sigma)
+    lower = replace(ldo.lower, trip=ldo.lower.trip + spread * ldo.lower.sigma)
+    return replace(ldo, upper=upper, lower=lower)
+
+
 def worst(results, name, larger_worse):
-    """The worst value of one figure over the corners, and its corner."""
-    values = [(figures[name], corner) for corner, figures in results.items()]
+    """The worst value of one figure over the corners that give it, and its corner."""
+    values = [(figures[name], corner) for corner, figures in results.items() if name in figures]
     if not values:
         raise RulesError(f"no corner gives {name}")
     return max(values) if larger_worse else min(values)
@@ -105,7 +119,7 @@ def meets(value, limit, larger_worse):
 def _figures(job):
     rule, corner, ldo = job
     try:
-        return rule, corner, scenarios.figures(ldo, rule), ""
+        return rule, corner, scenarios.figures(ldo, rule, ramp=not corner.endswith(NARROW)), ""
     except model.ModelError as error:
         return rule, corner, None, str(error)
 
@@ -113,21 +127,25 @@ def _figures(job):
 def sweep(models, rules, jobs):
     work = [(rule, corner, ldo) for rule in rules for corner, ldo in models.items()]
     results = {rule: {} for rule in rules}
-    failures = []
+    failures = {rule: [] for rule in rules}
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         for rule, corner, figures, error in pool.map(_figures, work):
             if figures is None:
-                failures.append(f"{rule.name} at {corner}: {error}")
+                failures[rule].append(f"{corner}: {error}")
             else:
                 results[rule][corner] = figures
     return results, failures
 
 
-def table(results):
-    """One row for each rule: its worst figures with their corners, and the limits it misses."""
+def table(results, failures):
+    """One row for each rule: its worst figures with their corners, and the limits
+    it misses. A rule with a scenario that could not run shows where instead."""
     lines = ["| rule | " + " | ".join(name for name, _, _ in JUDGED) + " | misses |",
              "|---" * (len(JUDGED) + 2) + "|"]
     for rule, found in results.items():
+        if failures.get(rule):
+            lines.append(f"| {rule.name} |" + " |" * len(JUDGED) + f" {'; '.join(failures[rule])} |")
+            continue
         cells, misses = [], []
         for name, limit, larger_worse in JUDGED:
             value, corner = worst(found, name, larger_worse)
@@ -147,23 +165,20 @@ def main(arguments):
     options = parser.parse_args(arguments)
     try:
         models = load_models(options.runs)
+        models.update({corner + NARROW: narrowed(ldo) for corner, ldo in list(models.items())})
         results, failures = sweep(models, CANDIDATES, options.jobs)
     except RulesError as error:
         print(f"rules.py: {error}", file=sys.stderr)
         return 1
 
-    # A rule whose scenario could not run is reported and left out of the table.
-    for failure in failures:
-        print(f"rules.py: {failure}", file=sys.stderr)
-    complete = {rule: found for rule, found in results.items() if len(found) == len(models)}
-    text = f"Corners: {', '.join(models)}\n\n" + table(complete)
+    text = f"Corners: {', '.join(models)}\n\n" + table(results, failures)
     Path(options.out).parent.mkdir(parents=True, exist_ok=True)
     Path(options.out).write_text(text)
     if options.figures:
         dump = {rule.name: found for rule, found in results.items()}
         Path(options.figures).write_text(json.dumps(dump, indent=1) + "\n")
     print(text)
-    return 1 if failures else 0
+    return 0
 
 
 if __name__ == "__main__":

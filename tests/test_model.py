@@ -474,6 +474,18 @@ class RulesTest(unittest.TestCase):
             self.assertEqual(rules.worst(results, "x", True), (2.0, "ss_hot"))
             self.assertEqual(rules.worst(results, "x", False), (1.0, "tt"))
 
+    def test_worst_over_the_corners_that_give_it(self):
+        results = {"tt": {"x": 1.0, "y": 5.0}, "tt narrow": {"x": 3.0}}
+        self.assertEqual(rules.worst(results, "y", True), (5.0, "tt"))
+        self.assertEqual(rules.worst(results, "x", True), (3.0, "tt narrow"))
+        with self.assertRaises(rules.RulesError):
+            rules.worst(results, "z", True)
+
+    def test_narrowed_window(self):
+        ldo = rules.narrowed(ideal_ldo(upper=1.23, lower=1.17, sigma=2e-3))
+        self.assertAlmostEqual(ldo.upper.trip, 1.224, delta=1e-12)
+        self.assertAlmostEqual(ldo.lower.trip, 1.176, delta=1e-12)
+
     def test_limits(self):
         self.assertTrue(rules.meets(40, 40, True))
         self.assertFalse(rules.meets(41, 40, True))
