@@ -380,6 +380,10 @@ class Trace:
     def between(self, start, stop=None):
         """VOUT from start to stop (the run's end unless given), both ends interpolated."""
         stop = self.time[-1] if stop is None else stop
+
+        # an edge at the very end of a run may lie a rounding error past it
+        if abs(stop - self.time[-1]) < 1e-12:
+            stop = self.time[-1]
         if not self.time[0] <= start <= stop <= self.time[-1]:
             raise ModelError(f"no trace over {start:.4g} to {stop:.4g} s")
         inside = (self.time > start) & (self.time < stop)
