@@ -8,6 +8,8 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ldo_model as model  # noqa: E402
 import scenarios  # noqa: E402
@@ -64,8 +66,10 @@ JUDGED = (
 
 
 # Each corner also runs with its window narrowed by three sigma of each trip
-# point, which leaves about 37 mV at VOUT. The slowest ramp is left out there.
+# point, which leaves about 37 mV at VOUT, and with trip points drawn at
+# random from their spread. The slowest ramp is left out of both.
 NARROW = " narrow"
+SAMPLE = " sample "
 
 
 class RulesError(Exception):
@@ -102,6 +106,20 @@ def narrowed(ldo, spread=3):
     return replace(ldo, upper=upper, lower=lower)
 
 
+def sampled(models, count, seed=1):
+    """For each corner, `count` copies with both trip points drawn anew from
+    their mean and sigma, with a fixed seed."""
+    generator = np.random.default_rng(seed)
+    found = {}
+    for corner in sorted(models):
+        ldo = models[corner]
+        for index in range(count):
+            upper = replace(ldo.upper, trip=ldo.upper.trip + ldo.upper.sigma * generator.standard_normal())
+            lower = replace(ldo.lower, trip=ldo.lower.trip + ldo.lower.sigma * generator.standard_normal())
+            found[f"{corner}{SAMPLE}{index + 1}"] = replace(ldo, upper=upper, lower=lower)
+    return found
+
+
 def worst(results, name, larger_worse):
     """The worst value of one figure over the corners that give it, and its corner."""
     values = [(figures[name], corner) for corner, figures in results.items() if name in figures]
@@ -119,7 +137,8 @@ def meets(value, limit, larger_worse):
 def _figures(job):
     rule, corner, ldo = job
     try:
-        return rule, corner, scenarios.figures(ldo, rule, ramp=not corner.endswith(NARROW)), ""
+        ramp = not (corner.endswith(NARROW) or SAMPLE in corner)
+        return rule, corner, scenarios.figures(ldo, rule, ramp=ramp), ""
     except model.ModelError as error:
         return rule, corner, None, str(error)
 
@@ -162,16 +181,19 @@ def main(arguments):
     parser.add_argument("--out", required=True, help="table of the sweep, in Markdown")
     parser.add_argument("--figures", help="every figure of every rule and corner, as JSON")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--samples", type=int, default=4, help="copies of each corner with trip points drawn at random")
     options = parser.parse_args(arguments)
     try:
         models = load_models(options.runs)
-        models.update({corner + NARROW: narrowed(ldo) for corner, ldo in list(models.items())})
+        models.update({corner + NARROW: narrowed(ldo) for corner, ldo in list(models.items())} | sampled(models, options.samples))
         results, failures = sweep(models, CANDIDATES, options.jobs)
     except RulesError as error:
         print(f"rules.py: {error}", file=sys.stderr)
         return 1
 
-    text = f"Corners: {', '.join(models)}\n\n" + table(results, failures)
+    corners = [corner for corner in models if NARROW not in corner and SAMPLE not in corner]
+    text = (f"Corners: {', '.join(corners)}, each also with its window narrowed by 3 sigma of both trip points "
+            f"and in {options.samples} samples of its trip points\n\n" + table(results, failures))
     Path(options.out).parent.mkdir(parents=True, exist_ok=True)
     Path(options.out).write_text(text)
     if options.figures:

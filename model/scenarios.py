@@ -20,7 +20,7 @@ SUPPLY_CYCLES_AFTER = 40
 SUPPLY_LOW = 1.71
 SUPPLY_HIGH = 1.89
 SUPPLY_LOAD = 0.5e-3
-SUPPLY_PRESET_ABOVE = 2
+SUPPLY_PRESET_ABOVE = 1
 
 # Slowest ramp that leaves the band. VOUT's excursion does not grow steadily
 # with the ramp's speed, because the code steps fall at different moments of
@@ -90,6 +90,7 @@ def load_changes(ldo, rule):
         trace = model.run(ldo, scenario, rule)
         _before_frozen(trace, scenario.step_time, name.replace("_", "-"))
         following = trace.between(scenario.step_time)
+        figures[f"{name}_preset"] = scenario.preset
         figures[f"{name}_cycles"] = trace.settled_from(trace.after(scenario.step_time))
         figures[f"{name}_vout_min_v"] = float(following.min())
         figures[f"{name}_vout_max_v"] = float(following.max())
@@ -98,8 +99,9 @@ def load_changes(ldo, rule):
 
 def supply_step(ldo, rule):
     """VIN 1.71 to 1.89 V in 1 us and back 35 cycles later at 0.5 mA, from a hold
-    entered from two codes above the highest code that rests in the window
-    at 1.71 V, where a step up ends highest."""
+    entered from one code above the highest code that rests in the window at
+    1.71 V, where a step up ends highest. One code above, every rule steps
+    down by one unit onto that code."""
     low = ldo.at_supply(SUPPLY_LOW)
     scenario = model.Scenario(preset=min(resting_code_max(low, SUPPLY_LOAD) + SUPPLY_PRESET_ABOVE, model.CODE_MAX),
                               load=SUPPLY_LOAD, vin=SUPPLY_LOW, supply_step=SUPPLY_HIGH - SUPPLY_LOW,
@@ -111,6 +113,8 @@ def supply_step(ldo, rule):
     before_up = trace.average(scenario.supply_up - model.STEP_BEFORE * PERIOD, scenario.supply_up)
     before_down = trace.average(scenario.supply_down - model.STEP_BEFORE * PERIOD, scenario.supply_down)
     return {
+        "supply_preset": scenario.preset,
+        "supply_code_before": int(trace.codes[up - 1]),
         "supply_up_cycles": trace.settled_from(up, down),
         "supply_down_cycles": trace.settled_from(down),
         "supply_rise_mv": (trace.between(scenario.supply_up, scenario.supply_down).max() - before_up) * 1e3,

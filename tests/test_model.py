@@ -170,6 +170,12 @@ class SettledTest(unittest.TestCase):
         trace = self.trace([10 + min(k, 25) for k in range(40)], 1.2)
         self.assertEqual(trace.settled_from(0), 40)
 
+    def test_edge_a_rounding_error_past_the_end(self):
+        trace = self.trace([10] * 40, 1.2)
+        self.assertEqual(len(trace.between(trace.time[-1] - 1e-6, trace.time[-1] + 1e-18)), 11)
+        with self.assertRaises(model.ModelError):
+            trace.between(trace.time[-1] - 1e-6, trace.time[-1] + 1e-9)
+
     def test_vout_outside_the_band_is_not_settled(self):
         trace = self.trace([10] * 40, 1.26)
         self.assertEqual(trace.settled_from(0), 40)
@@ -485,6 +491,20 @@ class RulesTest(unittest.TestCase):
         ldo = rules.narrowed(ideal_ldo(upper=1.23, lower=1.17, sigma=2e-3))
         self.assertAlmostEqual(ldo.upper.trip, 1.224, delta=1e-12)
         self.assertAlmostEqual(ldo.lower.trip, 1.176, delta=1e-12)
+
+    def test_sampled_trip_points(self):
+        models = {"tt": ideal_ldo(upper=1.23, lower=1.17, sigma=2e-3)}
+        found = rules.sampled(models, 200)
+        self.assertEqual(len(found), 200)
+        uppers = np.array([ldo.upper.trip for ldo in found.values()])
+        lowers = np.array([ldo.lower.trip for ldo in found.values()])
+        self.assertAlmostEqual(uppers.mean(), 1.23, delta=0.5e-3)
+        self.assertAlmostEqual(uppers.std(), 2e-3, delta=0.3e-3)
+        self.assertAlmostEqual(lowers.std(), 2e-3, delta=0.3e-3)
+        self.assertLess(abs(np.corrcoef(uppers, lowers)[0, 1]), 0.2)
+        self.assertEqual(list(rules.sampled(models, 2)), ["tt sample 1", "tt sample 2"])
+        again = rules.sampled(models, 2)
+        self.assertEqual(again["tt sample 1"].upper, rules.sampled(models, 2)["tt sample 1"].upper)
 
     def test_limits(self):
         self.assertTrue(rules.meets(40, 40, True))
