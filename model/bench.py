@@ -25,7 +25,7 @@ DECKS = ROOT / "model" / "decks"
 # trip point from a transient search. The balance points of a seed are those
 # of the offset bench's sample of the same seed.
 BALANCE_SEEDS = tuple(range(1, 31))
-SEARCH_SEEDS = tuple(range(1, 9))
+SEARCH_SEEDS = BALANCE_SEEDS[:8]
 
 # one-sided confidence of the bound on the sigma of the latch's share
 CONFIDENCE = 0.9
@@ -327,6 +327,13 @@ def trip_statistics(balances, trips):
     freedom = len(trips) - 1
     balance_sigma = float(balances.std(ddof=1))
     latch_sigma = float(differences.std(ddof=1))
+
+    # The latch's share is a fraction of the preamplifier's at every corner
+    # (0.4 to 0.6 of its sigma), so balance points that do not follow the
+    # trip points mean a broken search.
+    if not latch_sigma < balance_sigma:
+        raise BenchError(f"the balance points do not follow the trip points (sigma {latch_sigma * 1e3:.3g} mV apart, "
+                         f"{balance_sigma * 1e3:.3g} mV in all)")
     latch_bound = latch_sigma * math.sqrt(freedom / chi_square_quantile(1 - CONFIDENCE, freedom))
     return {
         "mean": float(balances.mean() + differences.mean()),

@@ -37,6 +37,9 @@ CANDIDATES = (
     R(fast_after=3, divisor=8, down_divisor=16),
     R(fast_after=3, divisor=16, least=2),
     R(fast_after=2, divisor=16, least=2),
+    R(fast_after=3, divisor=16, down_divisor=8),
+    R(fast_after=3, divisor=16, grow_after=4, grow_divisor=8),
+    R(fast_after=3, divisor=16, doubling=True),
 )
 
 # Figures that judge a rule: limit, whether larger is worse, and the
@@ -182,12 +185,14 @@ def main(arguments):
     parser.add_argument("--figures", help="every figure of every rule and corner, as JSON")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--samples", type=int, default=4, help="copies of each corner with trip points drawn at random")
+    parser.add_argument("--only", help="comma-separated places of the candidates to run, from 0, instead of all")
     options = parser.parse_args(arguments)
     try:
         models = load_models(options.runs)
         models.update({corner + NARROW: narrowed(ldo) for corner, ldo in list(models.items())} | sampled(models, options.samples))
-        results, failures = sweep(models, CANDIDATES, options.jobs)
-    except RulesError as error:
+        chosen = CANDIDATES if options.only is None else [CANDIDATES[int(place)] for place in options.only.split(",")]
+        results, failures = sweep(models, chosen, options.jobs)
+    except (RulesError, ValueError, IndexError) as error:
         print(f"rules.py: {error}", file=sys.stderr)
         return 1
 

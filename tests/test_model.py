@@ -451,6 +451,13 @@ class TripStatisticsTest(unittest.TestCase):
         self.assertAlmostEqual(found["sigma"], math.hypot(3e-3, 1.571877e-3), delta=1e-8)
         self.assertAlmostEqual(found["mean"], 1.232 + 0.5e-3, delta=1e-12)
 
+    def test_trip_points_that_ignore_the_balance_fail(self):
+        balances = 1.232 + 1e-3 * np.tile([-1.5, -0.5, 0.5, 1.5, 0.0, 0.0], 5)
+        trips = 1.232 + 3e-3 * np.array([1.5, -1.5, 1.0, -1.0, -0.5, 0.5, 0.0, 0.3])
+        with self.assertRaises(bench.BenchError):
+            bench.trip_statistics(balances, trips)
+        bench.trip_statistics(balances, balances[:8] + 0.2e-3 * np.array([1, -1, 1, -1, 1, -1, 0, 0]))
+
     def test_chi_square_quantiles(self):
         for probability, freedom, value in ((0.1, 4, 1.063623), (0.1, 7, 2.833107), (0.1, 29, 19.767744), (0.9, 7, 12.017037)):
             self.assertAlmostEqual(bench.chi_square_quantile(probability, freedom), value, delta=1e-5)
