@@ -212,3 +212,91 @@ figures in V1 to V8 come from the runs named in ``doc/results.rst``.
      - Each number that verification needs is given once in the project's
        own docs, and every figure names the run that made it.
      - ``doc/results.rst``.
+   * - W1
+     - The model took each trip point's sigma from five seeded samples, which
+       read 16 to 18 % under the offset rows' 30 samples (1.52 and 1.38 mV
+       against 1.81 and 1.67 mV at ff_cold), so ``model_hold_margin`` stood
+       about 3.6 mV too high.
+     - serious
+     - @W1_FIX@
+     - model bench figures ``upper_sigma_mv`` and ``lower_sigma_mv`` (with
+       ``trip_samples``) beside the offset rows of the same run, and the
+       project row ``model_hold_margin``.
+   * - W2
+     - The same commit took 215 to 219 CPU minutes on one machine and 112 on
+       another of the same kind, so a 2-core machine of the slower sort would
+       finish within ten minutes of the landing limit, and each new bench
+       eats that margin.
+     - serious
+     - The budget is judged on the machine that runs CI, under 200 CPU
+       minutes, and every new run is paid for by a measured saving.
+     - the CPU table of ``doc/results.rst`` from the clean CI run, and
+       ``ci_time`` on ``signoff/pending`` while the budget is missed.
+   * - W3
+     - A load pulse shorter than the output time constant is carried by the
+       200 pF alone (0.2 mA for 100 ns takes VOUT down by about 100 mV), and
+       the loop regulates VOUT as sampled at its rising edges. The datasheet
+       gave no figure for either.
+     - minor
+     - The datasheet states the charge that a load pulse may draw for VOUT
+       to stay in the band, and how a load that pulses in step with the
+       clock moves the resting level.
+     - ``doc/datasheet.rst``, behaviour outside the characteristics.
+   * - B1
+     - Magic draws a 0.35 um res_high_po as sky130_fd_pr__res_high_po_0p35,
+       whose model reads 14 % above the generic one that the pass unit
+       simulates, so the drawn unit would be about 100 kohm at tt and the
+       settled code at 1.71 V and 1 mA about 242, over the limit of 230.
+     - fatal
+     - Open until the pass unit is drawn. The unit must be re-sized on the
+       _0p35 model first (about 78 um for 89 kohm at tt).
+     - open: the pass-unit bench, ``code_low_supply`` and the hold at ff_cold
+       and 0.2 mA on the re-sized and then the extracted unit.
+   * - B2
+     - Four load-change and two supply-step transistor runs of about 80 us
+       would add about 16 CPU minutes to a CI already over its budget.
+     - serious
+     - The model judges the new rows at every corner in CI, one transistor
+       run of each event stands beside it at ss_hot, and ``make
+       load-change`` runs the transistors at ss_hot, ff_cold and ff_cold at
+       1.71 V. The new runs start near their operating code and end once
+       settled, and the offset bench runs both searches in one transient.
+     - project rows ``wake_up``, ``release``, ``supply_step_up`` and
+       ``supply_step_down`` (ss_hot) and their ``model_`` rows (every
+       corner), ``make load-change`` in ``doc/results.rst``.
+   * - B3
+     - The run of equal decisions is state. Behind the register clock gate,
+       which opens only for a code change, a hold would never clear it, and
+       the first decision after a hold would take a fast step of up to 45 mV.
+     - serious
+     - @B3_FIX@
+     - ``tests/logic/tb_accumulator.sv`` (a hold followed by the same
+       decision steps by one, a reversal in a fast run, a reset and a PRESET
+       load inside a run), the step bench's recovery on transistors beside
+       the model's.
+   * - B4
+     - A 1.6 Mohm fine unit steps VOUT by about 34 mV at 10 uA on ff_cold,
+       against a window of about 37 mV after offsets.
+     - serious
+     - Open until the coarse and fine array is built. The fine unit must be
+       sized at the strong corner (at least 1.8 Mohm there, 2.2 Mohm at tt).
+     - open: the coarse and fine array's hold rows at 10 uA on ff_cold.
+   * - B5
+     - A supply step of 0.18 V from ff_cold's 1.89 V reaches 2.07 V, above
+       the 1.95 V rating of the 01v8 devices, and the logic's bridge levels
+       stayed at the corner's vdd while VIN moved.
+     - serious
+     - @B5_FIX@
+     - project rows ``supply_step_up`` and ``supply_step_down`` at ss_hot,
+       ``make load-change`` at ff_cold with vdd 1.71 V.
+   * - B6
+     - With fast steps down the run from PRESET 255 can overshoot into the
+       window and end on single steps from below, several codes under the
+       highest code that can rest there, so ``code_low_supply`` would pass
+       on a milder case than it stands for.
+     - serious
+     - The model reports the highest code at which VOUT can rest inside the
+       window at 1.71 V and 1 mA at each corner, and a project row holds it
+       to the same 230.
+     - project row ``model_resting_code`` beside ``code_low_supply``, and
+       the datasheet's settled-code row.
