@@ -29,7 +29,9 @@ xlower vref lower_input clk below vin 0 ldo_comparator
 cabove above 0 2f
 cbelow below 0 2f
 
-.options noinit reltol=1e-4
+* Every operating point of this deck needs gmin stepping, so noopiter skips
+* the direct attempt that fails first. The results are the same.
+.options noinit reltol=1e-4 noopiter
 .save v(above) v(below) v(vout) v(lower_input) v(tap_lower) v(xupper.pre_a) v(xupper.pre_b) v(xlower.pre_a) v(xlower.pre_b)
 
 .control
