@@ -494,7 +494,13 @@ def main():
         steps = {load: ldo.step(load) for load in MODEL_LOADS}
         figures["step_max_mv"] = max(ldo.bracketing_step(load) for load in MODEL_LOADS) * 1e3
         figures["hold_margin_mv"] = ldo.hold_margin(MODEL_LOADS, SPREAD) * 1e3
-        figures.update(scenarios.figures(ldo))
+
+        # A loop run that cannot be judged leaves out its own figures, whose
+        # rows then fail for want of a value, and the rest are still printed.
+        loop_failures = []
+        figures.update(scenarios.figures(ldo, failures=loop_failures))
+        for reason in loop_failures:
+            print(f"model bench: figures left out, {reason}", file=sys.stderr)
 
         # step per code against load for the datasheet
         with open(folder / "step_per_code.csv", "w", newline="") as file:

@@ -168,15 +168,23 @@ def slowest_ramp(ldo, rule, grid=RAMP_GRID, steps=RAMP_STEPS):
     return fast
 
 
-def figures(ldo, rule=model.DEFAULT_RULE, ramp=True):
-    """Every loop figure of the model at one corner."""
-    found = {}
-    found.update(load_step(ldo, rule))
-    found.update(startup(ldo, rule))
-    found.update(load_changes(ldo, rule))
-    found.update(supply_step(ldo, rule))
-    found.update(hold(ldo, rule))
-    found.update(low_supply_code(ldo, rule))
+def figures(ldo, rule=model.DEFAULT_RULE, ramp=True, failures=None):
+    """Every loop figure of the model at one corner.
+
+    With a failures list, a group whose run cannot be judged (for example a
+    loop that never freezes before its event) leaves its figures out and adds
+    its reason to the list, so the other groups still give theirs and each
+    missing figure fails its own row. Without one, the first such group
+    raises."""
+    groups = [load_step, startup, load_changes, supply_step, hold, low_supply_code]
     if ramp:
-        found["slowest_ramp_us"] = slowest_ramp(ldo, rule) * 1e6
+        groups.append(lambda ldo, rule: {"slowest_ramp_us": slowest_ramp(ldo, rule) * 1e6})
+    found = {}
+    for group in groups:
+        try:
+            found.update(group(ldo, rule))
+        except model.ModelError as error:
+            if failures is None:
+                raise
+            failures.append(str(error))
     return found

@@ -413,6 +413,39 @@ class SettledStretchTest(unittest.TestCase):
         self.assertFalse(trace.frozen(25, 35))
 
 
+class LoopFiguresTest(unittest.TestCase):
+    GROUPS = ("load_step", "startup", "load_changes", "supply_step", "hold", "low_supply_code")
+
+    def figures(self, failing, failures):
+        originals = {name: getattr(scenarios, name) for name in self.GROUPS}
+
+        def group(name):
+            def run(ldo, rule):
+                if name == failing:
+                    raise model.ModelError(f"the loop is not frozen before the {name}")
+                return {f"{name}_figure": 1}
+            return run
+
+        for name in self.GROUPS:
+            setattr(scenarios, name, group(name))
+        try:
+            return scenarios.figures(None, None, ramp=False, failures=failures)
+        finally:
+            for name, function in originals.items():
+                setattr(scenarios, name, function)
+
+    def test_group_that_cannot_be_judged_is_left_out(self):
+        failures = []
+        found = self.figures("supply_step", failures)
+        self.assertNotIn("supply_step_figure", found)
+        self.assertEqual(len(found), len(self.GROUPS) - 1)
+        self.assertEqual(failures, ["the loop is not frozen before the supply_step"])
+
+    def test_without_a_list_the_first_failure_raises(self):
+        with self.assertRaises(model.ModelError):
+            self.figures("hold", None)
+
+
 class RampSearchTest(unittest.TestCase):
     def search(self, leaves):
         original = scenarios.leaves_band
