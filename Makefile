@@ -70,10 +70,50 @@ signoff: build
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-# in-range load changes at the strong and weak corners, outside CI
-load-change: build
-	$(SIGNOFF) sim signoff/ldo.toml load_change --corner ff_cold,ss_hot --at iload=1m --at load_step=-0.8m --at preset=150 --out build/sweeps/load_change_release
-	$(SIGNOFF) sim signoff/ldo.toml load_change --corner ff_cold,ss_hot --at iload=0.2m --at load_step=0.8m --at preset=30 --out build/sweeps/load_change_wake_up
+# in-range load and supply changes on transistors at ss_hot, ff_cold and
+# ff_cold at 1.71 V, outside CI. Each run starts a few codes from the code
+# that holds its first load, on the side that leaves VOUT resting near the
+# threshold that the change drives it across.
+LOAD_CHANGE := build/sweeps/load_change
+LOAD_CHANGE_SIM = $(SIGNOFF) sim signoff/ldo.toml
+WAKE_UP := --at iload=0.2m --at load_step=0.8m
+RELEASE := --at iload=1m --at load_step=-0.8m
+LOAD_CHANGE_RUNS := wake_up_ss_hot wake_up_ff_cold wake_up_ff_cold_1v71 release_ss_hot release_ff_cold
+LOAD_CHANGE_RUNS += release_ff_cold_1v71 supply_step_ss_hot supply_step_ff_cold_1v71
+
+load-change: $(LOAD_CHANGE_RUNS:%=$(LOAD_CHANGE)/%/done)
+
+$(LOAD_CHANGE)/wake_up_ss_hot/done: | build
+	$(LOAD_CHANGE_SIM) load_change --corner ss_hot $(WAKE_UP) --at preset=36 --out $(@D)
+	touch $@
+
+$(LOAD_CHANGE)/wake_up_ff_cold/done: | build
+	$(LOAD_CHANGE_SIM) load_change --corner ff_cold $(WAKE_UP) --at preset=18 --out $(@D)
+	touch $@
+
+$(LOAD_CHANGE)/wake_up_ff_cold_1v71/done: | build
+	$(LOAD_CHANGE_SIM) load_change --corner ff_cold --at vdd=1.71 $(WAKE_UP) --at preset=26 --out $(@D)
+	touch $@
+
+$(LOAD_CHANGE)/release_ss_hot/done: | build
+	$(LOAD_CHANGE_SIM) load_change --corner ss_hot $(RELEASE) --at preset=213 --out $(@D)
+	touch $@
+
+$(LOAD_CHANGE)/release_ff_cold/done: | build
+	$(LOAD_CHANGE_SIM) load_change --corner ff_cold $(RELEASE) --at preset=121 --out $(@D)
+	touch $@
+
+$(LOAD_CHANGE)/release_ff_cold_1v71/done: | build
+	$(LOAD_CHANGE_SIM) load_change --corner ff_cold --at vdd=1.71 $(RELEASE) --at preset=166 --out $(@D)
+	touch $@
+
+$(LOAD_CHANGE)/supply_step_ss_hot/done: | build
+	$(LOAD_CHANGE_SIM) supply_step --corner ss_hot --out $(@D)
+	touch $@
+
+$(LOAD_CHANGE)/supply_step_ff_cold_1v71/done: | build
+	$(LOAD_CHANGE_SIM) supply_step --corner ff_cold --at vdd=1.71 --at preset=85 --out $(@D)
+	touch $@
 
 # blocks and the loop at the crossings of the ranges, outside CI
 CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ff_res_high,ss_res_low
@@ -147,11 +187,11 @@ $(DATASHEET)/supply_step/done: benches/supply_step.spice $(FIXTURE) | build
 	touch $@
 
 $(DATASHEET)/wake_up/done: benches/load_change.spice $(FIXTURE) | build
-	$(DATASHEET_SIM) load_change --corner ss_hot --at iload=0.2m --at load_step=0.8m --at preset=30 --out $(@D)
+	$(DATASHEET_SIM) load_change --corner ss_hot --at iload=0.2m --at load_step=0.8m --at preset=36 --out $(@D)
 	touch $@
 
 $(DATASHEET)/release/done: benches/load_change.spice $(FIXTURE) | build
-	$(DATASHEET_SIM) load_change --corner ss_hot --at iload=1m --at load_step=-0.8m --at preset=150 --out $(@D)
+	$(DATASHEET_SIM) load_change --corner ss_hot --at iload=1m --at load_step=-0.8m --at preset=213 --out $(@D)
 	touch $@
 
 clean:

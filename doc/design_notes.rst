@@ -128,6 +128,33 @@ Edges at time zero
    clear, which is what RST_N held low at power-up gives the real flops. The
    benches keep RST_N low from time zero, so they do not rest on it.
 
+Run of decisions on the free clock
+   With the run of equal decisions and its direction on the free clock, a
+   hold drew 0.311 uA in the routed accumulator instead of 0.199 uA, because
+   each of the three flops costs about 41 fJ a cycle at its clock pin and the
+   ungated clock branch grew. They now load through a clock gate of their
+   own, which opens only when the run or its direction changes, and a hold
+   draws 0.258 uA (flow, tt Liberty).
+
+Reversal after one decision
+   When a run of one reverses, its count stays at 1 and only its direction
+   changes. A run gate enabled only by a change of count missed this, and no
+   directed case of the logic bench had such a reversal. The gate now also
+   opens on a change of direction, the bench counts the run gate's edges,
+   and a case of alternating single decisions was added.
+
+Register enable behind the adder
+   An enable of ``next_code != code`` put an 8-bit compare behind the step
+   adders. A step is at least one unit, so the code changes whenever a
+   decision is not blocked at the end it steps towards, and the enable now
+   comes from the decision and the code's ends (871 to 816 cells).
+
+Icarus and Yosys parse traps
+   Icarus 13 warns "sorry: constant selects" for bit selects inside
+   ``always_comb``, so the clipping sits in continuous assignments. Yosys's
+   own parser reads ``-10'(x)`` as a cast to a width of -10, so a negated
+   cast is written ``10'd0 - 10'(x)``.
+
 Accumulator flow
 ----------------
 
@@ -178,6 +205,17 @@ Flow over its CPU bound
    dropped: met4 as the top layer (30 s more), a density of 0.50 (20 s more)
    and no port buffers (10 s less, but the outputs would come straight from
    the flops).
+
+Flow over its old cost
+   With the fast step the netlist grew from 752 to 816 cells and the core by
+   8 %, and the flow went from 319 to 365 CPU s to about 407 s. Pin access
+   rose from about 75 s to 110 s, of which the two clock gate cells alone
+   take about 25 s, and the detailed router needs a fourth pass because 82
+   violations are left after its third (45 before). A run state on the free
+   clock (493 s), no adder-cell mapping (496 s), a met1 routing adjustment of
+   0.5 (441 s), met4 as the top routing layer (477 s) and router seeds 2 and
+   3 (the same routing) did not help, and an ABC area script, one shared
+   adder and an explicitly predecoded thermometer gave more cells.
 
 Benches and simulation
 ----------------------
@@ -279,6 +317,47 @@ Two hold runs for one curve
    1.71 V, because the settled-code row brings its own vdd. The make target
    gives vdd too, and the plot script picks its run by the parameters in the
    run's deck.
+
+Logic levels at the corner's vdd
+   The logic's bridges took their levels and thresholds from the corner's
+   vdd. In a supply step the thermometer lines stayed at 1.71 V while VIN
+   rose to 1.89 V, and a step from ff_cold's 1.89 V would have reached
+   2.07 V, above the devices' 1.95 V rating. The lines are now unit-swing
+   bridges multiplied by VIN in an XSPICE multiplier, the reset, preset and
+   comparator inputs are read against half of VIN, and the supply step
+   always runs from 1.71 to 1.89 V. A B source per line cost 14 % more CPU
+   time in a hold at tt and 0.2 mA, the multiplier about 9 %, of which
+   4.5 % came from reading the clock differentially, so the clock alone is
+   read against a fixed half of the bench's level. A POLY source cost as
+   much as the B source, and a fixed-gain E source stopped with a time step
+   too small at the PRESET load.
+
+A run cut short read as a quick recovery
+   A run that ended before it settled gave its own length as its recovery,
+   which could pass a row when the run was cut short. Each deck that ends
+   early now writes its planned end (``end_at``), and ``measure.py`` fails an
+   unsettled run that stops short of it.
+
+Early end later than the measure
+   The start-up deck paused every 10 cycles and needed 25 still cycles, so it
+   ran up to 15 cycles past the point where ``measure.py`` could read it as
+   settled. Start-up, step, load-change and supply-step decks now pause at
+   every falling edge from 21 cycles after their event and check the
+   measure's own condition (the start-up at ss_hot and 0.2 mA now ends at
+   74.5 us instead of 80.5 us).
+
+Load step read between two time points
+   The load's ramp inside its B source set no time point, so a 50 ns step
+   straddled its start and VOUT at the step read 5 mV high (1.2342 against
+   1.2291 V at ss_hot). The ramp now comes from a PWL source, which puts time
+   points at its corners, and the droop moved from 102.32 to 102.34 mV.
+
+Release from a code inside the window
+   At ss_hot and 1 mA one code moves VOUT by about 2.8 mV, so codes 187 to
+   209 all hold inside the window. A release from PRESET 191 froze at once
+   in the middle of the window (1.184 V), a milder case than a loop resting
+   near the upper threshold. The release row starts from PRESET 213, which
+   rests at 209, just under the upper threshold.
 
 Model
 -----

@@ -9,7 +9,11 @@ added V1 to V8. Each finding is kept here with the case that shows it, its
 severity, what we changed, and the test or run that now covers it. Figures
 in R1 to C4 come from block simulations of the schematic made while sizing or
 from the schematic runs of 2026-12-20 unless the row names a later run, and
-figures in V1 to V8 come from the runs named in ``doc/results.rst``.
+figures in V1 to V8 come from the runs named in ``doc/results.rst``. A
+reading of the signed-off release added W1 to W3, and a reading of the work
+beyond the specification (fast acquisition, the drawn core and the coarse and
+fine array) added B1 to B6, by hand calculation. B1 and B4 stay open until the
+pass unit is drawn and the coarse and fine array is built.
 
 .. list-table::
    :header-rows: 1
@@ -218,7 +222,12 @@ figures in V1 to V8 come from the runs named in ``doc/results.rst``.
        against 1.81 and 1.67 mV at ff_cold), so ``model_hold_margin`` stood
        about 3.6 mV too high.
      - serious
-     - @W1_FIX@
+     - The model takes each comparator's preamplifier balance point at VOUT
+       from an operating point in 30 seeded mismatch samples, and the
+       StrongARM's and latch's share, the trip point less the balance point,
+       from the transient search of the first eight of them, taken at its
+       one-sided upper bound of 90 % confidence. The margin rests on both
+       combined.
      - model bench figures ``upper_sigma_mv`` and ``lower_sigma_mv`` (with
        ``trip_samples``) beside the offset rows of the same run, and the
        project row ``model_hold_margin``.
@@ -269,7 +278,11 @@ figures in V1 to V8 come from the runs named in ``doc/results.rst``.
        which opens only for a code change, a hold would never clear it, and
        the first decision after a hold would take a fast step of up to 45 mV.
      - serious
-     - @B3_FIX@
+     - The run of equal decisions and its direction load through a clock
+       gate of their own, which opens whenever either changes, so the first
+       hold after a run clears it while the code registers stay gated. It
+       clears with RST_N and stays clear while PRESET loads. The model keeps
+       the same state.
      - ``tests/logic/tb_accumulator.sv`` (a hold followed by the same
        decision steps by one, a reversal in a fast run, a reset and a PRESET
        load inside a run), the step bench's recovery on transistors beside
@@ -286,7 +299,11 @@ figures in V1 to V8 come from the runs named in ``doc/results.rst``.
        the 1.95 V rating of the 01v8 devices, and the logic's bridge levels
        stayed at the corner's vdd while VIN moved.
      - serious
-     - @B5_FIX@
+     - The supply-step bench always runs VIN from 1.71 to 1.89 V and back,
+       whatever the corner's vdd. The logic's output lines are scaled by VIN,
+       and its reset, preset and comparator inputs are read against half of
+       VIN. The bench's clock alone is read against half its own level, which
+       moves its edges by at most 0.05 ns.
      - project rows ``supply_step_up`` and ``supply_step_down`` at ss_hot,
        ``make load-change`` at ff_cold with vdd 1.71 V.
    * - B6

@@ -395,52 +395,78 @@ At ss_hot three samples froze under the nominal lower threshold of 1.1707 V
 (lowest 1.1674 V, sample 2), where that sample's lower comparator trips. The
 lowest VOUT is still 17 mV inside the band.
 
-In-range load changes
----------------------
+In-range load and supply changes
+--------------------------------
 
-``make load-change`` runs the load_change bench outside CI. It settles the
-loop, then changes the load by 0.8 mA in 100 ns at 60.7 us and runs 180 more
-cycles. No row of the specification covers these changes, although both ends
-lie inside the specified range of 0.2 to 1 mA. The figures below are from one
-run of that target on 2026-12-21, with the extracted comparator and divider.
+The load_change bench settles the loop from a PRESET a few codes from the
+code that holds its first load, changes the load by 0.8 mA in 100 ns at
+22.7 us and ends once the loop has been frozen in the band for 21 cycles, or
+80 cycles after the change. The supply_step bench holds 0.5 mA, steps VIN
+from 1.71 to 1.89 V in 1 us at 22.2 us and back at 62.2 us, whatever the
+corner's vdd. The transistor figures below are from one run of ``make
+load-change`` on 2026-12-21 at commit 5f56682, and the model's from the
+model bench of the sign-off run (ff_cold at 1.71 V from one model bench run
+with that vdd). Cycles count from the event until the code is frozen with
+VOUT in the band.
 
 .. list-table::
    :header-rows: 1
 
-   * - change
+   * - event
      - corner
-     - lowest VOUT
-     - highest VOUT
-     - cycles until frozen in the window
-   * - release, 1 to 0.2 mA
-     - ff_cold
-     - 1.208 V
-     - 1.756 V
-     - 96
-   * - release, 1 to 0.2 mA
+     - VOUT reached
+     - cycles, transistors
+     - cycles, model
+   * - wake-up, 0.2 to 1 mA
      - ss_hot
-     - 1.178 V
-     - 1.601 V
-     - 148
+     - 0.106 V
+     - 32
+     - 31
    * - wake-up, 0.2 to 1 mA
      - ff_cold
      - 0.097 V
-     - 1.201 V
-     - 87
+     - 33
+     - 33
    * - wake-up, 0.2 to 1 mA
+     - ff_cold, 1.71 V
+     - 0.101 V
+     - 32
+     - 30
+   * - release, 1 to 0.2 mA
      - ss_hot
-     - 0.105 V
-     - 1.183 V
-     - 150
+     - 1.607 V
+     - 31
+     - 31
+   * - release, 1 to 0.2 mA
+     - ff_cold
+     - 1.750 V
+     - 34
+     - 34
+   * - release, 1 to 0.2 mA
+     - ff_cold, 1.71 V
+     - 1.608 V
+     - 31
+     - 31
+   * - VIN 1.71 to 1.89 V / back
+     - ss_hot
+     - 1.386 / 1.037 V
+     - 8 / 8
+     - 9 / 8
+   * - VIN 1.71 to 1.89 V / back
+     - ff_cold, 1.71 V
+     - 1.390 / 1.048 V
+     - 8 / 7
+     - 9 / 8
 
-The loop moves one code a cycle, so both changes take about as many cycles as
-the codes between the two loads. A wake-up collapses VOUT within a cycle,
-because the units that hold 0.2 mA can supply only 0.5 to 0.7 mA even into a
-shorted output, and the always-on domain would lose its state. How far VOUT
-falls depends on the load: the bench load is a current sink that collapses
-below about 0.15 V, which sets the 0.1 V here (the first, unclamped bench
-load gave 0.03 V). A release parks VOUT up to 1.76 V until the loop has
-stepped down. Both stay open on ``signoff/pending``.
+With one unit a cycle the same changes took 87 to 150 cycles (wake-up and
+release) and 20 to 30 cycles (supply steps) in the runs of the signed-off
+loop. The fast steps shorten how long VOUT stays out of the band, not how far
+it goes: a wake-up still collapses VOUT within the first cycle, because the
+units that hold 0.2 mA supply only 0.5 to 0.7 mA, and a release still lifts
+VOUT toward VIN until the loop has stepped down. The model gives the same
+cycle counts within one cycle at every corner, and the model bench judges the
+project's rows at all four corners in CI, where the transistor rows run at
+ss_hot.
 
 CPU time
 --------

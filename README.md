@@ -13,6 +13,16 @@ loop adds no ripple. Hold needs one code step of the 256-unit pass array to stay
 well inside the window, which is hardest at 0.2 mA and 1.89 V on the strong
 corner.
 
+One unit a cycle would take the loop a hundred cycles or more through a load
+change across the range. Once its decisions repeat, the accumulator therefore
+steps in proportion to the units already on: the first two equal decisions in
+a row step by one unit, and from the third on the step is (code + 1)/16, at
+least one unit. A hold or a reversal brings the step back to one unit, so the
+loop still ends on single units and holds. Such a step moves VOUT by about the
+same fraction of the dropout at every load and corner (at most about 45 mV),
+and a wake-up from 0.2 to 1 mA or a release back is frozen in the band again
+after about 30 cycles instead of 150.
+
 ```
  VIN ─────┬──────────────────────────────┬─────────────────────────────┐
           │                              │                             │
@@ -40,8 +50,8 @@ corner.
 | pass array | `netlist/ldo_pass_array.spice` | 256 pass units |
 | output cap | `netlist/ldo_output_cap.spice` | 110 cap_mim_m3_1 units of 30 x 30 um (200 pF) |
 | analog top | `netlist/ldo_analog.spice` | the blocks above, with estimated wire loads on the routes between them |
-| accumulator | `rtl/ldo_accumulator.sv`, `flow/` | saturating up/down code and 255 thermometer registers on the falling edge behind a clock gate that opens only on a change, reset synchroniser, asynchronous clear; routed on sky130hd by `flow/run.sh` |
-| model | `model/` | behavioural model of the loop, with its bench that simulates the blocks at each corner |
+| accumulator | `rtl/ldo_accumulator.sv`, `flow/` | up/down code that steps by one unit and, from the third equal decision in a row, by (code + 1)/16, clipped at 0 and 255; 255 thermometer registers on the falling edge behind a clock gate that opens only on a change; the run of decisions behind a gate of its own; reset synchroniser, asynchronous clear; routed on sky130hd by `flow/run.sh` |
+| model | `model/` | behavioural model of the loop and its step rule, with its bench that simulates the blocks at each corner, and a sweep of candidate step rules over the corners and crossings |
 | co-simulation | `rtl/ldo_accumulator_cosim.sv`, `netlist/ldo_logic.spice` | the accumulator in Icarus under ngspice's d_cosim, with bridges |
 
 `scripts/gen_netlists.py` writes the pass array and the 256-wide statements of
