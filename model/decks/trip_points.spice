@@ -30,7 +30,9 @@ cabove above 0 2f
 cbelow below 0 2f
 
 * Every operating point of this deck needs gmin stepping, so noopiter skips
-* the direct attempt that fails first. The results are the same.
+* the direct attempt that fails first. The balance points stay within 0.1 uV.
+* A searched trip point can move by a bisection step or two (0.1 to 0.5 mV
+* at VOUT), because the transient starts from a slightly different state.
 .options noinit reltol=1e-4 noopiter
 .save v(above) v(below) v(vout) v(lower_input) v(tap_lower) v(xupper.pre_a) v(xupper.pre_b) v(xlower.pre_a) v(xlower.pre_b)
 
