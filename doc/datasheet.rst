@@ -7,8 +7,10 @@ of 0.2 to 1 mA at 0 to 70 C, with 200 pF of MIM capacitance on chip and no
 external component. Its own analog current is under 4 uA.
 
 Two clocked comparators watch VOUT against a window of 1.2 V plus and minus
-30 mV. Below the window the accumulator turns on one more unit of a 256-unit
-resistive pass array, above it turns one off, and inside it holds the code.
+30 mV. Below the window the accumulator turns on more units of a 256-unit
+resistive pass array, above it turns units off, and inside it holds the code.
+It steps by one unit at first and by a sixteenth of the units on once three
+decisions in a row agree, so large load changes settle in about 30 cycles.
 Once VOUT is inside the window the code stops moving, so the loop adds no
 ripple and does not limit-cycle.
 
@@ -103,7 +105,7 @@ Electrical characteristics
 Each figure is the worst over the corners tt (1.80 V, 27 C), ss_cold (1.71 V,
 0 C, res and cap high), ss_hot (1.71 V, 70 C, res and cap high) and ff_cold
 (1.89 V, 0 C, res and cap low), from the sign-off run of the clean CI run of
-commit 3273cda on 2026-12-21 (``signoff run signoff/ldo.toml`` and the
+commit 27b8285 on 2026-12-21 (``signoff run signoff/ldo.toml`` and the
 comparator's and divider's own configurations), unless the row names another
 run. The source column says what was simulated. "Layout" means the whole
 circuit with the extracted comparator and divider (capacitance only), the
@@ -128,47 +130,67 @@ accumulator, and "Icarus" the logic's own testbenches.
      - layout
    * - lowest VOUT in hold
      - 1.15 V min
-     - 1.1717 V
+     - 1.1833 V
      - ss_cold, 1 mA
      - layout
    * - highest VOUT in hold
      - 1.25 V max
-     - 1.2297 V
-     - ff_cold, 1 mA
+     - 1.2081 V
+     - ff_cold, 0.2 mA
      - layout
    * - ripple in hold (code changes: none)
      - 4 mV max
-     - 0.0007 mV
+     - 0.0008 mV
      - ff_cold, 1 mA
      - layout
    * - settled code at 1.71 V and 1 mA, from PRESET 255
      - 230 max
+     - 197
+     - ss_cold, ss_hot
+     - layout
+   * - highest code at which VOUT can rest in the window at 1.71 V and 1 mA
+     - 230 max (project)
      - 209
      - ss_hot
-     - layout
+     - model
    * - droop, 0.5 to 0.6 mA in 100 ns
      - 200 mV max
-     - 133.7 mV
+     - 130.0 mV
      - ff_cold
      - layout
    * - recovery after that step
      - 60 cycles max
-     - 20 cycles
-     - ss_hot
+     - 7 cycles
+     - tt, ss_hot
      - layout
    * - start-up from PRESET 16 after a supply ramp, 0.2 and 1 mA
      - 255 cycles max
-     - 174 cycles
-     - ss_hot, 1 mA
+     - 51 cycles
+     - ss_cold, ss_hot, 1 mA
      - layout
    * - start-up peak
      - 1.25 V max
-     - 1.2081 V
-     - ff_cold, 0.2 mA
+     - 1.2205 V
+     - ss_cold, 0.2 mA
      - layout
+   * - wake-up, 0.2 to 1 mA in 100 ns, cycles until frozen in the band
+     - 40 max (project)
+     - 32 / 33
+     - ss_hot / ff_cold (model)
+     - layout / model
+   * - release, 1 to 0.2 mA in 100 ns
+     - 40 max (project)
+     - 31 / 34
+     - ss_hot / ff_cold (model)
+     - layout / model
+   * - VIN 1.71 to 1.89 V in 1 us and back at 0.5 mA, cycles after each edge
+     - 10 max (project)
+     - 8 / 9
+     - ss_hot / every corner (model)
+     - layout / model
    * - comparator offset sigma, upper / lower, 30 samples
      - 3 mV max
-     - 1.94 / 1.78 mV
+     - 1.50 / 1.57 mV
      - ss_cold
      - layout
    * - supply current less load, 0.2 mA (comparators, divider, array
@@ -177,9 +199,9 @@ accumulator, and "Icarus" the logic's own testbenches.
      - 3.76 uA
      - tt
      - layout
-   * - logic current, code holding / stepping every cycle
+   * - logic current, code holding / one-unit step / fast step every cycle
      - 5 uA max in hold (project)
-     - 0.20 / 11.8 uA
+     - 0.26 / 12.0 / 12.8 uA
      - tt Liberty
      - flow
    * - edges with both comparators asserted
@@ -194,13 +216,13 @@ accumulator, and "Icarus" the logic's own testbenches.
      - model against the schematic array
    * - model droop, 0.5 to 0.6 mA
      - 150 mV max (stretch)
-     - 133.7 mV
+     - 129.9 mV
      - ff_cold
      - model
    * - model hold margin (window less 3 sigma of both trip points and the
        step)
      - 0 mV min (project)
-     - 14.1 mV
+     - 8.1 mV
      - ff_cold
      - model
    * - comparator decision at 1 mV overdrive
@@ -221,7 +243,7 @@ accumulator, and "Icarus" the logic's own testbenches.
      - Icarus
    * - setup slack at ss_100C_1v60, hold slack at ff_n40C_1v95, 5 % derate
      - 0 ns min
-     - 17.3 / 0.115 ns
+     - 16.6 / 0.123 ns
      - 
      - flow
    * - detailed router violations
@@ -230,9 +252,9 @@ accumulator, and "Icarus" the logic's own testbenches.
      - 
      - flow
 
-The IP's own current while the code holds is 3.76 uA of analog and 0.20 uA
-of logic at tt, 3.96 uA in all. While the code steps every cycle, in
-start-up or after a load change, the logic adds up to 11.8 uA.
+The IP's own current while the code holds is 3.76 uA of analog and 0.26 uA
+of logic at tt, about 4.0 uA in all. While the code steps every cycle, in
+start-up or after a load change, the logic adds up to 12.8 uA.
 
 Operation
 ---------
@@ -254,21 +276,27 @@ decision.
      - hold
    * - 0
      - 1
-     - up one code, saturating at 255
+     - up by the step, clipped at 255
    * - 1
      - 0
-     - down one code, saturating at 0
+     - down by the step, clipped at 0
    * - 1
      - 1
      - hold (only seen with a window inverted by offset)
 
 Code N turns on N+1 units, so one unit is always on and code 255 is the whole
 array. Each unit is an inverter, a 2 um pfet_01v8 switch and an 87 um
-res_high_po resistor (89 kohm with its switch at tt). The divider is 80
+res_high_po resistor (89 kohm with its switch at tt). The step is one code
+for the first two equal decisions in a row and (N + 1)/16 codes, at least
+one, from the third on. A hold or a reversal brings it back to one code.
+For example, from code 128 at 0.5 mA and tt the loop steps down to 127, 126,
+119, 112, 105, 99, 93, 88, 83, 78 and 74, and holds there after eleven
+steps (hold bench at tt). The divider is 80
 res_high_po units of 10 kohm split 39/2/39, so the window's thresholds are
 1.1707 V and 1.2308 V with VREF at 0.6 V. The code and thermometer registers
 are clocked through a clock gate that opens only when the code changes or
-PRESET loads, so a holding loop draws almost no logic current.
+PRESET loads, and the run of equal decisions through a gate of its own, so a
+holding loop draws almost no logic current.
 
 While RST_N is low the code is 0 and one unit is on, whether the clock runs
 or not. After the release the accumulator loads PRESET on two falling edges
@@ -305,59 +333,95 @@ The unit that is always on
    those corners). Both are far below the specified 0.2 mA.
 
 In-range load changes
-   The loop moves one code a cycle, so a load change across the range takes
-   about as many cycles as there are codes between the two loads. A wake-up
-   from 0.2 to 1 mA in 100 ns collapses VOUT within a cycle, because the
-   units that hold 0.2 mA can supply only 0.5 to 0.7 mA even into a shorted
+   Once three decisions in a row go the same way, the loop steps by a
+   sixteenth of the units on, so a load change across the whole range is
+   frozen in the band again after about 30 cycles. A wake-up from 0.2 to
+   1 mA in 100 ns still collapses VOUT within the first cycle, because the
+   units that hold 0.2 mA supply only 0.5 to 0.7 mA even into a shorted
    output. With the bench's load, which collapses below about 0.15 V, VOUT
-   falls to 0.105 V and takes 150 cycles to be frozen inside the window again
-   at ss_hot (87 cycles at ff_cold, 0.097 V). A release from 1 to 0.2 mA lifts
-   VOUT to 1.601 V at ss_hot for 148 cycles and to 1.756 V at ff_cold for 96
-   cycles (transistors, load_change bench, ``make load-change`` and
-   ``make datasheet``). The model gives the same cycle counts at both
-   corners, and 113 cycles for the wake-up and 122 for the release at tt.
-   The always-on domain would lose its state in such a wake-up, so a system
-   that switches its load across the range must step it in smaller parts or
-   wait for the loop. No row of the specification covers these changes, and
-   they stay on the open list.
+   falls to 0.106 V at ss_hot and is frozen in the band again after 32 cycles
+   (33 at ff_cold, 0.097 V). A release from 1 to 0.2 mA lifts VOUT to
+   1.607 V at ss_hot for 31 cycles and to 1.750 V at ff_cold for 34 cycles
+   (transistors, ``make load-change`` of 2026-12-21). The one-unit loop of
+   the signed-off design took 87 to 150 cycles for the same changes. The
+   model gives 30 to 34 cycles at every corner. The always-on domain would
+   still lose its state in such a wake-up, so a system that switches its
+   load across the range must ramp it (see below) or wait for the loop.
+
+The first microsecond of a wake-up
+   No clocked loop can hold VOUT through a step faster than its clock. A
+   0.8 mA step discharges 200 pF at 4 V/us, and the units on at 0.2 mA have
+   an output resistance of about 2.5 kohm, so VOUT collapses within about
+   0.3 us, before the first rising edge after the step. The fast steps
+   shorten the time to recover, not the depth of the collapse. Faster
+   wake-ups need the load ramped, or an asynchronous droop path, which this
+   design does not have.
+
+Load ramps
+   A linear ramp from 0.2 to 1 mA keeps VOUT in the band only if it is
+   slower than 160 us at ss_hot, 172 us at tt, 179 us at ss_cold and 194 us
+   at ff_cold (model, sign-off run). Near these ramps VOUT dips to about
+   1.149 V, about 20 mV under the lower threshold, because at light load the
+   units have an output resistance of about 2.5 kohm and VOUT falls about
+   10 mV a cycle before the loop, which decides only on the rising edge after
+   VOUT crosses the threshold, adds its first unit. Slower ramps dip less and
+   faster ramps leave the band for a few cycles. The fast steps change little
+   here, since a slow ramp rarely gives three equal decisions in a row. No
+   transistor ramp run has been made.
 
 Supply steps
    The pass array is resistive and the load draws a nearly constant current,
    so a supply step passes almost entirely to VOUT until the loop has caught
-   up at one code a cycle. At 0.5 mA, with VIN stepping from 1.71 to 1.89 V in
-   1 us after the loop has frozen near the upper threshold (ss_hot), VOUT rises
-   by 176 mV to 1.405 V, and the code falls from 104 to 75 and is frozen
-   inside the window again after 30 cycles. VOUT is above the band for about
-   27 us. When VIN steps back to 1.71 V, VOUT falls by 180 mV to 1.046 V and
-   the loop takes 20 cycles (code 75 to 93), with VOUT under 1.15 V for about
-   16 us. ss_cold gives 1.403 V in 29 cycles and 1.052 V in 19 cycles
-   (transistors, supply_step bench, ``make datasheet``). Near code 90 at
-   1.89 V one code moves VOUT by about 5.7 mV, so we estimate that a supply
-   ramp slower than about 5 mV/us at 0.5 mA is followed inside the window.
-   That ramp was not simulated. Note that the bench's CLK, RST_N and PRESET
-   swing to the corner's 1.71 V while VIN is at 1.89 V.
+   up. At 0.5 mA, with VIN stepping from 1.71 to 1.89 V in 1 us, VOUT rises
+   by 176 mV to 1.386 V at ss_hot, and the code falls from 100 to 73 and is
+   frozen inside the band again after 8 cycles. When VIN steps back to
+   1.71 V, VOUT falls by 172 mV to 1.037 V and the loop takes 8 cycles
+   (transistors, ``make load-change``). On ff_cold at 1.71 V the figures are
+   1.390 V in 8 cycles and 1.048 V in 7 cycles. The one-unit loop took 30 and
+   20 cycles at ss_hot. The bench's CLK, RST_N and PRESET stay at 1.71 V
+   while VIN is at 1.89 V, and the logic's outputs follow VIN.
+
+Load pulses and the output capacitor
+   A load pulse shorter than the output time constant (0.1 to 0.7 us from 1
+   to 0.2 mA) is carried by the output capacitor alone, about 4.4 to 5.6 mV
+   per pC (225.6 pF at ss, 177.8 pF at ff_cold, model bench). 0.2 mA for
+   100 ns (20 pC) therefore takes VOUT down by about 90 to 110 mV whatever
+   the loop does. VOUT rests anywhere inside the window, so only about 19 mV
+   is left to the band below the lower threshold: a pulse may draw at most
+   about 3.4 pC (ff_cold) for VOUT to stay in the band from the worst resting
+   point, and about 9 pC from the middle of the window. The comparators
+   decide on the rising edge, through the divider tap and the preamplifier
+   (0.19 to 0.29 us of delay at VOUT, model bench). A load that pulses in
+   step with the clock therefore moves the resting level. If the dip is
+   still there at the rising edge, the loop holds the dipped VOUT inside the
+   window and the level between pulses sits higher by up to the dip. If VOUT
+   has recovered by then, the loop never sees the dips, and they reach below
+   the resting level. For VOUT to stay in the band in both cases, a pulse
+   that repeats every cycle may take at most about 3.4 pC a cycle. These are
+   hand estimates from the model's capacitance, not simulated.
 
 Noise-driven steps
-   Once frozen, VOUT rests where it entered the window, often within a few
-   millivolts of a trip point, and comparator noise, which no transient run
-   shows, can fire a single step from there. The model estimates each
-   comparator's noise at VOUT from ``.noise`` at 204 to 243 uV rms over the
-   corners. With the largest, the chance of a noise-driven step is 2e-5 per
-   cycle at 1 mV from a trip point and 1e-16 at 2 mV (model, sign-off run).
-   These are estimates that leave out the StrongARM's own noise during a
-   decision. A noise-driven step moves VOUT one code away from the trip point
-   it crossed, so it costs at most one code after a freeze. The hold runs at
-   PRESET 255, 1.71 V and 1 mA that froze about 0.3 mV under the upper trip
-   point (tt and ff_cold) would take such a step within a few cycles, and then
-   hold one code lower, about 4 mV further inside the window.
+   Once frozen, VOUT rests where the last single step left it, and
+   comparator noise, which no transient run shows, can fire a single step
+   from near a trip point. The model estimates each comparator's noise at
+   VOUT from ``.noise`` at 204 to 243 uV rms over the corners. With the
+   largest, the chance of a noise-driven step is 2e-5 per cycle at 1 mV from
+   a trip point and 1e-16 at 2 mV (model, sign-off run). These are estimates
+   that leave out the StrongARM's own noise during a decision. With the fast
+   steps the loop crosses into the window and ends on single units, and
+   every hold run of the sign-off run rests 12.6 mV or more inside a nominal
+   threshold, where such a step is negligible. A noise-driven step would move
+   VOUT one code away from the trip point it crossed, and reset the run of
+   equal decisions, so it cannot start a fast step.
 
 Logic current
    The accumulator's code and thermometer registers are clocked through a
-   clock gate, so while the code holds only the clock tree's root and the
-   reset synchroniser toggle, and the routed accumulator draws 0.20 uA at tt.
-   While the code steps every cycle, all 263 registers are clocked and the
-   logic draws 11.8 uA (flow, tt Liberty, routed with parasitics). Without
-   the gate a hold drew 10.6 uA.
+   clock gate, and the run of equal decisions through a gate of its own, so
+   while the code holds only the clock tree's root and the reset
+   synchroniser toggle, and the routed accumulator draws 0.26 uA at tt.
+   While the code steps every cycle the logic draws 12.0 uA, and 12.8 uA
+   when every step moves 15 lines, the largest fast step (flow, tt Liberty,
+   routed with parasitics). Without the register gate a hold drew 10.6 uA.
 
 Curves
 ------

@@ -399,3 +399,133 @@ Trip-point runs over the CPU bound
    transient of eight trials with a bracket of 20 mV either side at VOUT. The
    loop itself went from 15 to 1.2 s when the interpolation of the unit's
    current moved from NumPy calls to bisected lists.
+
+Model bench voided by a loop that never froze
+   With the planted pass-unit width fault the loop limit-cycles, the model's
+   wake-up scenario found the loop moving before its load change, and the
+   whole model bench exited with an error. The sign-off took that as a crash,
+   so the fault was not caught although the hold margin had gone to -87 mV.
+   A loop run that cannot be judged now leaves out only its own figures,
+   whose rows then fail for want of a value, and the other figures, the hold
+   margin among them, are still printed.
+
+Trip-point sigma from five samples
+   Five seeded transient searches gave each comparator's trip-point sigma 16
+   to 18 % under the offset rows' 30 samples, so the hold margin stood about
+   3.6 mV high. Thirty transient searches would have cost about 8 CPU
+   minutes a corner. The model now takes the preamplifier's balance point
+   from an operating point in 30 seeded samples, and the StrongARM's and
+   latch's share (trip point less balance point) from the transient search
+   of the first eight, at its one-sided 90 % upper bound. The balance point
+   alone reads about 12 % under the trip point's sigma, because it leaves
+   out the latch's share (about 0.8 mV at the tap). Part of the old gap was
+   only which draws the seeds fell on: the deck now lists the divider and the
+   comparators in the order of the offset bench of the signed-off design, so
+   that seed k gave that bench's sample k. The combined sigma is 1.78 to
+   2.16 mV at the tap, and the margin at ff_cold fell from 14.1 to 8.1 mV.
+
+A gmin-stepped solve at every point
+   Every operating point of the comparator pair needs gmin stepping, and a
+   DC sweep for the balance point cost about 0.35 s a point. The balance
+   point now comes from one operating point and one AC run at 10 Hz,
+   followed by one Newton step (the preamplifier's gain changes by 0.1 %
+   over 8 mV), and ``noopiter`` skips the direct attempt that always fails.
+
+Ramp outcome not steady in the ramp time
+   At tt a 150 us load ramp kept VOUT in the band while a 170 us ramp took
+   it out, because the code steps fall at different moments of each ramp.
+   A plain bisection would find whichever crossing it met first, so the
+   search checks a log grid of ramp times first and then bisects next to
+   the slowest ramp on it that leaves the band.
+
+Supply step entered from inside the window
+   A supply-step scenario that started three codes above the code nearest
+   1.2 V held at once, and one that started two or three codes above the
+   highest resting code let a fast-step rule land in the middle of the
+   window, so rules were compared from different starting points. The
+   model's scenario starts one code above the highest resting code at
+   1.71 V, so every rule steps down one unit onto the top of the window.
+
+Choosing the fast step rule
+   The step rule was chosen in the model before the transistors ran it.
+   ``model/rules.py`` runs every loop scenario of the model bench (hold at
+   0.2, 0.5 and 1 mA, start-up, the 0.5 to 0.6 mA step, wake-up, release,
+   supply steps, the settled code from PRESET 255 and the slowest load
+   ramp) for each candidate rule, at the four corners and the four
+   crossings, each also with its window narrowed by three sigma of both
+   trip points and with four sampled pairs of trip points. A rule named
+   "run 3 (N+1)/16" steps by one unit until the third equal decision and
+   then by (N+1)/16. The worst figures of the sweep of 2026-12-21 (``make
+   model-rules`` on the model bench runs of that day):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - rule
+        - start-up at 1 mA
+        - start-up peak
+        - wake-up / release
+        - supply up / down
+        - misses
+      * - one unit a cycle
+        - 177
+        - 1.219 V
+        - 100 / 100
+        - 35 / 40
+        - the four new rows
+      * - run 3 (N+1)/16 (chosen)
+        - 51
+        - 1.22 V
+        - 35 / 38
+        - 16 / 9
+        - supply up in narrowed windows (12 to 16)
+      * - run 2 (N+1)/16
+        - 51
+        - 1.22 V
+        - 35 / 37
+        - never / 8
+        - never settles after a supply step in ss_cold's narrowed window
+      * - run 3 (N+1)/8
+        - 55
+        - 1.274 V
+        - 37 / 100
+        - 35 / 40
+        - hold at 0.2 mA, start-up peak, release, supply
+      * - run 3 (N+1)/32
+        - 92
+        - 1.219 V
+        - 67 / 71
+        - 35 / 15
+        - wake-up, release, supply
+      * - run 3 (N+1)/16, from run 5 (N+1)/8
+        - 33
+        - 1.274 V
+        - 26 / 31
+        - 15 / 11
+        - start-up peaks, supply
+      * - run 3 (N+1)/16, down by (N+1)/8
+        - 51
+        - 1.22 V
+        - 35 / 26
+        - 10 / 9
+        - none
+
+   Steps of (N+1)/8 both ways overshoot the window at light load, where the
+   output time constant is near a clock period, and lift the start-up peak
+   to 1.27 V. Steps of (N+1)/32 miss the 40-cycle rows. The first cut, run 3
+   (N+1)/16, meets every row at every corner and crossing with the nominal
+   trip points and in 32 random draws of the trip points, and never
+   oscillates in any case, so it is the rule in the RTL. With ss_cold's
+   window narrowed by three sigma of both trip points, its supply step up
+   is frozen only after 16 cycles, and after 12 in the narrowed windows of
+   tt, ff_res_high and ss_cold_high_supply, against the project's row of 10.
+   There a single step is followed by a decision that the lagging input path
+   has not yet caught up with. Starting fast steps at the second decision
+   saves a cycle on each supply edge, but in that narrowed window it turns
+   the decision into a 4-unit step across the 4-code window and never
+   settles. The rule that steps down by (N+1)/8 met every case of the sweep,
+   with a settled code from PRESET 255 of 195, but it is not yet in the RTL
+   or run on transistors, so the narrowed-window case stays on the open
+   list. No rule changes the slowest load ramp that leaves the band (126 to
+   206 us over the corners and crossings), which the loop's delay from a
+   threshold crossing to the next step sets.

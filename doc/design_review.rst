@@ -123,12 +123,14 @@ pass unit is drawn and the coarse and fine array is built.
        wake-up from 0.2 to 1 mA can pull VOUT far down, since 22 units supply
        at most 0.55 mA.
      - serious
-     - None yet. Both changes are simulated outside CI, and the datasheet
-       must state their figures as in-range behaviour. The wake-up collapses
-       VOUT to about 0.1 V and takes up to 150 cycles to settle, worse than
-       the case estimated.
-     - ``make load-change`` (figures in ``doc/results.rst``), open on
-       ``signoff/pending``.
+     - Beyond the specification, the loop steps by (N + 1)/16 from the
+       third equal decision in a row, so both changes are frozen in the band
+       again after 30 to 34 cycles instead of up to 150. The wake-up still
+       collapses VOUT to about 0.1 V within the first cycle, which the
+       datasheet states.
+     - project rows ``wake_up`` and ``release`` (transistors at ss_hot) and
+       ``model_wake_up`` and ``model_release`` (every corner), ``make
+       load-change`` (figures in ``doc/results.rst``).
    * - C4
      - The model's offset taken from the input pair's area leaves out the
        preamplifier's loads and the latch, so its hold margin can be too

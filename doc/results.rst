@@ -3,17 +3,15 @@ Results
 
 The figures on this page come from three kinds of run, each named where it is
 used. The sign-off run is the ``signoff run signoff/ldo.toml`` of the clean
-CI run of commit 3273cda on 2026-12-21 (``.ci/run`` on a fresh clone with an
-empty HOME). The hold, step and start-up figures are the same as in the three
-clean CI runs before it, whose offset search took nine steps. It
-simulates the extracted layouts of the comparator and the divider, with
-capacitance only, and the schematics of the pass array and the output cap,
-with the accumulator RTL in co-simulation. The crossings and the hold with
-mismatch are single runs of their make targets, with the same netlists, made
-before the accumulator's clock gate was added. The gate left every
-whole-circuit figure of the sign-off run unchanged. The
-model's figures come from the model bench in the same sign-off run and say so,
-and the accumulator's from its flow bench, on the routed layout.
+CI run of commit 27b8285 on 2026-12-21 (``.ci/run`` on a fresh clone with an
+empty HOME), the first with the fast step rule. It simulates the extracted
+layouts of the comparator and the divider, with capacitance only, and the
+schematics of the pass array and the output cap, with the accumulator RTL in
+co-simulation. The crossings and the hold with mismatch are single runs of
+their make targets made with the one-unit loop of the signed-off design, and
+say so. The model's figures come from the model bench in the same sign-off
+run and say so, and the accumulator's from its flow bench, on the routed
+layout.
 
 Hold
 ----
@@ -35,32 +33,38 @@ move VOUT.
      - 1 mA
    * - tt (1.80 V, 27 C)
      - 29, 1.2004 V, 29.6 mV
-     - 77, 1.2258 V, 5.0 mV
-     - 142, 1.1744 V, 3.7 mV
+     - 74, 1.2029 V, 27.9 mV
+     - 146, 1.1914 V, 20.7 mV
    * - ss_cold (1.71 V, 0 C)
-     - 39, 1.2205 V, 10.3 mV
-     - 100, 1.2272 V, 3.6 mV
-     - 180, 1.1717 V, 1.0 mV
+     - 38, 1.2080 V, 22.8 mV
+     - 93, 1.1913 V, 20.5 mV
+     - 184, 1.1833 V, 12.6 mV
    * - ss_hot (1.71 V, 70 C)
-     - 40, 1.2152 V, 15.5 mV
-     - 104, 1.2287 V, 2.0 mV
-     - 187, 1.1729 V, 2.2 mV
+     - 38, 1.1899 V, 19.2 mV
+     - 99, 1.2047 V, 26.1 mV
+     - 195, 1.1948 V, 24.1 mV
    * - ff_cold (1.89 V, 0 C)
      - 22, 1.2081 V, 22.6 mV
-     - 57, 1.2174 V, 13.4 mV
-     - 117, 1.2297 V, 1.1 mV
+     - 56, 1.2056 V, 25.1 mV
+     - 112, 1.2006 V, 29.8 mV
 
-Every frozen VOUT lies within 1.1717 V and 1.2297 V, inside the band of 1.15
-to 1.25 V. The loop freezes as soon as VOUT enters the window, so at 1 mA it
-rests 1 to 4 mV inside a threshold. The model turns such resting distances
-into the probability that comparator noise fires a step (see Model below).
+Every frozen VOUT lies within 1.1833 V and 1.2081 V, inside the band of 1.15
+to 1.25 V. With one unit a cycle the loop froze as soon as VOUT entered the
+window and rested 1 to 4 mV inside a threshold at 1 mA. The fast steps carry
+VOUT into or across the window and the loop ends on single units, so it now
+rests 12.6 to 29.8 mV inside the window, where comparator noise is far less
+likely to fire a step (see Model below). The model froze at the same code in
+every one of these twelve runs.
 
-Approached from PRESET 255 at 1.71 V and 1 mA, the settled code is 186 at tt,
-202 at ss_cold, 209 at ss_hot and 162 at ff_cold (there at 1.71 V), against
-the limit of 230. These runs rest closest to a trip point. At tt and ff_cold
-VOUT froze 0.12 and 0.15 mV above the nominal upper threshold, just under the
-extracted upper comparator's own trip point (+0.19 mV at the tap in a nominal
-offset run at tt, about +0.4 mV at VOUT).
+Approached from PRESET 255 at 1.71 V and 1 mA, the settled code is 174 at tt,
+197 at ss_cold, 197 at ss_hot and 154 at ff_cold (there at 1.71 V), against
+the limit of 230. With one unit a cycle the loop came down onto the upper
+threshold and settled at 186, 202, 209 and 162. With fast steps down it
+crosses into the window and ends on single steps, several codes lower, so
+the row alone would now judge a milder case. The model therefore also gives
+the highest code at which VOUT can rest inside the window at 1.71 V and
+1 mA: 185 at tt, 201 at ss_cold, 209 at ss_hot and 161 at ff_cold, and the
+project's row ``model_resting_code`` holds it to the same 230.
 
 Load step and start-up
 ----------------------
@@ -77,46 +81,52 @@ From the sign-off run:
      - start-up at 1 mA
      - start-up peak
    * - tt
-     - 114.3 mV
-     - 10 cycles
+     - 118.8 mV
+     - 7 cycles
      - 16 cycles
-     - 129 cycles
+     - 46 cycles
      - 1.2004 V
    * - ss_cold
-     - 102.0 mV
-     - 19 cycles
-     - 24 cycles
-     - 167 cycles
-     - 1.1948 V
+     - 100.2 mV
+     - 6 cycles
+     - 22 cycles
+     - 51 cycles
+     - 1.2205 V
    * - ss_hot
-     - 102.3 mV
-     - 20 cycles
-     - 25 cycles
-     - 174 cycles
-     - 1.1899 V
+     - 102.7 mV
+     - 7 cycles
+     - 22 cycles
+     - 51 cycles
+     - 1.2029 V
    * - ff_cold
-     - 133.7 mV
-     - 10 cycles
+     - 130.0 mV
+     - 6 cycles
      - 9 cycles
-     - 95 cycles
+     - 41 cycles
      - 1.2081 V
 
-The step bench settles at 0.5 mA from PRESET 80 and steps the load at 40.7 us
-(60.7 us in the earlier CI runs, with the same figures).
-The start-up bench ramps VIN in 20 us with RST_N low, starts the clock 5 us
-after the ramp, and releases RST_N at 30 us with PRESET 16. VOUT stays near
-0 V until the release, because the code is held at 0 with one unit on, and the
-clamped bench load then draws only that unit's current. A start-up run ends
-once the code has held for 25 cycles with both comparators reading hold and
-VOUT in the band, or after 300 cycles.
+With one unit a cycle the recovery took 10 to 20 cycles and the start-up at
+1 mA 95 to 174. The droop depends on where VOUT rests before the step, which
+the fast steps moved (114.3 to 133.7 mV before). The step bench settles at
+0.5 mA from PRESET 80 and steps the load at 35.7 us, and ends once the loop
+has been frozen in the band for 21 cycles after the step, or 80 cycles after
+it. The start-up bench ramps VIN in 20 us with RST_N low, starts the clock
+5 us after the ramp, and releases RST_N at 30 us with PRESET 16. VOUT stays
+near 0 V until the release, because the code is held at 0 with one unit on,
+and the clamped bench load then draws only that unit's current. A start-up
+run ends once the loop has been frozen in the band for 21 cycles, or after
+300 cycles. The peak at ss_cold and 0.2 mA (1.2205 V) is the frozen VOUT
+itself: above code 31 a fast step is two codes, and the last one, from 37 to
+39, landed in the upper half of the window (waveforms of the sign-off run).
 
 Comparators, divider and supply current
 ---------------------------------------
 
-The offset bench finds each comparator's trip point by bisection, on the
-extracted divider and the bench's VREF source, in 30 mismatch samples at each
-corner of the sign-off run. Trip points are referred to the comparator input
-(the tap), so the divider's mismatch is included.
+The offset bench finds each comparator's trip point by bisection, each
+comparator on an extracted divider of its own and both on the bench's VREF
+source, in 30 mismatch samples at each corner of the sign-off run. Trip
+points are referred to the comparator input (the tap), so the divider's
+mismatch is included.
 
 .. list-table::
    :header-rows: 1
@@ -127,29 +137,35 @@ corner of the sign-off run. Trip points are referred to the comparator input
      - lower mean
      - lower sigma
    * - tt
-     - 0.04 mV
-     - 1.80 mV
-     - -0.67 mV
-     - 1.68 mV
+     - 0.57 mV
+     - 1.42 mV
+     - -0.34 mV
+     - 1.42 mV
    * - ss_cold
-     - 0.09 mV
-     - 1.94 mV
-     - -0.80 mV
-     - 1.78 mV
+     - 0.64 mV
+     - 1.50 mV
+     - -0.46 mV
+     - 1.57 mV
    * - ss_hot
-     - -0.05 mV
-     - 1.78 mV
-     - -0.63 mV
-     - 1.70 mV
+     - 0.56 mV
+     - 1.40 mV
+     - -0.25 mV
+     - 1.43 mV
    * - ff_cold
-     - 0.03 mV
-     - 1.81 mV
-     - -0.74 mV
-     - 1.67 mV
+     - 0.63 mV
+     - 1.41 mV
+     - -0.39 mV
+     - 1.38 mV
 
-The bisection takes seven steps and leaves a bracket of 0.3 mV at the tap.
-The earlier CI runs of 2026-12-21 took nine steps (76 uV) and gave a worst
-sigma of 1.93 mV upper and 1.79 mV lower, both at ss_cold.
+The bisection takes seven steps and leaves a bracket of 0.3 mV at the tap,
+so the trip points fall on a grid of 0.3 mV. Both searches now run at once,
+each comparator on a divider of its own, where the signed-off bench searched
+one after the other on one divider. The extra divider instance changes which
+mismatch draws each seed gives, and the sigmas moved from 1.67 to 1.94 mV to
+1.38 to 1.57 mV. Thirty samples give a sigma to about 13 % (one standard
+error), so part of that move is the draw. The model's estimate from 30
+balance points and the latch's share at its 90 % bound is 1.78 to 2.16 mV
+(Model below), and its hold margin rests on that.
 
 On the schematic, in the run of 2026-12-20 with the first divider, the worst
 sigma was 1.55 mV. The extracted comparator is slower to regenerate, and its
@@ -165,28 +181,35 @@ from 30 samples at tt. Both cells show no DRC error in KLayout or Magic and
 match their schematics in LVS.
 
 The supply current less the load current over the last 40 of 60 cycles of a
-hold at 0.2 mA at tt is 3.76 uA. It contains both comparators, the divider
+hold at 0.2 mA at tt is 3.76 uA, unchanged by the fast steps. It contains
+both comparators, the divider
 (about 1.5 uA) and the leakage of the pass array. The supply bench starts at
 PRESET 30, the code that holds 0.2 mA at tt. The same run held its code with
 VOUT inside the band over those cycles, with no edge that saw both
 comparators asserted, as the project rows ``supply_regulating`` and
 ``supply_both_asserted`` require.
 
-The accumulator's Icarus benches report no failure in 12,095 checked edges and
-no unknown output after reset, and no clock edge reached the code and
-thermometer registers in 4,448 edges with the code holding.
+The accumulator's Icarus benches report no failure in 18,202 checked edges
+(1,760 of them fast steps) and no unknown output after reset, and no clock
+edge reached the code and thermometer registers in 8,479 edges with the code
+holding. The run of decisions is checked against the bench's own reference
+model on every edge, and its clock gate may open only when the run or its
+direction changes.
 
 Model
 -----
 
 The model bench simulates, at each corner, one pass unit's current against
-VOUT, the divider's ratios, the comparator pair on the divider in five seeded
-mismatch runs, the comparators' noise and preamplifier response with
-``.noise`` and ``.ac``, and the pass array itself at the two codes either side
-of 1.2 V at 0.5 mA. The model then runs the loop cycle by cycle with the
-half-cycle lag. All figures below are from the model bench of the sign-off
-run. The transistor step is that of the schematic array, and the trip points
-are those of the extracted comparator and divider.
+VOUT at 1.71, 1.80 and 1.89 V, the divider's ratios, the comparator pair's
+preamplifier balance points in 30 seeded mismatch samples and the transient
+trip points of the first eight, the comparators' noise and preamplifier
+response with ``.noise`` and ``.ac``, and the pass array itself at the two
+codes either side of 1.2 V at 0.5 mA. The model then runs the loop cycle by
+cycle with the half-cycle lag and the same step rule as the RTL, in
+scenarios that mirror the whole-circuit benches. All figures below are from
+the model bench of the sign-off run. The transistor step is that of the
+schematic array, and the trip points are those of the extracted comparator
+and divider.
 
 .. list-table::
    :header-rows: 1
@@ -206,26 +229,47 @@ are those of the extracted comparator and divider.
      - 13.2 mV
      - 13.0 mV
      - 30.8 mV
-   * - trip point mean at the tap, upper / lower (5 seeds)
-     - +0.65 / -0.42 mV
-     - +0.66 / -0.59 mV
-     - +0.55 / -0.34 mV
-     - +0.73 / -0.45 mV
-   * - trip point sigma at the tap, upper / lower (5 seeds)
-     - 1.53 / 1.40 mV
-     - 1.53 / 1.62 mV
-     - 1.42 / 1.45 mV
-     - 1.52 / 1.38 mV
+   * - trip point mean at the tap, upper / lower
+     - -0.09 / -0.98 mV
+     - -0.18 / -1.06 mV
+     - -0.19 / -0.90 mV
+     - -0.04 / -0.95 mV
+   * - trip point sigma at the tap, upper / lower (30 balance points, latch
+       share at its 90 % bound from 8 searches)
+     - 2.02 / 1.80 mV
+     - 2.16 / 2.00 mV
+     - 2.04 / 1.78 mV
+     - 2.00 / 1.80 mV
    * - hold margin (window less 3 sigma of each trip point and the step)
-     - 24.0 mV
-     - 30.5 mV
-     - 31.7 mV
-     - 14.1 mV
+     - 18.2 mV
+     - 23.6 mV
+     - 25.5 mV
+     - 8.1 mV
    * - droop, 0.5 to 0.6 mA
-     - 114.2 mV
-     - 102.0 mV
-     - 102.2 mV
-     - 133.7 mV
+     - 118.8 mV
+     - 100.1 mV
+     - 102.7 mV
+     - 129.9 mV
+   * - recovery / start-up at 0.2 and 1 mA, cycles
+     - 7 / 16, 46
+     - 6 / 21, 50
+     - 7 / 22, 51
+     - 6 / 9, 41
+   * - wake-up / release / VIN up / VIN down, cycles
+     - 31 / 31 / 9 / 8
+     - 31 / 30 / 9 / 8
+     - 31 / 31 / 9 / 8
+     - 33 / 34 / 9 / 8
+   * - settled code / highest resting code, 1.71 V and 1 mA
+     - 174 / 185
+     - 197 / 201
+     - 197 / 209
+     - 154 / 161
+   * - slowest 0.2 to 1 mA ramp that leaves the band
+     - 172 us
+     - 179 us
+     - 160 us
+     - 194 us
    * - preamplifier gain, pole
      - 8.6, 133 ns
      - 6.9, 151 ns
@@ -241,32 +285,39 @@ are those of the extracted comparator and divider.
      - 7.4e-6 / 7e-39
      - 2.0e-5 / 3e-35
      - 1.3e-6 / 2e-45
+   * - CPU time of the model bench
+     - 121 s
+     - 122 s
+     - 117 s
+     - 121 s
 
 The step of the model and of the transistor array agree to 5e-6 %, far
 inside the 15 % of the agreement row, because the schematic array is exactly
 256 copies of the simulated unit. The row would catch a wrong unit count, a
 miswired array or an error in the model's equations, and no effect of the
-array's layout, which is not drawn. The model's loop reproduces every hold
-code of the table above at every corner, the droop within 0.1 mV, the
-recovery and start-up cycle counts, and the load-change cycle counts of
-``make load-change``. Five seeds give the trip-point mean to about 0.7 mV and
-the sigma to about 30 %. Against the offset bench's 30 samples (1.67 to
-1.94 mV) the model's sigma is low by about a sixth, which raises the hold
-margin by about 2 mV at VOUT on each side. Taken with the offset bench's mean
-and sigma at ff_cold, the worst margin is about 10 mV instead of 14.1 mV, and
-still positive.
+array's layout, which is not drawn. With the fast steps the model's loop
+froze at the transistors' code in all twelve hold runs and all four
+settled-code runs, and it gives the transistors' recovery at every corner,
+their start-up cycles within one cycle, their droop within 0.2 mV, and the
+load and supply changes of ``make load-change`` within two cycles.
+
+The trip-point sigma now rests on 30 samples. Each preamplifier's balance
+point comes from an operating point in every sample (sigma 1.59 and
+1.50 mV), and the share of the StrongARM and latch (trip point less balance
+point, 0.8 mV) from the transient search of the first eight, taken at its
+one-sided 90 % upper bound (up to 1.46 mV). Combined, that is about 10 %
+above what the same method gives over the 30 samples of the offset bench of
+the signed-off design (1.78 and 1.70 mV against its 1.81 and 1.67 mV at
+ff_cold), so the margin is a conservative one. It fell from 14.1 to 8.1 mV
+at ff_cold.
 
 The noise figures are estimates. They come from ``.noise`` with the
 StrongARM in its reset state, so its own noise during a decision, divided by
 the preamplifier's gain of 7 to 9, is left out. Taken with the largest
 estimate (243 uV at ss_hot), the chance of a noise-driven step is 2e-5 per
 cycle at 1 mV from a trip point and 1e-16 at 2 mV. The hold runs of the table
-above rest at least 1.0 mV inside a nominal threshold, and the model's own
-holds at least 2.0 mV inside its trip points. The two runs from PRESET 255 at
-1.71 V and 1 mA that froze 0.12 and 0.15 mV above the nominal upper threshold
-(tt and ff_cold) rest about 0.3 mV under the extracted comparator's trip
-point, where the chance is about 0.1 per cycle. Such a step lowers the code by
-one, VOUT falls by one step (about 4 mV there), and the loop holds again.
+above now rest at least 12.6 mV inside a nominal threshold, where the chance
+is negligible.
 
 Accumulator flow
 ----------------
@@ -284,30 +335,38 @@ sign-off run:
    * - figure
      - value
    * - setup slack, ss_100C_1v60, 5 % derate
-     - 17.4 ns
+     - 16.6 ns
    * - hold slack, ff_n40C_1v95, 5 % derate
-     - 0.115 ns
+     - 0.123 ns
    * - detailed router violations
      - 0
-   * - own current at tt, code holding (clock only, gate closed)
-     - 0.20 uA
-   * - own current at tt, code stepping every cycle
-     - 11.8 uA
+   * - own current at tt, code holding (both clock gates closed)
+     - 0.26 uA
+   * - own current at tt, one-unit step every cycle
+     - 12.0 uA
+   * - own current at tt, fast step of 15 lines every cycle
+     - 12.8 uA
    * - leakage at tt
-     - 3.1 nA
+     - 3.2 nA
 
-The worst setup path is the 20 ns input bound on RST_N. Before the clock
-gate, a hold drew 10.6 uA and a step every cycle 11.8 uA, from a routed test
-build of the ungated accumulator. With the gate, the IP's own current while
-the code holds is 3.76 uA of analog and 0.20 uA of logic at tt, 3.96 uA in
-all.
+The worst setup path is the 20 ns input bound on RST_N. The fast step added
+64 cells (816 in all) and its own clock gate for the run of decisions. With
+the run on the free clock a hold drew 0.31 uA. The largest step that an edge
+can make is 15 lines, because a step of 16 needs code 255. The IP's own
+current while the code holds is 3.76 uA of analog (the supply bench of the
+signed-off design) and 0.26 uA of logic at tt, about 4.0 uA in all.
 
 Crossings
 ---------
 
 ``make crossings`` runs each block's shortest bench, and the whole loop's hold
 at the hardest load of each crossing, at four corners that the ranges of the
-specification allow beyond the four of the sign-off run. The figures below
+specification allow beyond the four of the sign-off run. The runs below were
+made with the one-unit loop of the signed-off design and have not been
+repeated with the fast steps. The model bench at the same crossings (``make
+model-crossings``, 2026-12-21) ran every loop scenario with the fast steps
+and met every row there, with the settled code from PRESET 255 at most 210
+(ff_res_high). The figures below
 are from one run of that target on 2026-12-21, with the extracted comparator
 and divider and the schematic array and output cap. Every block works at every
 crossing, and no row is missed.
@@ -356,7 +415,9 @@ Hold with mismatch
 
 ``make hold-mismatch`` runs the hold bench with eight fixed-seed mismatch
 samples where the code step is largest (ff_cold, 0.2 mA) and where the array
-is weakest (ss_hot, 1 mA), from PRESET 128. The figures are from one run of
+is weakest (ss_hot, 1 mA), from PRESET 128. These runs were made with the
+one-unit loop of the signed-off design and have not been repeated with the
+fast steps. The figures are from one run of
 that target on 2026-12-21, with the extracted comparator and divider. Every
 sample froze inside the band with no edge with both comparators asserted.
 
@@ -472,18 +533,17 @@ CPU time
 --------
 
 The CI of the project should finish in 30 minutes on 8 cores and take at most
-200 CPU minutes, so that a machine with 2 cores can still land it. Three clean
-CI runs on 2026-12-21 without the model and the flow took 35.8, 34.7 and
-33.9 minutes and 233.7, 227.6 and 214.7 CPU minutes. The clean CI run of
-commit 3273cda, with the model, the flow, the new project rows and all four
-planted faults, took 32.3 minutes and 215.1 CPU minutes, and ended
-``SIGNOFF PASS`` on every configuration. The clean CI run of commit abcc8fd,
-whose changes are only in the docs, gave the same figures in 32.9 minutes and
-218.8 CPU minutes. Both still miss the aims, and
-``signoff/pending`` carries the figures. The table gives each bench's runs in
-the sign-off run of that CI, timed from the deck's start to the end of its
-log with eight runs at once, which is close to their CPU time. The flow uses
-two cores, so its CPU time is about 1.4 times its wall time.
+200 CPU minutes on the machine that runs it, so that a machine with 2 cores
+can still land it. The clean CI run of commit 27b8285 on 2026-12-21 (8 cores,
+empty HOME, every configuration ``SIGNOFF PASS``) took 34.8 minutes and
+180.9 CPU minutes (178.2 user and 2.7 system, from the shell's ``times``). A
+two-core job of the model's rule sweep shared the machine for its first 25
+minutes, which lengthened the wall time. The signed-off design took 215.1 and
+218.8 CPU minutes on the same kind of machine. The table gives each bench's
+runs in the sign-off run of that CI, timed from the deck's start to the end
+of its log with eight runs at once. On the shared machine these wall times
+add up to about 1.3 times the benches' CPU time, so they give each bench's
+share rather than its CPU minutes.
 
 .. list-table::
    :header-rows: 1
@@ -495,55 +555,66 @@ two cores, so its CPU time is about 1.4 times its wall time.
      - minutes in all
    * - hold
      - 16
-     - 6.6
-     - 7.4
-     - 105.2
+     - 8.1
+     - 9.2
+     - 129.5
    * - startup
      - 8
-     - 4.3
-     - 7.4
-     - 34.5
+     - 2.9
+     - 3.7
+     - 23.4
    * - step
      - 4
-     - 4.2
-     - 4.4
-     - 16.9
+     - 2.8
+     - 3.1
+     - 11.3
    * - supply
      - 1
-     - 2.1
-     - 2.1
-     - 2.1
+     - 2.4
+     - 2.4
+     - 2.4
+   * - load_change
+     - 2
+     - 2.6
+     - 2.7
+     - 5.2
+   * - supply_step
+     - 1
+     - 2.5
+     - 2.5
+     - 2.5
    * - offset
      - 120
-     - 0.31
-     - 0.40
-     - 37.7
-   * - model
+     - 0.24
+     - 0.63
+     - 28.9
+   * - model (CPU time from the bench)
      - 4
-     - 1.4
-     - 1.4
-     - 5.5
-   * - flow (wall time, two cores)
-     - 1
-     - 4.1
-     - 4.1
-     - 4.1
+     - 2.0
+     - 2.0
+     - 8.0
    * - logic
      - 1
-     - 0.2
-     - 0.2
-     - 0.2
+     - 0.3
+     - 0.3
+     - 0.3
 
-The three planted faults of ``signoff/ldo.toml`` took 169 s of wall time
-after the rows (one supply run, the model at four corners and the logic
-bench), and the comparator and divider configurations, the build and the unit
-and logic tests under a minute each.
+The four planted faults of ``signoff/ldo.toml`` took 224 s of wall time
+after the rows (one supply run, the model at four corners and the logic bench
+twice), and the comparator and divider configurations, the build and the unit
+and logic tests under a minute each. The flow took about 7 CPU minutes in
+the work tree (407 CPU s).
 
-Since the earlier runs, the offset search takes seven bisection steps
-instead of nine (0.45 to 0.31 minutes a run), the planted swap of the lower
-comparator's inputs is caught by the one-run supply bench instead of three
-hold runs (19 to 2 CPU minutes), the step bench steps its load 20 cycles
-earlier (4.6 to 4.2 minutes a run), and the flow stops at the route stage and
-reuses its pin access (about 580 to 340 CPU seconds). A pass unit without its
-gate inverter, which would have removed most of the devices of each
-whole-circuit run, stopped with a time step too small and was dropped.
+The three new transistor runs at ss_hot cost about 10 minutes. They were paid
+for by these measured savings: both offset searches in one transient on two
+dividers (0.31 to 0.18 CPU minutes a run in a 30-sample run at ss_cold, about
+16 minutes over the 120 runs), start-up runs at 1 mA that now settle in 41 to
+51 cycles instead of 95 to 174, the step bench's earlier step and early end
+(4.2 to about 2.5 minutes a run), and early ends that check the measure's
+own condition every cycle. Making the logic's output levels follow VIN cost
+about 4 % of every whole-circuit run (an XSPICE multiplier per line), and
+reading the clock against a fixed threshold saved the 4.5 % that a
+differential clock input cost. The model bench grew from 1.4 to 2.0 CPU
+minutes a corner with the 30-sample trip points, the event scenarios and the
+pass unit at three supplies, and the planted fault that it catches runs it
+at four corners again.

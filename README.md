@@ -88,47 +88,57 @@ VIN until the loop has stepped down.
 ## Results
 
 Worst case of each row over the corners tt, ss_cold, ss_hot and ff_cold, from
-the sign-off run of the clean CI run of commit 3273cda on 2026-12-21. That run simulates the
-extracted layouts of the comparator and the divider and the schematics of the
-pass array and the output cap, with the accumulator RTL in co-simulation. The
-per-corner figures, the crossings, the hold with mismatch and the CPU time of
-each bench are in `doc/results.rst`.
+the sign-off run of the clean CI run of commit 27b8285 on 2026-12-21, the
+first with the fast steps. That run simulates the extracted layouts of the
+comparator and the divider and the schematics of the pass array and the
+output cap, with the accumulator RTL in co-simulation. Rows marked "project"
+are the project's own, in `signoff/ldo.toml`. The per-corner figures, the
+load changes at three corners, the crossings, the hold with mismatch and the
+CPU time of each bench are in `doc/results.rst`.
 
 | row | limit | worst | where |
 |---|---|---|---|
 | regulation (code frozen, VOUT in 1.15 to 1.25 V), 0.2 / 0.5 / 1 mA | 1 | 1 | every corner |
 | code changes, last 40 of 200 cycles | 0 | 0 | every corner |
 | ripple | 4 mV | under 0.001 mV | every corner |
-| lowest VOUT | 1.15 V | 1.1717 V | ss_cold, 1 mA |
-| highest VOUT | 1.25 V | 1.2297 V | ff_cold, 1 mA |
-| settled code at 1.71 V, 1 mA, from PRESET 255 | 230 | 209 | ss_hot |
-| droop, 0.5 to 0.6 mA in 100 ns | 200 mV | 133.7 mV | ff_cold |
-| recovery after the step | 60 cycles | 20 | ss_hot |
-| start-up from PRESET 16 | 255 cycles | 174 | ss_hot, 1 mA |
-| start-up peak | 1.25 V | 1.2081 V | ff_cold, 0.2 mA |
-| offset sigma, upper comparator, extracted | 3 mV | 1.94 mV | ss_cold, 30 samples |
-| offset sigma, lower comparator, extracted | 3 mV | 1.78 mV | ss_cold, 30 samples |
+| lowest VOUT | 1.15 V | 1.1833 V | ss_cold, 1 mA |
+| highest VOUT | 1.25 V | 1.2081 V | ff_cold, 0.2 mA |
+| settled code at 1.71 V, 1 mA, from PRESET 255 | 230 | 197 | ss_cold, ss_hot |
+| highest code that can rest in the window there (project, model) | 230 | 209 | ss_hot |
+| droop, 0.5 to 0.6 mA in 100 ns | 200 mV | 130.0 mV | ff_cold |
+| recovery after the step | 60 cycles | 7 | tt, ss_hot |
+| start-up from PRESET 16 | 255 cycles | 51 | ss_cold, ss_hot, 1 mA |
+| start-up peak | 1.25 V | 1.2205 V | ss_cold, 0.2 mA |
+| offset sigma, upper comparator, extracted | 3 mV | 1.50 mV | ss_cold, 30 samples |
+| offset sigma, lower comparator, extracted | 3 mV | 1.57 mV | ss_cold, 30 samples |
 | supply current less load, 0.2 mA | 10 uA | 3.76 uA | tt |
-| both comparators asserted at a falling edge | 0 | 0 | every corner |
+| both comparators asserted at a falling edge (project) | 0 | 0 | every corner |
+| wake-up, 0.2 to 1 mA in 100 ns, until frozen in the band (project) | 40 cycles | 32 | ss_hot |
+| release, 1 to 0.2 mA in 100 ns (project) | 40 cycles | 31 | ss_hot |
+| VIN 1.71 to 1.89 V in 1 us at 0.5 mA, and back (project) | 10 cycles | 8 / 8 | ss_hot |
+| the same four events, model (project) | 40, 40, 10, 10 cycles | 33, 34, 9, 8 | ff_cold for the load changes |
 | model step per code at 0.5 mA against the transistor array | 15 % | 5e-6 % | tt |
-| model droop, 0.5 to 0.6 mA (stretch) | 150 mV | 133.7 mV | ff_cold |
-| model hold margin (project row) | 0 mV | 14.1 mV | ff_cold |
+| model droop, 0.5 to 0.6 mA (stretch) | 150 mV | 129.9 mV | ff_cold |
+| model hold margin, 30-sample trip points (project) | 0 mV | 8.1 mV | ff_cold |
 | accumulator bench failures, unknown outputs after reset | 0 | 0 | Icarus |
-| setup slack, ss_100C_1v60, 5 % derate | 0 ns | 17.4 ns | routed accumulator |
-| hold slack, ff_n40C_1v95, 5 % derate | 0 ns | 0.115 ns | routed accumulator |
+| setup slack, ss_100C_1v60, 5 % derate | 0 ns | 16.6 ns | routed accumulator |
+| hold slack, ff_n40C_1v95, 5 % derate | 0 ns | 0.123 ns | routed accumulator |
 | detailed router violations | 0 | 0 | routed accumulator |
-| logic current while the code holds (project row) | 5 uA | 0.20 uA | routed accumulator, tt |
+| logic current while the code holds (project) | 5 uA | 0.26 uA | routed accumulator, tt |
 
-Every row of the whole LDO runs on the extracted comparator and divider. At
-the crossings of the ranges, outside CI, the settled code from PRESET 255
-reached 215 (ff MOS with res and cap high). The model rows come from the
-behavioural model, whose parameters the model bench simulates at each corner,
-and the flow rows from the accumulator routed by OpenROAD. The IP's own
-current while the code holds is 3.96 uA at tt (3.76 uA analog, 0.20 uA
-logic). The datasheet, `doc/datasheet.rst`, gives the characteristics with
-the source of each figure, the curves, and the behaviour outside the rows.
-`signoff/pending` lists what is still open: the in-range load changes, which
-no row covers and the loop has no fix for, and the CI time.
+Every row of the whole LDO runs on the extracted comparator and divider. The
+load changes and supply steps run on transistors at ss_hot in CI and on the
+model at every corner, and `make load-change` runs them on transistors at
+ss_hot, ff_cold and ff_cold at 1.71 V (30 to 34 cycles for the load changes,
+7 or 8 for the supply steps). The model rows come from the behavioural
+model, whose parameters the model bench simulates at each corner, and the
+flow rows from the accumulator routed by OpenROAD. The IP's own current
+while the code holds is about 4.0 uA at tt (3.76 uA analog, 0.26 uA logic).
+The datasheet, `doc/datasheet.rst`, gives the characteristics with the source
+of each figure, the curves, and the behaviour outside the rows.
+`signoff/pending` lists what is still open: the CI wall time, the fast step
+rule's margin in a window narrowed by offsets, and the parts of the datasheet
+not yet redone.
 
 ## Commands
 
@@ -154,9 +164,12 @@ configuration in `signoff/`:
 runs stay outside CI and their results are in `doc/results.rst`:
 `make crossings` (every block at the crossings of the ranges),
 `make hold-mismatch` (hold with eight mismatch samples) and `make load-change`
-(in-range load changes). `make layout-png` redraws the layout pictures.
-`make flow` takes the accumulator through OpenROAD into `build/flow` (about
-7 minutes on two cores), `make model-records` writes the model's step per
-code over the load range at every corner, and `make datasheet` runs the
-benches behind the datasheet's curves (about an hour on two cores) and redraws
-them.
+(wake-up, release and supply steps on transistors at ss_hot, ff_cold and
+ff_cold at 1.71 V, about 22 CPU minutes). `make layout-png` redraws the layout
+pictures. `make flow` takes the accumulator through OpenROAD into
+`build/flow` (about 5 minutes on two cores), `make model-records` writes the
+model's step per code over the load range at every corner, `make
+model-crossings` runs the model bench at the crossings, `make model-rules`
+runs every candidate step rule through the model's scenarios from those runs,
+and `make datasheet` runs the benches behind the datasheet's curves (about an
+hour on two cores) and redraws them.
