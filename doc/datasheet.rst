@@ -428,20 +428,24 @@ Curves
 
 Each picture names the bench run that made it in its footnote. All are
 transistor runs with the extracted comparator and divider, the schematic pass
-array and output cap, and the accumulator RTL in co-simulation, made by
-``make datasheet``, except the step per code, which also shows the model.
+array and output cap, and the accumulator RTL in co-simulation, with the fast
+steps, made by the runs of ``make datasheet`` on 2026-12-21 at commit
+27b8285, except the step per code, which also shows the model. The one-unit
+loop of the signed-off design gave 10 cycles for the load step on ff_cold,
+174 for the start-up at 1 mA on ss_hot, 150 and 148 for the wake-up and
+release and 30 and 20 for the supply steps at ss_hot.
 
 Hold from PRESET 128 at 0.2 mA on ff_cold, where one code is largest. VOUT
-sits near VIN until the code has stepped down from 128 to 22, and then holds
-at 1.2081 V with no code change:
+sits near VIN until the fast steps have taken the code down from 128 to 22,
+and then holds at 1.2081 V with no code change:
 
 .. image:: datasheet_hold.png
 
-The 0.5 to 0.6 mA load step on ff_cold (droop 133.7 mV, 10 cycles):
+The 0.5 to 0.6 mA load step on ff_cold (droop 130.0 mV, 6 cycles):
 
 .. image:: datasheet_load_step.png
 
-Start-up from PRESET 16 at 1 mA on ss_hot (174 cycles, no overshoot):
+Start-up from PRESET 16 at 1 mA on ss_hot (51 cycles, no overshoot):
 
 .. image:: datasheet_startup.png
 
@@ -455,11 +459,13 @@ Offset of both comparators, 30 mismatch samples at tt, referred to the tap:
 
 .. image:: datasheet_offset.png
 
-Supply steps from 1.71 to 1.89 V and back at 0.5 mA:
+Supply steps from 1.71 to 1.89 V and back at 0.5 mA (8 cycles after each
+edge at ss_hot and ss_cold):
 
 .. image:: datasheet_supply_step.png
 
-In-range load changes at ss_hot:
+In-range load changes at ss_hot (32 cycles for the wake-up, 31 for the
+release):
 
 .. image:: datasheet_load_change.png
 

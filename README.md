@@ -137,8 +137,8 @@ while the code holds is about 4.0 uA at tt (3.76 uA analog, 0.26 uA logic).
 The datasheet, `doc/datasheet.rst`, gives the characteristics with the source
 of each figure, the curves, and the behaviour outside the rows.
 `signoff/pending` lists what is still open: the CI wall time, the fast step
-rule's margin in a window narrowed by offsets, and the parts of the datasheet
-not yet redone.
+rule's margin in a window narrowed by offsets, and a transistor run of the
+slowest load ramp that leaves the band.
 
 ## Commands
 
