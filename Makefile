@@ -112,7 +112,7 @@ $(LOAD_CHANGE)/supply_step_ss_hot/done: | build
 	touch $@
 
 $(LOAD_CHANGE)/supply_step_ff_cold_1v71/done: | build
-	$(LOAD_CHANGE_SIM) supply_step --corner ff_cold --at vdd=1.71 --at preset=85 --out $(@D)
+	$(LOAD_CHANGE_SIM) supply_step --corner ff_cold --at vdd=1.71 --at preset=81 --out $(@D)
 	touch $@
 
 # blocks and the loop at the crossings of the ranges, outside CI

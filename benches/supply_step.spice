@@ -3,12 +3,13 @@
 .include ldo_fixture.spice
 
 * VIN spans the supply range whatever the corner's vdd, and the pins follow
-* its lower level. PRESET 108 is four codes above the 104 that holds 0.5 mA
-* at ss_hot, so the loop comes down from above and rests near the upper
-* threshold, where a step up ends highest. Another corner needs its own
-* PRESET. The loop freezes within 10 cycles of the release and VIN steps up
-* 20 cycles after it.
-.param iload=0.5m preset=108
+* its lower level. PRESET 105 is one code above 104, the highest code that
+* rests inside the window at 0.5 mA and 1.71 V on ss_hot, so the loop steps
+* down by one unit onto the upper threshold, where a step up ends highest.
+* From further above, the third decision is a fast step that lands in the
+* middle of the window. Another corner needs its own PRESET. The loop freezes
+* within 10 cycles of the release and VIN steps up 20 cycles after it.
+.param iload=0.5m preset=105
 .param supply_level=1.71 supply_step=0.18 supply_up=22.2u supply_down=62.2u supply_edge=1u
 
 * The control block takes its times from here, because ngspice 45 crashes on

@@ -185,7 +185,7 @@ accumulator, and "Icarus" the logic's own testbenches.
      - layout / model
    * - VIN 1.71 to 1.89 V in 1 us and back at 0.5 mA, cycles after each edge
      - 10 max (project)
-     - 8 / 9
+     - 9 / 9
      - ss_hot / every corner (model)
      - layout / model
    * - comparator offset sigma, upper / lower, 30 samples
@@ -372,13 +372,14 @@ Load ramps
 Supply steps
    The pass array is resistive and the load draws a nearly constant current,
    so a supply step passes almost entirely to VOUT until the loop has caught
-   up. At 0.5 mA, with VIN stepping from 1.71 to 1.89 V in 1 us, VOUT rises
-   by 176 mV to 1.386 V at ss_hot, and the code falls from 100 to 73 and is
-   frozen inside the band again after 8 cycles. When VIN steps back to
-   1.71 V, VOUT falls by 172 mV to 1.037 V and the loop takes 8 cycles
-   (transistors, ``make load-change``). On ff_cold at 1.71 V the figures are
-   1.390 V in 8 cycles and 1.048 V in 7 cycles. The one-unit loop took 30 and
-   20 cycles at ss_hot. The bench's CLK, RST_N and PRESET stay at 1.71 V
+   up. At 0.5 mA, with the loop resting on the upper threshold and VIN
+   stepping from 1.71 to 1.89 V in 1 us, VOUT rises by 176 mV to 1.405 V at
+   ss_hot, and the code falls from 104 to 71 and is frozen inside the band
+   again after 9 cycles. When VIN steps back to 1.71 V, VOUT falls by 171 mV
+   to 1.019 V and the loop takes 8 cycles (transistors, supply_step bench
+   with the arguments of ``make load-change``). On ff_cold at 1.71 V the
+   figures are 1.403 V in 9 cycles and 1.036 V in 8 cycles. The one-unit loop
+   took 30 and 20 cycles at ss_hot. The bench's CLK, RST_N and PRESET stay at 1.71 V
    while VIN is at 1.89 V, and the logic's outputs follow VIN.
 
 Load pulses and the output capacitor
@@ -459,8 +460,9 @@ Offset of both comparators, 30 mismatch samples at tt, referred to the tap:
 
 .. image:: datasheet_offset.png
 
-Supply steps from 1.71 to 1.89 V and back at 0.5 mA (8 cycles after each
-edge at ss_hot and ss_cold):
+Supply steps from 1.71 to 1.89 V and back at 0.5 mA, from PRESET 108, which
+the fast steps leave in the middle of the window (8 cycles after each edge at
+ss_hot and ss_cold; from the upper threshold the bench now takes 9 and 8):
 
 .. image:: datasheet_supply_step.png
 

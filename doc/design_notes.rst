@@ -354,10 +354,24 @@ Load step read between two time points
 
 Release from a code inside the window
    At ss_hot and 1 mA one code moves VOUT by about 2.8 mV, so codes 187 to
-   209 all hold inside the window. A release from PRESET 191 froze at once
-   in the middle of the window (1.184 V), a milder case than a loop resting
-   near the upper threshold. The release row starts from PRESET 213, which
-   rests at 209, just under the upper threshold.
+   209 all hold inside the window. On the one-unit loop a release from
+   PRESET 191 froze at once in the middle of the window (1.184 V), and the
+   row was moved to PRESET 213, which rested at 209 under the upper
+   threshold. With the fast steps the third decision down is a step of 13
+   codes, and the loop rests at 198 (1.203 V) whatever PRESET above 211 it
+   starts from. The model starts from the code nearest 1.2 V and gives the
+   transistors' cycle counts within one, so the resting point costs at most
+   a cycle there.
+
+Supply step entered in the middle of the window
+   The supply-step bench started from PRESET 108, four codes above the 104
+   that rests on the upper threshold at ss_hot. With the fast steps the
+   third decision down is a step of 6 codes, so the loop rested at 100 in
+   the middle of the window (1.210 V), where a step up ends 19 mV lower and
+   one cycle sooner (8 cycles, peak 1.386 V). The bench now starts one code
+   above the highest resting code (105 at ss_hot, 81 at ff_cold at 1.71 V),
+   the loop steps down by one unit onto the upper threshold, and the step up
+   takes 9 cycles with a peak of 1.405 V, as in the model.
 
 Model
 -----

@@ -465,7 +465,10 @@ code that holds its first load, changes the load by 0.8 mA in 100 ns at
 80 cycles after the change. The supply_step bench holds 0.5 mA, steps VIN
 from 1.71 to 1.89 V in 1 us at 22.2 us and back at 62.2 us, whatever the
 corner's vdd. The transistor figures below are from one run of ``make
-load-change`` on 2026-12-21 at commit 5f56682, and the model's from the
+load-change`` on 2026-12-21 at commit 5f56682, except the two supply steps,
+which were run again with the same arguments once their PRESET was set one
+code above the highest resting code (105 at ss_hot, 81 at ff_cold at 1.71 V),
+and the model's from the
 model bench of the sign-off run (ff_cold at 1.71 V from one model bench run
 with that vdd). Cycles count from the event until the code is frozen with
 VOUT in the band.
@@ -510,13 +513,13 @@ VOUT in the band.
      - 31
    * - VIN 1.71 to 1.89 V / back
      - ss_hot
-     - 1.386 / 1.037 V
-     - 8 / 8
+     - 1.405 / 1.019 V
+     - 9 / 8
      - 9 / 8
    * - VIN 1.71 to 1.89 V / back
      - ff_cold, 1.71 V
-     - 1.390 / 1.048 V
-     - 8 / 7
+     - 1.403 / 1.036 V
+     - 9 / 8
      - 9 / 8
 
 With one unit a cycle the same changes took 87 to 150 cycles (wake-up and

@@ -115,7 +115,7 @@ CPU time of each bench are in `doc/results.rst`.
 | both comparators asserted at a falling edge (project) | 0 | 0 | every corner |
 | wake-up, 0.2 to 1 mA in 100 ns, until frozen in the band (project) | 40 cycles | 32 | ss_hot |
 | release, 1 to 0.2 mA in 100 ns (project) | 40 cycles | 31 | ss_hot |
-| VIN 1.71 to 1.89 V in 1 us at 0.5 mA, and back (project) | 10 cycles | 8 / 8 | ss_hot |
+| VIN 1.71 to 1.89 V in 1 us at 0.5 mA, and back (project) | 10 cycles | 9 / 8 | ss_hot |
 | the same four events, model (project) | 40, 40, 10, 10 cycles | 33, 34, 9, 8 | ff_cold for the load changes |
 | model step per code at 0.5 mA against the transistor array | 15 % | 5e-6 % | tt |
 | model droop, 0.5 to 0.6 mA (stretch) | 150 mV | 129.9 mV | ff_cold |
@@ -130,7 +130,7 @@ Every row of the whole LDO runs on the extracted comparator and divider. The
 load changes and supply steps run on transistors at ss_hot in CI and on the
 model at every corner, and `make load-change` runs them on transistors at
 ss_hot, ff_cold and ff_cold at 1.71 V (30 to 34 cycles for the load changes,
-7 or 8 for the supply steps). The model rows come from the behavioural
+8 or 9 for the supply steps). The model rows come from the behavioural
 model, whose parameters the model bench simulates at each corner, and the
 flow rows from the accumulator routed by OpenROAD. The IP's own current
 while the code holds is about 4.0 uA at tt (3.76 uA analog, 0.26 uA logic).
