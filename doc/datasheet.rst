@@ -105,7 +105,7 @@ Electrical characteristics
 Each figure is the worst over the corners tt (1.80 V, 27 C), ss_cold (1.71 V,
 0 C, res and cap high), ss_hot (1.71 V, 70 C, res and cap high) and ff_cold
 (1.89 V, 0 C, res and cap low), from the sign-off run of the clean CI run of
-commit 27b8285 on 2026-12-21 (``signoff run signoff/ldo.toml`` and the
+commit 81b74e4 on 2026-12-21 (``signoff run signoff/ldo.toml`` and the
 comparator's and divider's own configurations), unless the row names another
 run. The source column says what was simulated. "Layout" means the whole
 circuit with the extracted comparator and divider (capacitance only), the
@@ -352,7 +352,8 @@ The first microsecond of a wake-up
    No clocked loop can hold VOUT through a step faster than its clock. A
    0.8 mA step discharges 200 pF at 4 V/us, and the units on at 0.2 mA have
    an output resistance of about 2.5 kohm, so VOUT collapses within about
-   0.3 us, before the first rising edge after the step. The fast steps
+   0.3 us (hand estimate; the wake-up runs show VOUT at 0.1 V by the first
+   rising edge), before the loop can act. The fast steps
    shorten the time to recover, not the depth of the collapse. Faster
    wake-ups need the load ramped, or an asynchronous droop path, which this
    design does not have.

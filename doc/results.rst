@@ -3,8 +3,10 @@ Results
 
 The figures on this page come from three kinds of run, each named where it is
 used. The sign-off run is the ``signoff run signoff/ldo.toml`` of the clean
-CI run of commit 27b8285 on 2026-12-21 (``.ci/run`` on a fresh clone with an
-empty HOME), the first with the fast step rule. It simulates the extracted
+CI run of commit 81b74e4 on 2026-12-21 (``.ci/run`` on a fresh clone with an
+empty HOME). The clean CI run of commit 27b8285, the first with the fast step
+rule, gave the same figures except the supply step, whose bench then started
+in the middle of the window (8 cycles up instead of 9). It simulates the extracted
 layouts of the comparator and the divider, with capacitance only, and the
 schematics of the pass array and the output cap, with the accumulator RTL in
 co-simulation. The crossings and the hold with mismatch are single runs of
@@ -537,16 +539,15 @@ CPU time
 
 The CI of the project should finish in 30 minutes on 8 cores and take at most
 200 CPU minutes on the machine that runs it, so that a machine with 2 cores
-can still land it. The clean CI run of commit 27b8285 on 2026-12-21 (8 cores,
-empty HOME, every configuration ``SIGNOFF PASS``) took 34.8 minutes and
-180.9 CPU minutes (178.2 user and 2.7 system, from the shell's ``times``). A
-two-core job of the model's rule sweep shared the machine for its first 25
-minutes, which lengthened the wall time. The signed-off design took 215.1 and
-218.8 CPU minutes on the same kind of machine. The table gives each bench's
-runs in the sign-off run of that CI, timed from the deck's start to the end
-of its log with eight runs at once. On the shared machine these wall times
-add up to about 1.3 times the benches' CPU time, so they give each bench's
-share rather than its CPU minutes.
+can still land it. The clean CI run of commit 81b74e4 on 2026-12-21 (8 cores,
+empty HOME, every configuration ``SIGNOFF PASS``, nothing else running) took
+30.8 minutes and 184.6 CPU minutes (181.9 user and 2.7 system, from the
+shell's ``times``). The clean CI run of commit 27b8285 took 34.8 minutes and
+180.9 CPU minutes while a two-core job shared the machine for its first 25
+minutes. The signed-off design took 215.1 and 218.8 CPU minutes on the same
+kind of machine. The table gives each bench's runs in the sign-off run of the
+CI of 81b74e4, timed from the deck's start to the end of its log with eight
+runs at once, which is close to their CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -558,66 +559,66 @@ share rather than its CPU minutes.
      - minutes in all
    * - hold
      - 16
-     - 8.1
-     - 9.2
-     - 129.5
+     - 6.2
+     - 7.0
+     - 98.6
    * - startup
      - 8
+     - 2.3
      - 2.9
-     - 3.7
-     - 23.4
+     - 18.3
    * - step
      - 4
-     - 2.8
-     - 3.1
-     - 11.3
+     - 2.0
+     - 2.2
+     - 8.1
    * - supply
      - 1
-     - 2.4
-     - 2.4
-     - 2.4
+     - 2.5
+     - 2.5
+     - 2.5
    * - load_change
      - 2
-     - 2.6
-     - 2.7
-     - 5.2
+     - 3.0
+     - 3.1
+     - 6.0
    * - supply_step
      - 1
-     - 2.5
-     - 2.5
-     - 2.5
+     - 3.3
+     - 3.3
+     - 3.3
    * - offset
      - 120
-     - 0.24
-     - 0.63
-     - 28.9
+     - 0.21
+     - 0.30
+     - 25.1
    * - model (CPU time from the bench)
      - 4
-     - 2.0
-     - 2.0
-     - 8.0
+     - 2.1
+     - 2.2
+     - 8.5
    * - logic
      - 1
      - 0.3
      - 0.3
      - 0.3
 
-The four planted faults of ``signoff/ldo.toml`` took 224 s of wall time
+The four planted faults of ``signoff/ldo.toml`` took 308 s of wall time
 after the rows (one supply run, the model at four corners and the logic bench
 twice), and the comparator and divider configurations, the build and the unit
 and logic tests under a minute each. The flow took about 7 CPU minutes in
 the work tree (407 CPU s).
 
-The three new transistor runs at ss_hot cost about 10 minutes. They were paid
+The three new transistor runs at ss_hot cost about 9 minutes. They were paid
 for by these measured savings: both offset searches in one transient on two
-dividers (0.31 to 0.18 CPU minutes a run in a 30-sample run at ss_cold, about
-16 minutes over the 120 runs), start-up runs at 1 mA that now settle in 41 to
-51 cycles instead of 95 to 174, the step bench's earlier step and early end
-(4.2 to about 2.5 minutes a run), and early ends that check the measure's
-own condition every cycle. Making the logic's output levels follow VIN cost
+dividers (37.7 to 25.1 minutes over the 120 runs), start-up runs at 1 mA
+that now settle in 41 to 51 cycles instead of 95 to 174 (34.5 to 18.3
+minutes for the eight start-up runs), the step bench's earlier step and
+early end (16.9 to 8.1 minutes for its four runs), and early ends that check
+the measure's own condition every cycle. Making the logic's output levels follow VIN cost
 about 4 % of every whole-circuit run (an XSPICE multiplier per line), and
 reading the clock against a fixed threshold saved the 4.5 % that a
-differential clock input cost. The model bench grew from 1.4 to 2.0 CPU
+differential clock input cost. The model bench grew from 1.4 to 2.1 CPU
 minutes a corner with the 30-sample trip points, the event scenarios and the
 pass unit at three supplies, and the planted fault that it catches runs it
 at four corners again.

@@ -88,8 +88,10 @@ VIN until the loop has stepped down.
 ## Results
 
 Worst case of each row over the corners tt, ss_cold, ss_hot and ff_cold, from
-the sign-off run of the clean CI run of commit 27b8285 on 2026-12-21, the
-first with the fast steps. That run simulates the extracted layouts of the
+the sign-off run of the clean CI run of commit 81b74e4 on 2026-12-21. The
+first clean CI run with the fast steps, of commit 27b8285, gave the same
+figures but for the supply step up (8 cycles), which then started in the
+middle of the window. That run simulates the extracted layouts of the
 comparator and the divider and the schematics of the pass array and the
 output cap, with the accumulator RTL in co-simulation. Rows marked "project"
 are the project's own, in `signoff/ldo.toml`. The per-corner figures, the
