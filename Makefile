@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all build rtl netlist layout layout-png hold test unit logic flow signoff load-change crossings hold-mismatch
-.PHONY: model-records model-crossings model-rules datasheet datasheet-runs datasheet-plots clean
+.PHONY: model-records model-crossings model-rules unit-models datasheet datasheet-runs datasheet-plots clean
 
 all: build
 
@@ -127,6 +127,32 @@ crossings: build
 # hold with eight fixed-seed mismatch samples, outside CI
 hold-mismatch: build
 	$(SIGNOFF) sim sweeps/hold_mismatch.toml hold --out build/sweeps/hold_mismatch
+
+# The pass unit on the kit's discrete resistor models (plain ngspice
+# library), outside CI. Sign-off loads the scalable models, in which the
+# generator's 0p35 strip is the generic res_high_po, and the discrete 0p35
+# model reads about 11 % higher. Each corner: fet, resistor and cap corner,
+# temperature, vdd.
+UNIT_MODELS := build/sweeps/unit_models
+UNIT_MODEL_CORNERS := tt:tt:typical:27:1.80 ss_cold:ss:high:0:1.71 ss_hot:ss:high:70:1.71 ff_cold:ff:low:0:1.89
+NGSPICE_MODELS := $(PDK_ROOT)/sky130A/libs.tech/ngspice
+
+unit-models:
+	for corner in $(UNIT_MODEL_CORNERS); do \
+		set -- $$(echo $$corner | tr : ' '); \
+		name=$$1 fet=$$2 passive=$$3 temp=$$4 vdd=$$5; \
+		folder=$(UNIT_MODELS)/$$name; mkdir -p $$folder; \
+		printf '%s\n' ".param mc_mm_switch=0 mc_pr_switch=0" \
+			".include $(NGSPICE_MODELS)/corners/$$fet.spice" \
+			".include $(NGSPICE_MODELS)/r+c/res_$${passive}__cap_$$passive.spice" \
+			".include $(NGSPICE_MODELS)/r+c/res_$${passive}__cap_$${passive}__lin.spice" \
+			".include $(NGSPICE_MODELS)/corners/$$fet/specialized_cells.spice" \
+			".temp $$temp" ".param vdd=$$vdd" > $$folder/header.spice; \
+		cp sweeps/pass_unit_discrete.spice $$folder/; \
+		(cd $$folder && ngspice -b pass_unit_discrete.spice > run.log 2>&1) || exit 1; \
+		grep -q '^unit_kohm = ' $$folder/run.log || { echo "$$name: no unit_kohm"; exit 1; }; \
+		echo "$$name: $$(grep '^unit_kohm = ' $$folder/run.log)"; \
+	done
 
 # step per code against load at every corner for the datasheet, outside CI:
 # the model over the whole load range and the transistor array at three loads
