@@ -22,7 +22,7 @@ build/rtl/ldo_accumulator_cosim: rtl/ldo_accumulator.sv rtl/ldo_accumulator_cosi
 
 # generated pass array and the 256-wide statements that connect it, checked
 # against the committed netlists
-GENERATED := ldo_pass_array ldo_analog ldo_top ldo_logic
+GENERATED := ldo_pass_array ldo_analog ldo_analog_routed ldo_top ldo_logic
 
 netlist: scripts/gen_netlists.py
 	$(PYTHON) scripts/gen_netlists.py netlist build/netlist

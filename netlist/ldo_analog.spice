@@ -1,6 +1,8 @@
-* Analog top of the windowed LDO
+* Analog top of the windowed LDO, as drawn
 * Its 256-wide statements are written by scripts/gen_netlists.py: edit the
-* script, then run `python3 scripts/gen_netlists.py netlist netlist`.
+* script, then run `python3 scripts/gen_netlists.py netlist netlist`. The
+* benches simulate ldo_analog_routed.spice, which the script writes from
+* this subcircuit with the routes' capacitance added.
 
 .include ldo_comparator.spice
 .include ldo_divider.spice
@@ -52,13 +54,4 @@ xarray on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on15 on1
 + vss ldo_pass_array
 xcap vout vss ldo_output_cap
 
-* estimated wire loads
-* The routes between the blocks are not drawn yet, so each gets about
-* 0.1 fF/um of metal over field for its expected length.
-cw_tap_upper tap_upper vss 5f
-cw_tap_lower tap_lower vss 5f
-cw_vref vref vss 10f
-cw_clk clk vss 10f
-cw_above above vss 5f
-cw_below below vss 5f
 .ends ldo_analog

@@ -2,7 +2,7 @@
 * Its 256-wide statements are written by scripts/gen_netlists.py: edit the
 * script, then run `python3 scripts/gen_netlists.py netlist netlist`.
 
-.include ldo_analog.spice
+.include ldo_analog_routed.spice
 .include ldo_logic.spice
 
 .subckt ldo_top vin vss vout vref clk rst_n
@@ -24,7 +24,7 @@ xanalog vin vss vout vref clk above below on0 on1 on2 on3 on4 on5 on6 on7 on8 on
 + on203 on204 on205 on206 on207 on208 on209 on210 on211 on212 on213 on214 on215 on216 on217 on218
 + on219 on220 on221 on222 on223 on224 on225 on226 on227 on228 on229 on230 on231 on232 on233 on234
 + on235 on236 on237 on238 on239 on240 on241 on242 on243 on244 on245 on246 on247 on248 on249 on250
-+ on251 on252 on253 on254 on255 ldo_analog
++ on251 on252 on253 on254 on255 ldo_analog_routed
 
 xlogic vin vss clk rst_n above below preset0 preset1 preset2 preset3 preset4 preset5 preset6 preset7
 + code0 code1 code2 code3 code4 code5 code6 code7 on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11
