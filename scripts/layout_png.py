@@ -1,13 +1,14 @@
 # Picture of a drawn cell for the docs, run by `make layout-png`:
 #   klayout -zz -r scripts/layout_png.py -rd gds=GDS -rd png=PNG
-# Layers take the kit's colours, and the view is fitted to the cell.
+# Layers take the kit's colours, and the view is fitted to the cell with its
+# longer side 900 pixels.
 
 import os
 
 import pya
 
 LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-WIDTH = 900
+SIDE = 900
 
 view = pya.LayoutView()
 view.load_layout(gds, 0)
@@ -18,5 +19,8 @@ view.max_hier()
 view.zoom_fit()
 
 box = view.active_cellview().cell.dbbox()
-height = max(200, round(WIDTH * box.height() / box.width()))
-view.save_image(png, WIDTH, height)
+if box.height() > box.width():
+    width, height = max(200, round(SIDE * box.width() / box.height())), SIDE
+else:
+    width, height = SIDE, max(200, round(SIDE * box.height() / box.width()))
+view.save_image(png, width, height)
