@@ -40,6 +40,8 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	test -s $@
 
+build/layout/ldo_pass_array.gds: build/layout/ldo_pass_unit.gds
+
 # pictures of the drawn cells for doc/, committed
 layout-png: layout
 	for name in $(LAYOUTS); do \
