@@ -22,6 +22,12 @@
 * "bypass=1 klu" in one line.
 .options klu
 
+* With the extracted pass unit's coupling capacitors from its gate, drain and
+* on nodes to VIN, KLU with the default relative pivot threshold stopped every
+* hold run within 0.4 ns on a time step too small. A threshold of 0.1 runs
+* them with the same code and VOUT.
+.options pivrel=0.1
+
 xldo vin 0 vout vref clk rst_n
 + preset0 preset1 preset2 preset3 preset4 preset5 preset6 preset7
 + code0 code1 code2 code3 code4 code5 code6 code7
