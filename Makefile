@@ -41,6 +41,8 @@ build/layout/%.gds: layout/%.tcl
 	test -s $@
 
 build/layout/ldo_pass_array.gds: build/layout/ldo_pass_unit.gds
+build/layout/ldo_analog.gds: build/layout/ldo_comparator.gds build/layout/ldo_divider.gds
+build/layout/ldo_analog.gds: build/layout/ldo_pass_array.gds build/layout/ldo_output_cap.gds
 
 # pictures of the drawn cells for doc/, committed
 layout-png: layout
