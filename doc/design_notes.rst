@@ -101,6 +101,90 @@ Switch too small at ss_hot
    A 1 um switch measured 4.4 kohm at ss_hot and 1.71 V, over the 3 kohm that
    the unit resistance budget leaves it. It is now 2 um (2.06 kohm there).
 
+Two models for the drawn strip
+   Magic's generator draws a 0.35 um res_high_po as
+   sky130_fd_pr__res_high_po_0p35. The kit's discrete model of that name
+   (1112 ohm/um plus 590 ohm of contacts) reads about 11 % above the generic
+   res_high_po at the same width, so the 87 um unit would have drawn about
+   100 kohm at tt and the settled code at ss_hot, 1.71 V and 1 mA would have
+   passed 230. In the combined library that sign-off loads, however, the
+   0p35 name is the scalable res_high_po at w = 0.35, and a 100 um strip
+   reads 100.46 kohm under either name. A length that suits one model set
+   moves the design off centre in the other, so the unit is one 78.5 um strip
+   between the two: 80.8 kohm at tt in sign-off and 89.1 kohm on the
+   discrete models (``make unit-models``). Sign-off keeps a model hold margin
+   of 5.3 mV at ff_cold (8.1 mV before), and the discrete models would take
+   the highest resting code at ss_hot from 189 to about 220, still under 230.
+
+Pass unit and array layout
+--------------------------
+
+The unit is drawn by ``layout/ldo_pass_unit.tcl`` and tiled 256 times by
+``layout/ldo_pass_array.tcl``. These failures were met while drawing and are
+fixed in the scripts, except the last, which is fixed in the bench fixture.
+
+Devices drawn off centre
+   With one gate contact the generator centres the device's bounding box,
+   not its diffusion, so the nfet sat 0.155 um low and the pfets 0.18 um
+   high, and LVS found the inverter output and the switch source open.
+   Devices are now placed by the centre of their diffusion.
+
+Inverter gate contacts too close
+   The nfet's upper and the pfet's lower gate contacts were 0.165 um apart in
+   poly, where 0.21 um is needed. One poly strip now joins the two gates, and
+   the pfet sits higher to leave room for the via of the ``on`` line.
+
+Metal1 slivers beside the diffusions
+   Side wires that started at a diffusion edge overlapped the contact strips
+   by only 0.035 um. They now start at the device centre.
+
+Tap outside the well at the cell edge
+   An n-tap running edge to edge broke the well's 0.18 um enclosure in a lone
+   unit. The well now runs 0.18 um past both edges and overlaps its
+   neighbours' wells in the array.
+
+Implant gap between neighbouring strips
+   Neighbouring strips' rpm implants lie 0.13 um apart across the unit
+   boundary. Magic's GDS writer fills that gap in the parent cell, but a row
+   tiled outside Magic fails rpm.2 (0.84 um). Every level that holds units is
+   written by Magic.
+
+Crossed thermometer lines invisible to LVS
+   Two neighbouring lines swapped in the tiling loop still matched, because
+   the units are identical and the swap is the same circuit, and it is
+   harmless in operation too. The planted layout fault is therefore a slip
+   that LVS does see: pins named by their port number, which counts from
+   one, so ``on0`` has no pin.
+
+Hold stopped at the start with the extracted unit
+   With the extracted unit every whole-circuit run stopped within 0.4 ns on a
+   time step too small. A bisection over the unit's ten coupling capacitors
+   showed that any capacitor from the gate, drain or ``on`` node to VIN, or
+   from the gate to ``on``, was enough, and that the run passed without KLU.
+   KLU's relative pivot threshold of 0.1 (``.options pivrel=0.1`` in the
+   fixture, default 1e-3) runs it with the same code and VOUT, and made the
+   schematic run about 4 % faster as well (hold at tt and 0.5 mA, side by
+   side: 195 s against 204 s). The extracted unit costs about 5 to 14 % more
+   than the schematic one, from its 2,560 added capacitors.
+
+Output cap layout
+-----------------
+
+Extracted capacitance 4.6 % high with a full top-plate contact
+   Magic extracts the metal4 over each MIM top plate as metal4 over the
+   metal3 bottom plate, a coupling that the top plate shields in the chip.
+   With the generator's full via3 field that put 9.1 pF between VOUT and VSS
+   on top of the 200 pF of the MIM model. The top-plate contact now covers a
+   fifth of the plate's width (``ccov 20``), which leaves 2.4 pF of wiring, and
+   the extracted cap reads 202.6 pF at tt. The narrower contact adds a few
+   milliohms across the 110 units.
+
+MIM units missing when no box was set
+   Called before any ``box`` command, the generator printed "Box tool must be
+   present" and placed nothing, and the script still wrote a GDS that held
+   only the ring and straps. The script sets the box before the generator
+   call, and LVS would catch an empty grid.
+
 Accumulator co-simulation
 -------------------------
 

@@ -57,17 +57,18 @@ def pass_array():
     return "\n".join(lines) + "\n"
 
 
-# Capacitance to VSS of each route between the blocks of the drawn analog
-# top, the net's extracted total less what its blocks' own extractions hold.
+# Capacitance of each route between the blocks of the drawn analog top: the
+# net's total in the flat extraction of the core less what its blocks' own
+# extractions hold, with the coupling to other nets lumped to VSS.
 ROUTE_LOADS = {
-    "tap_upper": "5f",
-    "tap_lower": "5f",
-    "vref": "10f",
-    "clk": "10f",
-    "above": "5f",
-    "below": "5f",
+    "tap_upper": "7.41f",
+    "tap_lower": "7.26f",
+    "vref": "18.88f",
+    "clk": "4.22f",
+    "above": "2.03f",
+    "below": "1.88f",
 }
-ROUTE_SOURCE = "estimates of about 0.1 fF/um of metal over field for the expected lengths"
+ROUTE_SOURCE = "from signoff extract signoff/ldo_analog.toml at commit 5ae2aaf on 2026-12-21"
 
 
 def routed_view(analog):
