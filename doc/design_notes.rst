@@ -185,6 +185,31 @@ MIM units missing when no box was set
    only the ring and straps. The script sets the box before the generator
    call, and LVS would catch an empty grid.
 
+Analog core
+-----------
+
+The core is assembled by ``layout/ldo_analog.tcl`` from the four drawn
+blocks, with straight routes.
+
+Via3 columns notched the comparators' VSS spines
+   Two via3s placed 0.4 um apart on a comparator's 0.3 um metal3 VSS spine
+   each had a 0.32 um pad, which stood 0.01 um proud of the spine with a
+   0.02 um notch between them, and both decks flagged metal3 spacing (4
+   errors in KLayout, 16 in Magic). Each spine now takes one column of two
+   via3 cuts under a single metal3 pad.
+
+Metal3 under its minimum area at the VOUT via stack
+   Where VOUT rises to the divider, the via2 and via3 pads left 0.125 um2 of
+   metal3, under the 0.24 um2 rule. A 0.5 by 0.6 um metal3 pad now joins
+   them.
+
+Route loads in a netlist that LVS reads
+   The analog top carried its estimated wire loads as capacitors, which no
+   layout can match, so LVS of the drawn core would have failed on them. The
+   analog top now holds only what is drawn, and ``scripts/gen_netlists.py``
+   writes ``ldo_analog_routed.spice`` from it with the routes' extracted
+   capacitance, which is what the benches simulate.
+
 Accumulator co-simulation
 -------------------------
 
