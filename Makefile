@@ -88,27 +88,27 @@ LOAD_CHANGE_RUNS += release_ff_cold_1v71 supply_step_ss_hot supply_step_ff_cold_
 load-change: $(LOAD_CHANGE_RUNS:%=$(LOAD_CHANGE)/%/done)
 
 $(LOAD_CHANGE)/wake_up_ss_hot/done: | build
-	$(LOAD_CHANGE_SIM) load_change --corner ss_hot $(WAKE_UP) --at preset=36 --out $(@D)
+	$(LOAD_CHANGE_SIM) load_change --corner ss_hot $(WAKE_UP) --at preset=31 --out $(@D)
 	touch $@
 
 $(LOAD_CHANGE)/wake_up_ff_cold/done: | build
-	$(LOAD_CHANGE_SIM) load_change --corner ff_cold $(WAKE_UP) --at preset=18 --out $(@D)
+	$(LOAD_CHANGE_SIM) load_change --corner ff_cold $(WAKE_UP) --at preset=17 --out $(@D)
 	touch $@
 
 $(LOAD_CHANGE)/wake_up_ff_cold_1v71/done: | build
-	$(LOAD_CHANGE_SIM) load_change --corner ff_cold --at vdd=1.71 $(WAKE_UP) --at preset=26 --out $(@D)
+	$(LOAD_CHANGE_SIM) load_change --corner ff_cold --at vdd=1.71 $(WAKE_UP) --at preset=24 --out $(@D)
 	touch $@
 
 $(LOAD_CHANGE)/release_ss_hot/done: | build
-	$(LOAD_CHANGE_SIM) load_change --corner ss_hot $(RELEASE) --at preset=213 --out $(@D)
+	$(LOAD_CHANGE_SIM) load_change --corner ss_hot $(RELEASE) --at preset=193 --out $(@D)
 	touch $@
 
 $(LOAD_CHANGE)/release_ff_cold/done: | build
-	$(LOAD_CHANGE_SIM) load_change --corner ff_cold $(RELEASE) --at preset=121 --out $(@D)
+	$(LOAD_CHANGE_SIM) load_change --corner ff_cold $(RELEASE) --at preset=109 --out $(@D)
 	touch $@
 
 $(LOAD_CHANGE)/release_ff_cold_1v71/done: | build
-	$(LOAD_CHANGE_SIM) load_change --corner ff_cold --at vdd=1.71 $(RELEASE) --at preset=166 --out $(@D)
+	$(LOAD_CHANGE_SIM) load_change --corner ff_cold --at vdd=1.71 $(RELEASE) --at preset=150 --out $(@D)
 	touch $@
 
 $(LOAD_CHANGE)/supply_step_ss_hot/done: | build
@@ -116,7 +116,7 @@ $(LOAD_CHANGE)/supply_step_ss_hot/done: | build
 	touch $@
 
 $(LOAD_CHANGE)/supply_step_ff_cold_1v71/done: | build
-	$(LOAD_CHANGE_SIM) supply_step --corner ff_cold --at vdd=1.71 --at preset=81 --out $(@D)
+	$(LOAD_CHANGE_SIM) supply_step --corner ff_cold --at vdd=1.71 --at preset=73 --out $(@D)
 	touch $@
 
 # blocks and the loop at the crossings of the ranges, outside CI
@@ -217,11 +217,11 @@ $(DATASHEET)/supply_step/done: benches/supply_step.spice $(FIXTURE) | build
 	touch $@
 
 $(DATASHEET)/wake_up/done: benches/load_change.spice $(FIXTURE) | build
-	$(DATASHEET_SIM) load_change --corner ss_hot --at iload=0.2m --at load_step=0.8m --at preset=36 --out $(@D)
+	$(DATASHEET_SIM) load_change --corner ss_hot --at iload=0.2m --at load_step=0.8m --at preset=31 --out $(@D)
 	touch $@
 
 $(DATASHEET)/release/done: benches/load_change.spice $(FIXTURE) | build
-	$(DATASHEET_SIM) load_change --corner ss_hot --at iload=1m --at load_step=-0.8m --at preset=213 --out $(@D)
+	$(DATASHEET_SIM) load_change --corner ss_hot --at iload=1m --at load_step=-0.8m --at preset=193 --out $(@D)
 	touch $@
 
 clean:

@@ -2,13 +2,13 @@
 
 .include ldo_fixture.spice
 * Each run gives its own PRESET a few codes beyond the code that holds the
-* starting load. The defaults are the release at ss_hot, where codes 187 to
-* 209 all hold 1 mA inside the window. With the fast steps the loop rests
-* wherever its last single step leaves it (from 213, code 198 at 1.203 V),
-* not at a threshold, and the model, which starts from the code nearest
-* 1.2 V, gives the same cycle counts within one. The loop freezes within 10
+* starting load. The defaults are the release at ss_hot, where codes 168 to
+* 189 all hold 1 mA inside the window. With the fast steps the loop rests
+* wherever its last single step leaves it, not at a threshold, and the
+* model, which starts from the code nearest 1.2 V, gives the same cycle
+* counts within one or two. The loop freezes within 10
 * cycles of the release and the load changes 20 cycles after it.
-.param iload=1m load_step=-0.8m preset=213
+.param iload=1m load_step=-0.8m preset=193
 .param step_time=22.7u step_edge=100n
 
 * The control block takes its times from here, because ngspice 45 crashes on

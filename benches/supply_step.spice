@@ -3,13 +3,13 @@
 .include ldo_fixture.spice
 
 * VIN spans the supply range whatever the corner's vdd, and the pins follow
-* its lower level. PRESET 105 is one code above 104, the highest code that
+* its lower level. PRESET 95 is one code above 94, the highest code that
 * rests inside the window at 0.5 mA and 1.71 V on ss_hot, so the loop steps
 * down by one unit onto the upper threshold, where a step up ends highest.
 * From further above, the third decision is a fast step that lands in the
 * middle of the window. Another corner needs its own PRESET. The loop freezes
 * within 10 cycles of the release and VIN steps up 20 cycles after it.
-.param iload=0.5m preset=105
+.param iload=0.5m preset=95
 .param supply_level=1.71 supply_step=0.18 supply_up=22.2u supply_down=62.2u supply_edge=1u
 
 * The control block takes its times from here, because ngspice 45 crashes on

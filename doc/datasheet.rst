@@ -475,26 +475,73 @@ release):
 Layout
 ------
 
-The comparator pair and the divider are drawn with the kit's device
-generators in Magic and extracted for every row. The pass array and the
-output cap are not drawn, and are simulated from their schematics. The
-accumulator is placed and routed on sky130hd by the flow script.
+Every analog block is drawn with the kit's device generators by a short
+Magic script, checked by its own sign-off configuration (zero DRC errors in
+KLayout and Magic, an LVS match and a row of its own), and extracted with
+capacitance only for every whole-circuit row. The analog core places the
+blocks and joins them with straight routes, and ``make layout`` writes its
+GDS and LEF (``build/layout/ldo_analog.gds`` and ``.lef``) for an
+integrator. Its pins are ``vin``, ``vss``, ``vout``, ``vref``, ``clk``,
+``above``, ``below`` and ``on0`` to ``on255``, the thermometer lines in
+order along the bottom edge, where the accumulator is to be placed. The
+accumulator is placed and routed on sky130hd by the flow script and is not
+part of the core's GDS.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
      - size
-     - matching
-   * - comparator
+     - area
+     - layout
+   * - comparator (two)
      - 138.8 x 65.7 um
+     - 9,113 um2 each
      - load resistors interleaved in one row with dummies, input pair and
        cascodes in ABBA order, StrongARM pairs mirrored about the tail
    * - divider
      - 159.8 x 50.3 um
+     - 8,040 um2
      - 84 units in one row, two dummies at each end, taps mirrored about the
        centre
+   * - pass unit
+     - 1.4 x 90.4 um
+     - 127 um2 in the row
+     - inverter and switch in one column at the ``on`` edge, one 78.5 um
+       strip up to the VOUT rail, well and substrate taps in every unit
+   * - pass array
+     - 358.8 x 91.7 um
+     - 32,889 um2
+     - 256 units in order, VIN and VOUT on 5 um metal3 straps (1.7 mV from
+       end to end at 1 mA)
+   * - output cap
+     - 338.4 x 356.6 um
+     - 120,673 um2
+     - 110 MIM units in 10 columns of 11, VOUT on metal4 on three sides, VSS
+       ring
+   * - analog core
+     - 363.4 x 578.2 um
+     - 210,107 um2
+     - the blocks above, which fill 86 % of it
+
+The core holds the array at its bottom edge and the cap above it, whose side
+straps carry VOUT down to the array's VOUT strap. The ``vout`` pin sits on
+the array's strap, so the load current never flows through the cap's straps
+or the divider's sense wire, and the divider takes VOUT from the cap's top
+strap. The two comparators sit above the divider face down, the lower one
+mirroring the upper, and both taps run on one metal2 track between VSS
+shields, each 7.3 to 7.4 fF of route (``signoff extract`` of the core).
+
+.. image:: layout_ldo_analog.png
 
 .. image:: layout_ldo_comparator.png
 
 .. image:: layout_ldo_divider.png
+
+.. image:: layout_ldo_output_cap.png
+
+.. image:: layout_ldo_pass_array.png
+
+One pass unit, 1.4 um wide, with its transistors at the bottom:
+
+.. image:: layout_ldo_pass_unit.png

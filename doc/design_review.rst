@@ -12,8 +12,8 @@ from the schematic runs of 2026-12-20 unless the row names a later run, and
 figures in V1 to V8 come from the runs named in ``doc/results.rst``. A
 reading of the signed-off release added W1 to W3, and a reading of the work
 beyond the specification (fast acquisition, the drawn core and the coarse and
-fine array) added B1 to B6, by hand calculation. B1 and B4 stay open until the
-pass unit is drawn and the coarse and fine array is built.
+fine array) added B1 to B6, by hand calculation. B4 stays open until the
+coarse and fine array is built.
 
 .. list-table::
    :header-rows: 1
@@ -259,10 +259,20 @@ pass unit is drawn and the coarse and fine array is built.
        simulates, so the drawn unit would be about 100 kohm at tt and the
        settled code at 1.71 V and 1 mA about 242, over the limit of 230.
      - fatal
-     - Open until the pass unit is drawn. The unit must be re-sized on the
-       _0p35 model first (about 78 um for 89 kohm at tt).
-     - open: the pass-unit bench, ``code_low_supply`` and the hold at ff_cold
-       and 0.2 mA on the re-sized and then the extracted unit.
+     - Checked before drawing: the kit's discrete 0p35 model reads 11 %
+       above the generic res_high_po, but in the combined library that
+       sign-off loads the 0p35 name is the generic model at w = 0.35, so a
+       re-size to 89 kohm on one set would put the unit off centre on the
+       other. The unit is one 78.5 um strip drawn with the generator and
+       named by its model: 80.8 kohm at tt in sign-off and 89.1 kohm on the
+       discrete models. Sign-off's settled code is at most 185 (ss_hot), its
+       highest resting code 189, and its hold margin 5.3 mV at ff_cold. The
+       discrete models would take the resting code to about 220.
+     - ``signoff/ldo_pass_unit.toml`` (the unit's resistance on the
+       extracted layout at every corner, 62 to 110 kohm), ``code_low_supply``
+       and ``model_resting_code``, the hold at ff_cold and 0.2 mA and
+       ``model_hold_margin``, all on the extracted unit, and ``make
+       unit-models`` for the discrete models.
    * - B2
      - Four load-change and two supply-step transistor runs of about 80 us
        would add about 16 CPU minutes to a CI already over its budget.

@@ -198,6 +198,89 @@ holding. The run of decisions is checked against the bench's own reference
 model on every edge, and its clock gate may open only when the run or its
 direction changes.
 
+Drawn blocks
+------------
+
+Every analog block is drawn and has its own sign-off configuration, which
+the sign-off run checks with zero DRC errors in KLayout and Magic, an LVS
+match, and one row on that block alone at every corner, on its extracted
+layout. Figures from the same clean CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - pass unit with its switch into 1.2 V (row: 62 to 110 kohm)
+     - 80.80 kohm
+     - 88.02 kohm
+     - 91.21 kohm
+     - 70.35 kohm
+   * - the same, read through the array with 100 units on at 0.5 mA
+     - 80.80 kohm
+     - 88.02 kohm
+     - 91.21 kohm
+     - 70.34 kohm
+   * - output cap at 1 MHz (row: 170 to 235 pF)
+     - 202.6 pF
+     - 227.0 pF
+     - 227.0 pF
+     - 179.4 pF
+   * - analog core, wrong window decisions of six at VOUT 1.16 and 1.24 V
+     - 0
+     - 0
+     - 0
+     - 0
+
+The unit's window is set by the loop: under 62 kohm one code step at
+ff_cold, 1.89 V and 0.2 mA would no longer fit inside the window with three
+sigma of offset, and over 110 kohm the highest code that rests in the window
+at ss_hot, 1.71 V and 1 mA would pass 230. The extracted unit reads exactly
+its schematic, because its 5.0 fF of wiring does not carry DC. The array's
+straps add under 0.01 %. The extracted cap reads 1.3 % over its schematic
+(200.0 pF at tt), from 2.4 pF of metal4 over the plates.
+
+On the kit's discrete resistor models, which sign-off does not load, the unit
+reads 89.07 kohm at tt, 102.34 kohm at ss_cold, 105.84 kohm at ss_hot and
+74.02 kohm at ff_cold (``make unit-models``, 2026-12-21). Scaled by the
+ratio of the two resistances at ss_hot, the highest code that rests in the
+window at 1.71 V and 1 mA would be about 220 there, against 189 in
+sign-off. This is a hand estimate from the model's figure, not a run.
+
+The core's routes, from ``signoff extract signoff/ldo_analog.toml`` at commit
+5ae2aaf, each the net's total in the flat extraction less what its blocks'
+own extractions hold: tap_upper 7.41 fF, tap_lower 7.26 fF, vref 18.88 fF,
+clk 4.22 fF, above 2.03 fF and below 1.88 fF. The benches simulate them to
+VSS in ``netlist/ldo_analog_routed.spice``; clk's 1.3 fF to each of above
+and below is lumped to VSS there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - size
+     - area
+     - wiring (extracted)
+   * - pass unit
+     - 1.4 x 90.4 um
+     - 159 um2 with its well overhang, 127 um2 in the row
+     - 5.0 fF
+   * - pass array
+     - 358.8 x 91.7 um
+     - 32,888 um2
+     - 1,187 fF
+   * - output cap
+     - 338.4 x 356.6 um
+     - 120,673 um2
+     - 4,266 fF
+   * - analog core
+     - 363.4 x 578.2 um
+     - 210,107 um2
+     - 4,961 fF
+
 Model
 -----
 

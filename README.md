@@ -46,27 +46,40 @@ after about 30 cycles instead of 150.
 |---|---|---|
 | comparator | `netlist/ldo_comparator.spice`, `layout/ldo_comparator.tcl` | PMOS preamplifier with resistor loads and cascodes, PMOS StrongARM, NOR SR latch, res_high_po bias branch; drawn and extracted |
 | divider | `netlist/ldo_divider.spice`, `layout/ldo_divider.tcl` | 80 res_high_po units of 10 kohm, 1.41 um by 42.2 um, split 39/2/39 (thresholds 1.1707 V and 1.2308 V), two dummies at each end; drawn and extracted |
-| pass unit | `netlist/ldo_pass_unit.spice` | inverter, 2 um pfet_01v8 switch, res_high_po unit (89 kohm with its switch at tt) |
-| pass array | `netlist/ldo_pass_array.spice` | 256 pass units |
-| output cap | `netlist/ldo_output_cap.spice` | 110 cap_mim_m3_1 units of 30 x 30 um (200 pF) |
-| analog top | `netlist/ldo_analog.spice` | the blocks above, with estimated wire loads on the routes between them |
+| pass unit | `netlist/ldo_pass_unit.spice`, `layout/ldo_pass_unit.tcl` | inverter, 2 um pfet_01v8 switch, one 0.35 by 78.5 um res_high_po strip (80.8 kohm with its switch at tt in sign-off, 89.1 kohm on the kit's discrete resistor models); drawn and extracted |
+| pass array | `netlist/ldo_pass_array.spice`, `layout/ldo_pass_array.tcl` | 256 pass units in one row, thermometer lines in order along the bottom edge, VIN and VOUT on 5 um metal3 straps; drawn |
+| output cap | `netlist/ldo_output_cap.spice`, `layout/ldo_output_cap.tcl` | 110 cap_mim_m3_1 units of 30 x 30 um (200 pF) in 10 columns of 11, VOUT on metal4 on three sides, VSS ring; drawn and extracted |
+| analog top | `netlist/ldo_analog.spice`, `layout/ldo_analog.tcl` | the blocks above, placed and joined with straight routes, with GDS and LEF; the benches simulate `netlist/ldo_analog_routed.spice`, the same subcircuit with the routes' extracted capacitance |
 | accumulator | `rtl/ldo_accumulator.sv`, `flow/` | up/down code that steps by one unit and, from the third equal decision in a row, by (code + 1)/16, clipped at 0 and 255; 255 thermometer registers on the falling edge behind a clock gate that opens only on a change; the run of decisions behind a gate of its own; reset synchroniser, asynchronous clear; routed on sky130hd by `flow/run.sh` |
 | model | `model/` | behavioural model of the loop and its step rule, with its bench that simulates the blocks at each corner, and a sweep of candidate step rules over the corners and crossings |
 | co-simulation | `rtl/ldo_accumulator_cosim.sv`, `netlist/ldo_logic.spice` | the accumulator in Icarus under ngspice's d_cosim, with bridges |
 
-`scripts/gen_netlists.py` writes the pass array and the 256-wide statements of
-the analog top, the top level and the logic wrapper, and `make netlist` checks
-them against the committed files. Each drawn cell is a short Magic script on
-the kit's device generators, and `make layout` writes its GDS under `build/`.
+`scripts/gen_netlists.py` writes the pass array, the routed view of the analog
+top and the 256-wide statements of the analog top, the top level and the logic
+wrapper, and `make netlist` checks them against the committed files. Each
+drawn cell is a short Magic script on the kit's device generators, and `make
+layout` writes its GDS under `build/`. Each has its own sign-off
+configuration in `signoff/` with zero DRC errors (KLayout and Magic), an LVS
+match and one row of its own.
 
-| cell | size | matching |
-|---|---|---|
-| comparator | 138.8 x 65.7 um | load resistors interleaved ABBA in one row of 0.35 um strips with the bias resistor and dummies; input pair ABBA ABBA with dummies; cascodes ABBA; StrongARM pairs mirrored about the tail |
-| divider | 159.8 x 50.3 um | one row of 84 units, two dummies at each end, taps leaving from mirrored places about the centre |
+| cell | size | area | matching and layout |
+|---|---|---|---|
+| comparator | 138.8 x 65.7 um | 9,113 um2 | load resistors interleaved ABBA in one row of 0.35 um strips with the bias resistor and dummies; input pair ABBA ABBA with dummies; cascodes ABBA; StrongARM pairs mirrored about the tail |
+| divider | 159.8 x 50.3 um | 8,040 um2 | one row of 84 units, two dummies at each end, taps leaving from mirrored places about the centre |
+| pass unit | 1.4 x 90.4 um | 127 um2 in the row | inverter and switch in one column at the `on` edge, the strip running up to the VOUT rail; units abut, with their own well and substrate taps |
+| pass array | 358.8 x 91.7 um | 32,889 um2 | 256 units in order, `on0` to `on255` on metal2 along the bottom edge |
+| output cap | 338.4 x 356.6 um | 120,673 um2 | top-plate contacts over a fifth of each plate, so that metal4 over the plates adds 2.4 pF and not 9 pF |
+| analog core | 363.4 x 578.2 um | 210,107 um2 | array at the bottom edge, cap above it, divider on the cap's VOUT strap (the sense point), both comparators above the divider, face down and mirrored, with the two tap routes on one shielded track |
+
+![analog core layout](doc/layout_ldo_analog.png)
 
 ![comparator layout](doc/layout_ldo_comparator.png)
 
 ![divider layout](doc/layout_ldo_divider.png)
+
+![output cap layout](doc/layout_ldo_output_cap.png)
+
+![pass array layout](doc/layout_ldo_pass_array.png)
 
 ## Ports
 
