@@ -6,40 +6,7 @@ snap internal
 gds read build/layout/ldo_pass_unit.gds
 load ldo_pass_array
 
-proc grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    set left [grid [expr {min($x1, $x2)}]]
-    set right [grid [expr {max($x1, $x2)}]]
-    set bottom [grid [expr {min($y1, $y2)}]]
-    set top [grid [expr {max($y1, $y2)}]]
-    box ${left}um ${bottom}um ${right}um ${top}um
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc via1 {x y} {
-    square via1 $x $y 0.13
-    square metal1 $x $y 0.16
-    square metal2 $x $y 0.16
-}
-
-proc via2 {x y} {
-    square via2 $x $y 0.14
-    square metal2 $x $y 0.185
-    square metal3 $x $y 0.165
-}
-
-proc pin {name layer x1 y1 x2 y2 index} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
-}
+source layout/common/paint.tcl
 
 # Pitch, on-line stub and rail heights of layout/ldo_pass_unit.tcl
 set units 256
