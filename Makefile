@@ -181,7 +181,7 @@ model-rules:
 # doc/datasheet_*.png pictures from those folders alone, so a failed plot
 # needs no rerun. The runs go one after another on two cores.
 DATASHEET := build/datasheet
-DATASHEET_RUNS := hold step startup offset supply_step wake_up release
+DATASHEET_RUNS := hold step startup offset supply_step supply_step_cold wake_up release
 DATASHEET_SIM = $(SIGNOFF) sim -j 2 signoff/ldo.toml
 FIXTURE := benches/ldo_fixture.spice benches/measure.py
 
@@ -212,8 +212,14 @@ $(DATASHEET)/offset/done: benches/offset.spice | build
 	$(DATASHEET_SIM) offset --corner tt --samples 30 --out $(@D)
 	touch $@
 
+# Each corner starts one code above its own highest resting code at 0.5 mA
+# and 1.71 V (95 at ss_hot, the deck's default, and 92 at ss_cold).
 $(DATASHEET)/supply_step/done: benches/supply_step.spice $(FIXTURE) | build
-	$(DATASHEET_SIM) supply_step --corner ss_hot,ss_cold --out $(@D)
+	$(DATASHEET_SIM) supply_step --corner ss_hot --out $(@D)
+	touch $@
+
+$(DATASHEET)/supply_step_cold/done: benches/supply_step.spice $(FIXTURE) | build
+	$(DATASHEET_SIM) supply_step --corner ss_cold --at preset=92 --out $(@D)
 	touch $@
 
 $(DATASHEET)/wake_up/done: benches/load_change.spice $(FIXTURE) | build

@@ -1,9 +1,9 @@
 * Step: settle at 0.5 mA, then a 0.5 to 0.6 mA load step with a 100 ns edge
 
 .include ldo_fixture.spice
-* PRESET 80 lies within 24 codes of the code that holds 0.5 mA at every
-* corner (57 to 104), and the loop froze by 26.5 us at every corner of the
-* sign-off run, 9 cycles before the step.
+* PRESET 80 lies within 30 codes of the code that holds 0.5 mA at every
+* corner (50 to 88), and the loop froze by 13.5 us at every corner of the
+* sign-off run, 22 cycles before the step.
 .param iload=0.5m preset=80
 .param load_step=0.1m step_time=35.7u step_edge=100n
 

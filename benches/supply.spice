@@ -3,8 +3,8 @@
 .include ldo_fixture.spice
 .param iload=0.2m
 
-* PRESET at the code that holds 0.2 mA at tt, so the loop is frozen
-* well before the last 40 of 60 cycles
+* PRESET a few codes above the 26 that holds 0.2 mA at tt, so the loop has
+* stepped down and frozen well before the last 40 of 60 cycles
 .param preset=30
 
 .control

@@ -105,12 +105,11 @@ Electrical characteristics
 Each figure is the worst over the corners tt (1.80 V, 27 C), ss_cold (1.71 V,
 0 C, res and cap high), ss_hot (1.71 V, 70 C, res and cap high) and ff_cold
 (1.89 V, 0 C, res and cap low), from the sign-off run of the clean CI run of
-commit 81b74e4 on 2026-12-21 (``signoff run signoff/ldo.toml`` and the
-comparator's and divider's own configurations), unless the row names another
-run. The source column says what was simulated. "Layout" means the whole
-circuit with the extracted comparator and divider (capacitance only), the
-schematic pass array and output cap, and the accumulator RTL in
-co-simulation. "Model" is the behavioural model, "flow" the routed
+commit aa409b4 on 2026-12-21 (``signoff run`` of every configuration in
+``signoff/``), unless the row names another run. The source column says what
+was simulated. "Layout" means the whole circuit with every analog block
+extracted (capacitance only), the routes between them at their extracted
+capacitance, and the accumulator RTL in co-simulation. "Model" is the behavioural model, "flow" the routed
 accumulator, and "Icarus" the logic's own testbenches.
 
 .. list-table::
@@ -130,13 +129,13 @@ accumulator, and "Icarus" the logic's own testbenches.
      - layout
    * - lowest VOUT in hold
      - 1.15 V min
-     - 1.1833 V
-     - ss_cold, 1 mA
+     - 1.1722 V
+     - tt, 1 mA
      - layout
    * - highest VOUT in hold
      - 1.25 V max
-     - 1.2081 V
-     - ff_cold, 0.2 mA
+     - 1.2246 V
+     - ff_cold, 1 mA
      - layout
    * - ripple in hold (code changes: none)
      - 4 mV max
@@ -145,42 +144,42 @@ accumulator, and "Icarus" the logic's own testbenches.
      - layout
    * - settled code at 1.71 V and 1 mA, from PRESET 255
      - 230 max
-     - 197
-     - ss_cold, ss_hot
+     - 185
+     - ss_hot
      - layout
    * - highest code at which VOUT can rest in the window at 1.71 V and 1 mA
      - 230 max (project)
-     - 209
+     - 189
      - ss_hot
      - model
    * - droop, 0.5 to 0.6 mA in 100 ns
      - 200 mV max
-     - 130.0 mV
+     - 131.0 mV
      - ff_cold
      - layout
    * - recovery after that step
      - 60 cycles max
      - 7 cycles
-     - tt, ss_hot
+     - ss_hot
      - layout
    * - start-up from PRESET 16 after a supply ramp, 0.2 and 1 mA
      - 255 cycles max
-     - 51 cycles
+     - 49 cycles
      - ss_cold, ss_hot, 1 mA
      - layout
    * - start-up peak
      - 1.25 V max
-     - 1.2205 V
+     - 1.2175 V
      - ss_cold, 0.2 mA
      - layout
    * - wake-up, 0.2 to 1 mA in 100 ns, cycles until frozen in the band
      - 40 max (project)
-     - 32 / 33
+     - 31 / 35
      - ss_hot / ff_cold (model)
      - layout / model
    * - release, 1 to 0.2 mA in 100 ns
      - 40 max (project)
-     - 31 / 34
+     - 31 / 35
      - ss_hot / ff_cold (model)
      - layout / model
    * - VIN 1.71 to 1.89 V in 1 us and back at 0.5 mA, cycles after each edge
@@ -196,7 +195,7 @@ accumulator, and "Icarus" the logic's own testbenches.
    * - supply current less load, 0.2 mA (comparators, divider, array
        leakage)
      - 10 uA max
-     - 3.76 uA
+     - 3.73 uA
      - tt
      - layout
    * - logic current, code holding / one-unit step / fast step every cycle
@@ -211,18 +210,18 @@ accumulator, and "Icarus" the logic's own testbenches.
      - layout
    * - model step per code at 0.5 mA against the transistor array
      - 15 % max
-     - 5e-6 %
+     - 2e-5 %
      - tt
-     - model against the schematic array
+     - model against the array of extracted units
    * - model droop, 0.5 to 0.6 mA
      - 150 mV max (stretch)
-     - 129.9 mV
+     - 130.9 mV
      - ff_cold
      - model
    * - model hold margin (window less 3 sigma of both trip points and the
        step)
      - 0 mV min (project)
-     - 8.1 mV
+     - 5.3 mV
      - ff_cold
      - model
    * - comparator decision at 1 mV overdrive
@@ -235,6 +234,21 @@ accumulator, and "Icarus" the logic's own testbenches.
      - exact / 0.36 mV
      - divider configuration
      - layout of the divider
+   * - pass unit with its switch, into 1.2 V
+     - 62 to 110 kohm (project)
+     - 70.35 to 91.21 kohm
+     - ff_cold, ss_hot, unit configuration
+     - layout of the unit
+   * - output cap at 1 MHz
+     - 170 to 235 pF (project)
+     - 179.4 to 227.0 pF
+     - ff_cold, ss_cold and ss_hot, cap configuration
+     - layout of the cap
+   * - wrong window decisions of the core at VOUT 1.16 V and 1.24 V
+     - 0 (project)
+     - 0
+     - every corner, core configuration
+     - layout of the core
    * - accumulator failures against its reference model, unknown outputs
        after reset
      - 0
@@ -252,7 +266,7 @@ accumulator, and "Icarus" the logic's own testbenches.
      - 
      - flow
 
-The IP's own current while the code holds is 3.76 uA of analog and 0.26 uA
+The IP's own current while the code holds is 3.73 uA of analog and 0.26 uA
 of logic at tt, about 4.0 uA in all. While the code steps every cycle, in
 start-up or after a load change, the logic adds up to 12.8 uA.
 
@@ -285,13 +299,14 @@ decision.
      - hold (only seen with a window inverted by offset)
 
 Code N turns on N+1 units, so one unit is always on and code 255 is the whole
-array. Each unit is an inverter, a 2 um pfet_01v8 switch and an 87 um
-res_high_po resistor (89 kohm with its switch at tt). The step is one code
+array. Each unit is an inverter, a 2 um pfet_01v8 switch and a 78.5 um
+res_high_po strip (80.8 kohm with its switch at tt, 70.4 to 91.2 kohm over
+the corners). The step is one code
 for the first two equal decisions in a row and (N + 1)/16 codes, at least
 one, from the third on. A hold or a reversal brings it back to one code.
 For example, from code 128 at 0.5 mA and tt the loop steps down to 127, 126,
-119, 112, 105, 99, 93, 88, 83, 78 and 74, and holds there after eleven
-steps (hold bench at tt). The divider is 80
+119, 112, 105, 99, 93, 88, 83, 78, 74, 70 and 66, and holds there after
+thirteen steps (hold bench at tt, sign-off run). The divider is 80
 res_high_po units of 10 kohm split 39/2/39, so the window's thresholds are
 1.1707 V and 1.2308 V with VREF at 0.6 V. The code and thermometer registers
 are clocked through a clock gate that opens only when the code changes or
@@ -310,27 +325,28 @@ Behaviour outside the characteristics
 
 The cases below lie outside the rows of the specification or outside its
 ranges. Each gives its figures and the run that made them. "Transistors" means
-the whole circuit with the extracted comparator and divider, the schematic
-pass array and output cap, and the accumulator RTL in co-simulation.
+the whole circuit with every analog block extracted and the accumulator RTL
+in co-simulation.
 
 Start-up from a high PRESET
    A PRESET above the load's code turns on more units than the load needs,
    and VOUT rises close to VIN until the loop has stepped down. From PRESET
-   128 at 0.2 mA on ff_cold, VOUT sits at 1.77 V just after the release and
-   stays above the band for about 105 cycles while the code falls to 22
-   (transistors, hold bench, picture below). The rows of the specification
+   128 at 0.2 mA on ff_cold, VOUT rises to 1.78 V just after the release and
+   stays above the band for about 38 cycles while the code falls to 19
+   (transistors, hold bench, ``make datasheet`` of 2026-12-21, picture
+   below). The rows of the specification
    start from PRESET 16, which brings VOUT up from below without overshoot.
    A system that cannot tolerate VOUT near VIN should choose a PRESET at or
-   below the lightest load's code (22 at ff_cold, 40 at ss_hot for 0.2 mA).
+   below the lightest load's code (19 at ff_cold, 34 at ss_hot for 0.2 mA).
 
 The unit that is always on
    Code 0 still turns on one unit, so the output cannot fall to zero while
    VIN is present, and the loop cannot regulate a load lighter than that
    unit's current less the divider's. With one unit on, VOUT stays at or under
-   1.25 V only for loads above about 4.6 uA at tt and 6.4 uA at ff_cold, and
-   with no load at all it settles at 1.62 V at tt and 1.70 V at ff_cold
+   1.25 V only for loads above about 5.3 uA at tt and 7.3 uA at ff_cold, and
+   with no load at all it settles at 1.64 V at tt and 1.71 V at ff_cold
    (model, from the pass unit and divider simulations of the model bench at
-   those corners). Both are far below the specified 0.2 mA.
+   those corners, sign-off run). Both are far below the specified 0.2 mA.
 
 In-range load changes
    Once three decisions in a row go the same way, the loop steps by a
@@ -339,12 +355,12 @@ In-range load changes
    1 mA in 100 ns still collapses VOUT within the first cycle, because the
    units that hold 0.2 mA supply only 0.5 to 0.7 mA even into a shorted
    output. With the bench's load, which collapses below about 0.15 V, VOUT
-   falls to 0.106 V at ss_hot and is frozen in the band again after 32 cycles
-   (33 at ff_cold, 0.097 V). A release from 1 to 0.2 mA lifts VOUT to
-   1.607 V at ss_hot for 31 cycles and to 1.750 V at ff_cold for 34 cycles
-   (transistors, ``make load-change`` of 2026-12-21). The one-unit loop of
-   the signed-off design took 87 to 150 cycles for the same changes. The
-   model gives 30 to 34 cycles at every corner. The always-on domain would
+   falls to 0.106 V at ss_hot and is frozen in the band again after 31 cycles
+   (34 at ff_cold, 0.098 V). A release from 1 to 0.2 mA lifts VOUT to
+   1.607 V at ss_hot for 31 cycles and to 1.749 V at ff_cold for 35 cycles
+   (transistors, ``make load-change`` of 2026-12-21 at commit aa409b4). The
+   one-unit loop of the signed-off design took 87 to 150 cycles for the same
+   changes. The model gives 31 to 35 cycles at every corner. The always-on domain would
    still lose its state in such a wake-up, so a system that switches its
    load across the range must ramp it (see below) or wait for the loop.
 
@@ -360,7 +376,7 @@ The first microsecond of a wake-up
 
 Load ramps
    A linear ramp from 0.2 to 1 mA keeps VOUT in the band only if it is
-   slower than 160 us at ss_hot, 172 us at tt, 179 us at ss_cold and 194 us
+   slower than 151 us at ss_cold, 161 us at ss_hot, 175 us at tt and 200 us
    at ff_cold (model, sign-off run). Near these ramps VOUT dips to about
    1.149 V, about 20 mV under the lower threshold, because at light load the
    units have an output resistance of about 2.5 kohm and VOUT falls about
@@ -374,19 +390,23 @@ Supply steps
    The pass array is resistive and the load draws a nearly constant current,
    so a supply step passes almost entirely to VOUT until the loop has caught
    up. At 0.5 mA, with the loop resting on the upper threshold and VIN
-   stepping from 1.71 to 1.89 V in 1 us, VOUT rises by 176 mV to 1.405 V at
-   ss_hot, and the code falls from 104 to 71 and is frozen inside the band
+   stepping from 1.71 to 1.89 V in 1 us, VOUT rises by 176 mV to 1.404 V at
+   ss_hot, and the code falls from 94 to 65 and is frozen inside the band
    again after 9 cycles. When VIN steps back to 1.71 V, VOUT falls by 171 mV
-   to 1.019 V and the loop takes 8 cycles (transistors, supply_step bench
-   with the arguments of ``make load-change``). On ff_cold at 1.71 V the
-   figures are 1.403 V in 9 cycles and 1.036 V in 8 cycles. The one-unit loop
+   to 1.028 V and the loop takes 8 cycles (transistors, ``make load-change``
+   of 2026-12-21 at commit aa409b4). On ff_cold at 1.71 V the figures are
+   1.400 V in 9 cycles and 1.030 V in 8 cycles. From a resting point in the middle
+   of the window the fast steps can cross the window after the edge and cost
+   a reversal: at ss_cold from PRESET 95, resting at code 88, the step up
+   took 11 cycles (``make datasheet``, same day). The one-unit loop
    took 30 and 20 cycles at ss_hot. The bench's CLK, RST_N and PRESET stay at 1.71 V
    while VIN is at 1.89 V, and the logic's outputs follow VIN.
 
 Load pulses and the output capacitor
    A load pulse shorter than the output time constant (0.1 to 0.7 us from 1
-   to 0.2 mA) is carried by the output capacitor alone, about 4.4 to 5.6 mV
-   per pC (225.6 pF at ss, 177.8 pF at ff_cold, model bench). 0.2 mA for
+   to 0.2 mA) is carried by the output capacitor alone, about 4.4 to 5.5 mV
+   per pC (228.5 pF at ss, 180.8 pF at ff_cold, model bench of the sign-off
+   run, with the extracted cap and the array's own capacitance). 0.2 mA for
    100 ns (20 pC) therefore takes VOUT down by about 90 to 110 mV whatever
    the loop does. VOUT rests anywhere inside the window, so only about 19 mV
    is left to the band below the lower threshold: a pulse may draw at most
@@ -411,8 +431,9 @@ Noise-driven steps
    a trip point and 1e-16 at 2 mV (model, sign-off run). These are estimates
    that leave out the StrongARM's own noise during a decision. With the fast
    steps the loop crosses into the window and ends on single units, and
-   every hold run of the sign-off run rests 12.6 mV or more inside a nominal
-   threshold, where such a step is negligible. A noise-driven step would move
+   every hold run of the sign-off run rests at least 3.4 mV inside its
+   corner's mean trip point (tt at 1 mA, where PRESET 128 already lies in the
+   window), where the chance is below 1e-39 per cycle. A noise-driven step would move
    VOUT one code away from the trip point it crossed, and reset the run of
    equal decisions, so it cannot start a fast step.
 
@@ -429,31 +450,30 @@ Curves
 ------
 
 Each picture names the bench run that made it in its footnote. All are
-transistor runs with the extracted comparator and divider, the schematic pass
-array and output cap, and the accumulator RTL in co-simulation, with the fast
-steps, made by the runs of ``make datasheet`` on 2026-12-21 at commit
-27b8285, except the step per code, which also shows the model. The one-unit
-loop of the signed-off design gave 10 cycles for the load step on ff_cold,
-174 for the start-up at 1 mA on ss_hot, 150 and 148 for the wake-up and
-release and 30 and 20 for the supply steps at ss_hot.
+transistor runs with every analog block extracted and the accumulator RTL in
+co-simulation, made by the runs of ``make datasheet`` on 2026-12-21 at
+commit aa409b4, except the step per code, which also shows the model. The
+one-unit loop of the signed-off design gave 10 cycles for the load step on
+ff_cold, 174 for the start-up at 1 mA on ss_hot, 150 and 148 for the wake-up
+and release and 30 and 20 for the supply steps at ss_hot.
 
 Hold from PRESET 128 at 0.2 mA on ff_cold, where one code is largest. VOUT
-sits near VIN until the fast steps have taken the code down from 128 to 22,
-and then holds at 1.2081 V with no code change:
+sits near VIN until the fast steps have taken the code down from 128 to 19,
+and then holds at 1.1803 V with no code change:
 
 .. image:: datasheet_hold.png
 
-The 0.5 to 0.6 mA load step on ff_cold (droop 130.0 mV, 6 cycles):
+The 0.5 to 0.6 mA load step on ff_cold (droop 131.0 mV, 6 cycles):
 
 .. image:: datasheet_load_step.png
 
-Start-up from PRESET 16 at 1 mA on ss_hot (51 cycles, no overshoot):
+Start-up from PRESET 16 at 1 mA on ss_hot (49 cycles, no overshoot):
 
 .. image:: datasheet_startup.png
 
 Step per code against load at every corner, from the model and from the
-schematic pass array that the model bench simulates at 0.2, 0.5 and 1 mA
-(``make model-records``):
+array of extracted units that the model bench simulates at 0.2, 0.5 and
+1 mA (``make model-records``):
 
 .. image:: datasheet_step_per_code.png
 
@@ -461,13 +481,16 @@ Offset of both comparators, 30 mismatch samples at tt, referred to the tap:
 
 .. image:: datasheet_offset.png
 
-Supply steps from 1.71 to 1.89 V and back at 0.5 mA, from PRESET 108, which
-the fast steps leave in the middle of the window (8 cycles after each edge at
-ss_hot and ss_cold; from the upper threshold the bench now takes 9 and 8):
+Supply steps from 1.71 to 1.89 V and back at 0.5 mA, each corner from one
+code above its highest resting code (PRESET 95 at ss_hot and 92 at ss_cold),
+so the loop rests on the upper threshold before the step (9 cycles up and 8
+down at both corners). From PRESET 95 at ss_cold the loop rested at code 88
+in the middle of the window, and the step up took 11 cycles, one more than
+the project's row allows, which the open list keeps:
 
 .. image:: datasheet_supply_step.png
 
-In-range load changes at ss_hot (32 cycles for the wake-up, 31 for the
+In-range load changes at ss_hot (31 cycles for the wake-up and 31 for the
 release):
 
 .. image:: datasheet_load_change.png

@@ -375,6 +375,21 @@ Hold runs over the CPU bound
    rests 0.1 mV from a trip point. abstol, vntol, Gear integration and the
    print step saved nothing. None of these is kept.
 
+Hold runs dearer with the extracted unit
+   The extracted unit's coupling capacitors made a hold run 5 to 14 % dearer,
+   on a CI that was already near its budget. A hold run spends a third of its
+   time points between clock edges, one every 50 ns, where a frozen code
+   leaves VOUT still. With the step capped at 200 ns the five hold runs
+   compared (ss_hot and ff_cold at 1.71 V and 1 mA from PRESET 255, tt at the
+   same, ff_cold at 0.2 mA and ss_hot at 1 mA from PRESET 128) froze at the
+   same code and VOUT as with 50 ns, and a run took 20 % fewer time points.
+   A 100 ns cap moved one of them (ff_cold at 1.71 V and 1 mA from 255 froze
+   at 141, 1.2121 V, instead of 145, 1.2257 V): the fast steps' path into the
+   window passes decisions a millivolt or two from a trip point, where the
+   time step can tip one of them, and both ends are legitimate holds. Only
+   the hold bench takes the 200 ns cap, because the start-up, step and
+   load-change figures read VOUT peaks between time points.
+
 Offset trials that remember the previous decision
    With the extracted comparator the offset bench took 46 s a run, most of it
    in 22 separate transients that each solve an operating point. Running
@@ -652,3 +667,20 @@ Choosing the fast step rule
    list. No rule changes the slowest load ramp that leaves the band (126 to
    206 us over the corners and crossings), which the loop's delay from a
    threshold crossing to the next step sets.
+
+The fast step rule after the re-size
+   With the re-sized unit (lower resistance, so more units on for a load and
+   larger fast steps in millivolts) the sweep was run again (``make
+   model-records model-crossings model-rules``, 2026-12-21, commit aa409b4).
+   The chosen rule still meets every row at the nominal trip points, but in
+   the windows narrowed by three sigma its supply step is frozen only after
+   12 cycles up and 11 down (ss_hot), and the rule that steps down by
+   (N+1)/8, which had met every case, now takes 12 cycles up there too. No
+   rule of the sweep meets every case. On transistors at ss_cold a supply
+   step up from PRESET 95 took 11 cycles: the third decision down from 95
+   was a 5-unit step that left the loop resting at 88, in the middle of the
+   window, and the fast steps after the supply edge crossed the window and
+   cost a reversal. From PRESET 92, one above the highest code that rests
+   there, it took 9. The datasheet's curve now starts each corner from its
+   own PRESET, and the narrowed-window case stays on the open list until the
+   step rule changes.

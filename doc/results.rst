@@ -2,17 +2,17 @@ Results
 =======
 
 The figures on this page come from three kinds of run, each named where it is
-used. The sign-off run is the ``signoff run signoff/ldo.toml`` of the clean
-CI run of commit 81b74e4 on 2026-12-21 (``.ci/run`` on a fresh clone with an
-empty HOME). The clean CI run of commit 27b8285, the first with the fast step
-rule, gave the same figures except the supply step, whose bench then started
-in the middle of the window (8 cycles up instead of 9). It simulates the extracted
-layouts of the comparator and the divider, with capacitance only, and the
-schematics of the pass array and the output cap, with the accumulator RTL in
-co-simulation. The crossings and the hold with mismatch are single runs of
-their make targets made with the one-unit loop of the signed-off design, and
-say so. The model's figures come from the model bench in the same sign-off
-run and say so, and the accumulator's from its flow bench, on the routed
+used. The sign-off run is the ``signoff run`` of each configuration in the
+clean CI run of commit aa409b4 on 2026-12-21 (``.ci/run`` on a fresh clone
+with an empty HOME). It simulates the extracted layouts of the comparator,
+the divider, the pass unit (in all 256 places of the array) and the output
+cap, with capacitance only, joined by the analog top with its routes'
+extracted capacitance, and the accumulator RTL in co-simulation. The pass
+unit was re-sized before it was drawn (80.8 kohm at tt with its switch,
+where the signed-off design had 89.3 kohm), so every whole-circuit figure
+moved. Runs of make targets name their date and say which design they
+simulated. The model's figures come from the model bench in the same
+sign-off run, and the accumulator's from its flow bench, on the routed
 layout.
 
 Hold
@@ -34,39 +34,43 @@ move VOUT.
      - 0.5 mA
      - 1 mA
    * - tt (1.80 V, 27 C)
-     - 29, 1.2004 V, 29.6 mV
-     - 74, 1.2029 V, 27.9 mV
-     - 146, 1.1914 V, 20.7 mV
+     - 26, 1.1969 V, 26.2 mV
+     - 66, 1.1949 V, 24.2 mV
+     - 128, 1.1722 V, 1.5 mV
    * - ss_cold (1.71 V, 0 C)
-     - 38, 1.2080 V, 22.8 mV
-     - 93, 1.1913 V, 20.5 mV
-     - 184, 1.1833 V, 12.6 mV
+     - 34, 1.2035 V, 27.2 mV
+     - 88, 1.2139 V, 16.9 mV
+     - 174, 1.2058 V, 24.9 mV
    * - ss_hot (1.71 V, 70 C)
-     - 38, 1.1899 V, 19.2 mV
-     - 99, 1.2047 V, 26.1 mV
-     - 195, 1.1948 V, 24.1 mV
+     - 34, 1.1854 V, 14.6 mV
+     - 88, 1.1960 V, 25.3 mV
+     - 174, 1.1876 V, 16.9 mV
    * - ff_cold (1.89 V, 0 C)
-     - 22, 1.2081 V, 22.6 mV
-     - 56, 1.2056 V, 25.1 mV
-     - 112, 1.2006 V, 29.8 mV
+     - 19, 1.1803 V, 9.6 mV
+     - 50, 1.1976 V, 26.9 mV
+     - 105, 1.2246 V, 6.1 mV
 
-Every frozen VOUT lies within 1.1833 V and 1.2081 V, inside the band of 1.15
-to 1.25 V. With one unit a cycle the loop froze as soon as VOUT entered the
-window and rested 1 to 4 mV inside a threshold at 1 mA. The fast steps carry
-VOUT into or across the window and the loop ends on single units, so it now
-rests 12.6 to 29.8 mV inside the window, where comparator noise is far less
-likely to fire a step (see Model below). The model froze at the same code in
-every one of these twelve runs.
+Every frozen VOUT lies within 1.1722 V and 1.2246 V, inside the band of 1.15
+to 1.25 V. The fast steps carry VOUT into or across the window and the loop
+ends on single units, so it mostly rests well inside the window. At tt and
+1 mA PRESET 128 itself already lies inside the window, so the code never
+moves and VOUT rests 1.5 mV above the nominal lower threshold, 3.4 mV above
+that corner's mean lower trip point in the model, where the model's chance of
+a noise-driven step is below 1e-39 per cycle (see Model below). The model
+froze at the same code in every one of these twelve runs.
 
-Approached from PRESET 255 at 1.71 V and 1 mA, the settled code is 174 at tt,
-197 at ss_cold, 197 at ss_hot and 154 at ff_cold (there at 1.71 V), against
-the limit of 230. With one unit a cycle the loop came down onto the upper
-threshold and settled at 186, 202, 209 and 162. With fast steps down it
-crosses into the window and ends on single steps, several codes lower, so
-the row alone would now judge a milder case. The model therefore also gives
-the highest code at which VOUT can rest inside the window at 1.71 V and
-1 mA: 185 at tt, 201 at ss_cold, 209 at ss_hot and 161 at ff_cold, and the
-project's row ``model_resting_code`` holds it to the same 230.
+Approached from PRESET 255 at 1.71 V and 1 mA, the settled code is 164 at tt,
+174 at ss_cold, 185 at ss_hot and 145 at ff_cold (there at 1.71 V), against
+the limit of 230. With fast steps down the loop crosses into the window and
+ends on single steps, several codes under the highest code that can rest
+there, so the row alone would judge a milder case. The model therefore also
+gives the highest code at which VOUT can rest inside the window at 1.71 V and
+1 mA: 168 at tt, 182 at ss_cold, 189 at ss_hot and 146 at ff_cold, and the
+project's row ``model_resting_code`` holds it to the same 230. With the
+schematic array and its 89.3 kohm unit (CI of 81b74e4) the loop settled at
+174, 197, 197 and 154 and could rest at up to 209 (ss_hot). On the kit's discrete resistor models the unit
+would read 16 % higher at ss_hot, which scales the highest resting code
+there to about 220.
 
 Load step and start-up
 ----------------------
@@ -83,43 +87,46 @@ From the sign-off run:
      - start-up at 1 mA
      - start-up peak
    * - tt
-     - 118.8 mV
-     - 7 cycles
-     - 16 cycles
-     - 46 cycles
-     - 1.2004 V
+     - 114.8 mV
+     - 6 cycles
+     - 13 cycles
+     - 45 cycles
+     - 1.2088 V
    * - ss_cold
-     - 100.2 mV
+     - 101.2 mV
      - 6 cycles
-     - 22 cycles
-     - 51 cycles
-     - 1.2205 V
+     - 20 cycles
+     - 49 cycles
+     - 1.2175 V
    * - ss_hot
-     - 102.7 mV
+     - 103.5 mV
      - 7 cycles
-     - 22 cycles
-     - 51 cycles
-     - 1.2029 V
+     - 20 cycles
+     - 49 cycles
+     - 1.1999 V
    * - ff_cold
-     - 130.0 mV
+     - 131.0 mV
      - 6 cycles
-     - 9 cycles
-     - 41 cycles
-     - 1.2081 V
+     - 7 cycles
+     - 40 cycles
+     - 1.2139 V
 
-With one unit a cycle the recovery took 10 to 20 cycles and the start-up at
-1 mA 95 to 174. The droop depends on where VOUT rests before the step, which
-the fast steps moved (114.3 to 133.7 mV before). The step bench settles at
-0.5 mA from PRESET 80 and steps the load at 35.7 us, and ends once the loop
-has been frozen in the band for 21 cycles after the step, or 80 cycles after
-it. The start-up bench ramps VIN in 20 us with RST_N low, starts the clock
-5 us after the ramp, and releases RST_N at 30 us with PRESET 16. VOUT stays
-near 0 V until the release, because the code is held at 0 with one unit on,
-and the clamped bench load then draws only that unit's current. A start-up
-run ends once the loop has been frozen in the band for 21 cycles, or after
-300 cycles. The peak at ss_cold and 0.2 mA (1.2205 V) is the frozen VOUT
-itself: above code 31 a fast step is two codes, and the last one, from 37 to
-39, landed in the upper half of the window (waveforms of the sign-off run).
+With the schematic array (CI of 81b74e4) the loop took 6 or 7 cycles to
+recover, 9 to 22 cycles to start at 0.2 mA and 41 to 51 at 1 mA, with the
+droop at 100.2 to 130.0 mV. The droop depends on where VOUT rests before the
+step, not on the unit's resistance, because the array's output resistance
+is (VIN - VOUT)/I whatever the unit. The step bench settles at 0.5 mA from
+PRESET 80 and steps the load at 35.7 us, and ends once the loop has been
+frozen in the band for 21 cycles after the step, or 80 cycles after it. The
+start-up bench ramps VIN in 20 us with RST_N low, starts the clock 5 us
+after the ramp, and releases RST_N at 30 us with PRESET 16. VOUT stays near
+0 V until the release, because the code is held at 0 with one unit on, and
+the clamped bench load then draws only that unit's current. A start-up run
+ends once the loop has been frozen in the band for 21 cycles, or after 300
+cycles. The peak at ss_cold and 0.2 mA (1.2175 V) is the frozen VOUT itself,
+at code 35, in the upper half of the window (waveforms of the run of the
+whole ``signoff/ldo.toml`` at commit f6f56dc, whose start-ups gave the same
+figures).
 
 Comparators, divider and supply current
 ---------------------------------------
@@ -183,10 +190,11 @@ from 30 samples at tt. Both cells show no DRC error in KLayout or Magic and
 match their schematics in LVS.
 
 The supply current less the load current over the last 40 of 60 cycles of a
-hold at 0.2 mA at tt is 3.76 uA, unchanged by the fast steps. It contains
+hold at 0.2 mA at tt is 3.73 uA (3.76 uA with the schematic array). It contains
 both comparators, the divider
 (about 1.5 uA) and the leakage of the pass array. The supply bench starts at
-PRESET 30, the code that holds 0.2 mA at tt. The same run held its code with
+PRESET 30, a few codes above the 26 that holds 0.2 mA at tt with the
+re-sized unit. The same run held its code with
 VOUT inside the band over those cycles, with no edge that saw both
 comparators asserted, as the project rows ``supply_regulating`` and
 ``supply_both_asserted`` require.
@@ -292,9 +300,9 @@ response with ``.noise`` and ``.ac``, and the pass array itself at the two
 codes either side of 1.2 V at 0.5 mA. The model then runs the loop cycle by
 cycle with the half-cycle lag and the same step rule as the RTL, in
 scenarios that mirror the whole-circuit benches. All figures below are from
-the model bench of the sign-off run. The transistor step is that of the
-schematic array, and the trip points are those of the extracted comparator
-and divider.
+the model bench of the sign-off run. The pass unit and the array of the
+model bench are built from the extracted unit, and the trip points are those
+of the extracted comparator and divider.
 
 .. list-table::
    :header-rows: 1
@@ -305,15 +313,15 @@ and divider.
      - ss_hot
      - ff_cold
    * - step per code at 0.5 mA, model / transistors
-     - 7.843 / 7.843 mV
-     - 5.229 / 5.229 mV
-     - 5.096 / 5.096 mV
-     - 11.773 / 11.773 mV
+     - 8.625 / 8.625 mV
+     - 5.759 / 5.759 mV
+     - 5.578 / 5.578 mV
+     - 13.286 / 13.286 mV
    * - largest step between the codes either side of 1.2 V, 0.2 to 1 mA
-     - 20.6 mV
-     - 13.2 mV
-     - 13.0 mV
-     - 30.8 mV
+     - 21.5 mV
+     - 14.9 mV
+     - 14.5 mV
+     - 33.6 mV
    * - trip point mean at the tap, upper / lower
      - -0.09 / -0.98 mV
      - -0.18 / -1.06 mV
@@ -326,35 +334,35 @@ and divider.
      - 2.04 / 1.78 mV
      - 2.00 / 1.80 mV
    * - hold margin (window less 3 sigma of each trip point and the step)
-     - 18.2 mV
-     - 23.6 mV
-     - 25.5 mV
-     - 8.1 mV
+     - 17.3 mV
+     - 21.9 mV
+     - 23.9 mV
+     - 5.3 mV
    * - droop, 0.5 to 0.6 mA
-     - 118.8 mV
-     - 100.1 mV
-     - 102.7 mV
-     - 129.9 mV
+     - 114.7 mV
+     - 102.2 mV
+     - 99.2 mV
+     - 130.9 mV
    * - recovery / start-up at 0.2 and 1 mA, cycles
-     - 7 / 16, 46
-     - 6 / 21, 50
-     - 7 / 22, 51
-     - 6 / 9, 41
+     - 6 / 13, 45
+     - 7 / 20, 49
+     - 6 / 20, 49
+     - 6 / 7, 40
    * - wake-up / release / VIN up / VIN down, cycles
+     - 32 / 33 / 9 / 8
      - 31 / 31 / 9 / 8
-     - 31 / 30 / 9 / 8
      - 31 / 31 / 9 / 8
-     - 33 / 34 / 9 / 8
+     - 35 / 35 / 9 / 8
    * - settled code / highest resting code, 1.71 V and 1 mA
-     - 174 / 185
-     - 197 / 201
-     - 197 / 209
-     - 154 / 161
+     - 164 / 168
+     - 174 / 182
+     - 185 / 189
+     - 145 / 146
    * - slowest 0.2 to 1 mA ramp that leaves the band
-     - 172 us
-     - 179 us
-     - 160 us
-     - 194 us
+     - 175 us
+     - 151 us
+     - 161 us
+     - 200 us
    * - preamplifier gain, pole
      - 8.6, 133 ns
      - 6.9, 151 ns
@@ -371,20 +379,20 @@ and divider.
      - 2.0e-5 / 3e-35
      - 1.3e-6 / 2e-45
    * - CPU time of the model bench
-     - 121 s
-     - 122 s
-     - 117 s
-     - 121 s
+     - 74 s
+     - 70 s
+     - 72 s
+     - 72 s
 
-The step of the model and of the transistor array agree to 5e-6 %, far
-inside the 15 % of the agreement row, because the schematic array is exactly
-256 copies of the simulated unit. The row would catch a wrong unit count, a
-miswired array or an error in the model's equations, and no effect of the
-array's layout, which is not drawn. With the fast steps the model's loop
+The step of the model and of the transistor array agree to 2e-5 %, far
+inside the 15 % of the agreement row, because the array of the model bench is
+exactly 256 copies of the extracted unit that the model also simulates. The
+row would catch a wrong unit count, a miswired array or an error in the
+model's equations. The drawn array's own straps, which that array leaves
+out, add under 0.01 % (the array's configuration, above). The model's loop
 froze at the transistors' code in all twelve hold runs and all four
-settled-code runs, and it gives the transistors' recovery at every corner,
-their start-up cycles within one cycle, their droop within 0.2 mV, and the
-load and supply changes of ``make load-change`` within two cycles.
+settled-code runs, and gives their start-up cycles exactly, their recovery
+within one cycle, their droop within 4.3 mV (ss_hot; within 1 mV elsewhere), and the in-range load and supply changes at ss_hot within one cycle.
 
 The trip-point sigma now rests on 30 samples. Each preamplifier's balance
 point comes from an operating point in every sample (sigma 1.59 and
@@ -394,15 +402,16 @@ one-sided 90 % upper bound (up to 1.46 mV). Combined, that is about 10 %
 above what the same method gives over the 30 samples of the offset bench of
 the signed-off design (1.78 and 1.70 mV against its 1.81 and 1.67 mV at
 ff_cold), so the margin is a conservative one. It fell from 14.1 to 8.1 mV
-at ff_cold.
+at ff_cold with the 30 samples, and to 5.3 mV with the re-sized unit, whose
+lower resistance at ff_cold makes one code 8 % larger there.
 
 The noise figures are estimates. They come from ``.noise`` with the
 StrongARM in its reset state, so its own noise during a decision, divided by
 the preamplifier's gain of 7 to 9, is left out. Taken with the largest
 estimate (243 uV at ss_hot), the chance of a noise-driven step is 2e-5 per
 cycle at 1 mV from a trip point and 1e-16 at 2 mV. The hold runs of the table
-above now rest at least 12.6 mV inside a nominal threshold, where the chance
-is negligible.
+above rest at least 3 mV inside their corner's mean trip point, where the
+chance is below 1e-35 per cycle.
 
 Accumulator flow
 ----------------
@@ -446,15 +455,13 @@ Crossings
 
 ``make crossings`` runs each block's shortest bench, and the whole loop's hold
 at the hardest load of each crossing, at four corners that the ranges of the
-specification allow beyond the four of the sign-off run. The runs below were
-made with the one-unit loop of the signed-off design and have not been
-repeated with the fast steps. The model bench at the same crossings (``make
-model-crossings``, 2026-12-21) ran every loop scenario with the fast steps
-and met every row there, with the settled code from PRESET 255 at most 210
-(ff_res_high). The figures below
-are from one run of that target on 2026-12-21, with the extracted comparator
-and divider and the schematic array and output cap. Every block works at every
-crossing, and no row is missed.
+specification allow beyond the four of the sign-off run. The figures below
+are from one run of that target on 2026-12-21 at commit aa409b4, with every
+block extracted and the fast steps. Every block works at every crossing, and
+no row is missed. The model bench at the same crossings (``make
+model-crossings``, the same day and commit) ran every loop scenario and met
+every row there, with a hold margin of at least 11.8 mV and the highest
+resting code at 1.71 V and 1 mA 194 (ff_res_high).
 
 .. list-table::
    :header-rows: 1
@@ -465,35 +472,36 @@ crossing, and no row is missed.
      - decision at 1 mV
      - hold
    * - ss_cold_high_supply (ss, 1.89 V, 0 C, res and cap high)
-     - 97.0 kohm
-     - +0.20 / -0.19 mV
+     - 87.8 kohm
+     - +0.08 / -0.23 mV
      - 9.6 ns
-     - 1 mA: code 135, 1.1755 V
+     - 1 mA: code 128, 1.2081 V
    * - ff_hot_low_supply (ff, 1.71 V, 70 C, res and cap low)
-     - 80.7 kohm
-     - +0.18 / -0.20 mV
+     - 73.1 kohm
+     - +0.07 / -0.24 mV
      - 8.9 ns
-     - 0.2 mA: code 32, 1.2175 V
+     - 0.2 mA: code 29, 1.2195 V
    * - ff_res_high (ff, 1.89 V, 0 C, res and cap high)
-     - 103.3 kohm
-     - +0.58 / -0.18 mV
+     - 93.4 kohm
+     - +0.69 / -0.23 mV
      - 6.5 ns
-     - 1 mA: code 144, 1.1764 V
+     - 1 mA: code 130, 1.1753 V
    * - ss_res_low (ss, 1.71 V, 70 C, res and cap low)
-     - 76.0 kohm
-     - +0.18 / -0.13 mV
+     - 68.8 kohm
+     - +0.06 / -0.25 mV
      - 12.3 ns
-     - 0.2 mA: code 30, 1.2155 V
+     - 0.2 mA: code 27, 1.2140 V
 
-The unit resistance stays inside the 75.7 to 106 kohm that the unit budget
-allows. Every hold that a row asks for froze with no code change over the
-last 40 cycles and no edge with both comparators asserted. The settled code at 1.71 V and 1 mA from
-PRESET 255 is 202 at ss_cold_high_supply and 215 at ff_res_high, where the
-weak switch meets the high sheet resistance. That is the highest settled code
-met so far, 15 under the limit of 230. The target also ran the same PRESET
-255 case at 0.2 mA at the two light crossings, which no row asks for. There
-the code was still stepping down at 97 after 200 cycles, because 0.2 mA holds
-near code 30.
+The unit resistance stays inside the 62 to 110 kohm of the unit's row. Every
+hold that a row asks for froze with no code change over the last 40 cycles
+and no edge with both comparators asserted. The settled code at 1.71 V and
+1 mA from PRESET 255 is 174 at ss_cold_high_supply and 185 at ff_res_high,
+where the weak switch meets the high sheet resistance (215 there with the
+89.3 kohm unit of the signed-off design). The target also ran the same
+PRESET 255 case at 0.2 mA at the two light crossings, which no row asks for,
+and the fast steps took the code from 255 to 29 and 26 within the 200
+cycles. At ff_res_high and 1 mA from PRESET 128 VOUT rests 4.6 mV above
+the nominal lower threshold.
 
 Hold with mismatch
 ------------------
@@ -501,8 +509,8 @@ Hold with mismatch
 ``make hold-mismatch`` runs the hold bench with eight fixed-seed mismatch
 samples where the code step is largest (ff_cold, 0.2 mA) and where the array
 is weakest (ss_hot, 1 mA), from PRESET 128. These runs were made with the
-one-unit loop of the signed-off design and have not been repeated with the
-fast steps. The figures are from one run of
+one-unit loop of the signed-off design, its schematic array and 89.3 kohm
+unit, and have not been repeated with the fast steps or the drawn blocks. The figures are from one run of
 that target on 2026-12-21, with the extracted comparator and divider. Every
 sample froze inside the band with no edge with both comparators asserted.
 
@@ -544,19 +552,18 @@ lowest VOUT is still 17 mV inside the band.
 In-range load and supply changes
 --------------------------------
 
-The load_change bench settles the loop from a PRESET a few codes from the
-code that holds its first load, changes the load by 0.8 mA in 100 ns at
-22.7 us and ends once the loop has been frozen in the band for 21 cycles, or
-80 cycles after the change. The supply_step bench holds 0.5 mA, steps VIN
-from 1.71 to 1.89 V in 1 us at 22.2 us and back at 62.2 us, whatever the
-corner's vdd. The transistor figures below are from one run of ``make
-load-change`` on 2026-12-21 at commit 5f56682, except the two supply steps,
-which were run again with the same arguments once their PRESET was set one
-code above the highest resting code (105 at ss_hot, 81 at ff_cold at 1.71 V),
-and the model's from the
-model bench of the sign-off run (ff_cold at 1.71 V from one model bench run
-with that vdd). Cycles count from the event until the code is frozen with
-VOUT in the band.
+The load_change bench settles the loop from a PRESET a few codes outside the
+codes that hold its first load inside the window, changes the load by 0.8 mA
+in 100 ns at 22.7 us and ends once the loop has been frozen in the band for
+21 cycles, or 80 cycles after the change. The supply_step bench holds
+0.5 mA from one code above the highest code that rests in the window at
+1.71 V (95 at ss_hot, 73 at ff_cold), steps VIN from 1.71 to 1.89 V in 1 us
+at 22.2 us and back at 62.2 us, whatever the corner's vdd. The transistor
+figures below are from one run of ``make load-change`` on 2026-12-21 at
+commit aa409b4, with every block extracted, and the model's from the model
+bench of the sign-off run (ff_cold at 1.71 V from one model bench run with
+that vdd, at the same commit). Cycles count from the event until the code is
+frozen with VOUT in the band.
 
 .. list-table::
    :header-rows: 1
@@ -569,18 +576,18 @@ VOUT in the band.
    * - wake-up, 0.2 to 1 mA
      - ss_hot
      - 0.106 V
-     - 32
+     - 31
      - 31
    * - wake-up, 0.2 to 1 mA
      - ff_cold
-     - 0.097 V
-     - 33
-     - 33
+     - 0.098 V
+     - 34
+     - 35
    * - wake-up, 0.2 to 1 mA
      - ff_cold, 1.71 V
-     - 0.101 V
-     - 32
-     - 30
+     - 0.105 V
+     - 33
+     - 31
    * - release, 1 to 0.2 mA
      - ss_hot
      - 1.607 V
@@ -588,9 +595,9 @@ VOUT in the band.
      - 31
    * - release, 1 to 0.2 mA
      - ff_cold
-     - 1.750 V
-     - 34
-     - 34
+     - 1.749 V
+     - 35
+     - 35
    * - release, 1 to 0.2 mA
      - ff_cold, 1.71 V
      - 1.608 V
@@ -598,39 +605,67 @@ VOUT in the band.
      - 31
    * - VIN 1.71 to 1.89 V / back
      - ss_hot
-     - 1.405 / 1.019 V
+     - 1.404 / 1.028 V
      - 9 / 8
      - 9 / 8
    * - VIN 1.71 to 1.89 V / back
      - ff_cold, 1.71 V
-     - 1.403 / 1.036 V
+     - 1.400 / 1.030 V
      - 9 / 8
      - 9 / 8
 
-With one unit a cycle the same changes took 87 to 150 cycles (wake-up and
-release) and 20 to 30 cycles (supply steps) in the runs of the signed-off
-loop. The fast steps shorten how long VOUT stays out of the band, not how far
-it goes: a wake-up still collapses VOUT within the first cycle, because the
-units that hold 0.2 mA supply only 0.5 to 0.7 mA, and a release still lifts
-VOUT toward VIN until the loop has stepped down. The model gives the same
-cycle counts within one cycle at every corner, and the model bench judges the
-project's rows at all four corners in CI, where the transistor rows run at
-ss_hot.
+The PRESETs of these runs were set again for the re-sized unit, from the
+model's codes that rest inside the window (33 to 37 at 0.2 mA and 168 to
+189 at 1 mA on ss_hot), and the transistor runs rested at the codes that the
+model predicts before each event (94 before the supply step at ss_hot). With
+the schematic array and its 89.3 kohm unit the same changes took 31 to 34
+cycles and the supply steps 9 and 8. With one unit a cycle they took 87 to
+150 cycles (wake-up and release) and 20 to 30 cycles (supply steps) in the
+runs of the signed-off loop. The fast steps shorten how long VOUT stays out
+of the band, not how far it goes: a wake-up still collapses VOUT within the
+first cycle, because the units that hold 0.2 mA supply only 0.5 to 0.7 mA,
+and a release still lifts VOUT toward VIN until the loop has stepped down.
+The model gives the same cycle counts within two cycles at every corner, and
+the model bench judges the project's rows at all four corners in CI, where
+the transistor rows run at ss_hot.
 
 CPU time
 --------
 
 The CI of the project should finish in 30 minutes on 8 cores and take at most
 200 CPU minutes on the machine that runs it, so that a machine with 2 cores
-can still land it. The clean CI run of commit 81b74e4 on 2026-12-21 (8 cores,
-empty HOME, every configuration ``SIGNOFF PASS``, nothing else running) took
-30.8 minutes and 184.6 CPU minutes (181.9 user and 2.7 system, from the
-shell's ``times``). The clean CI run of commit 27b8285 took 34.8 minutes and
-180.9 CPU minutes while a two-core job shared the machine for its first 25
-minutes. The signed-off design took 215.1 and 218.8 CPU minutes on the same
-kind of machine. The table gives each bench's runs in the sign-off run of the
-CI of 81b74e4, timed from the deck's start to the end of its log with eight
-runs at once, which is close to their CPU time.
+can still land it. Three clean CI runs were made on one 8-core machine on
+2026-12-21, each with an empty HOME, every configuration ``SIGNOFF PASS`` and
+nothing else running, and timed by the shell's ``times``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - commit
+     - design
+     - wall time
+     - CPU time
+   * - b8808b3
+     - fast acquisition, schematic pass array and output cap
+     - 18.6 min
+     - 124.2 min
+   * - 1ed2cfa
+     - every block drawn, with the earlier load-change PRESETs
+     - 21.6 min
+     - 129.2 min
+   * - aa409b4
+     - every block drawn (the sign-off run of this page)
+     - 18.4 min
+     - 114.3 min
+
+The same commit b8808b3 took 184.6 CPU minutes and 30.8 minutes of wall time
+(as 81b74e4, the docs aside) on the machine of the earlier CI figures, 1.49
+times as long. Scaled by that ratio, the drawn design would take about 170 to
+192 CPU minutes and 27 to 32 minutes there. Clean runs of one commit differ
+by about 10 % on this machine, so the drawn design costs about what the
+schematic one did. The table gives each bench's runs in the sign-off run of
+the CI of aa409b4, timed from the deck's start to the end of its log with
+eight runs at once, which is close to their CPU time (minutes):
 
 .. list-table::
    :header-rows: 1
@@ -642,66 +677,72 @@ runs at once, which is close to their CPU time.
      - minutes in all
    * - hold
      - 16
-     - 6.2
-     - 7.0
-     - 98.6
+     - 3.86
+     - 5.15
+     - 61.8
    * - startup
      - 8
-     - 2.3
-     - 2.9
-     - 18.3
+     - 1.40
+     - 1.98
+     - 11.2
    * - step
      - 4
-     - 2.0
-     - 2.2
-     - 8.1
+     - 1.41
+     - 1.58
+     - 5.6
    * - supply
      - 1
-     - 2.5
-     - 2.5
-     - 2.5
+     - 1.60
+     - 1.60
+     - 1.6
    * - load_change
      - 2
-     - 3.0
-     - 3.1
-     - 6.0
+     - 1.75
+     - 1.85
+     - 3.5
    * - supply_step
      - 1
-     - 3.3
-     - 3.3
-     - 3.3
+     - 1.72
+     - 1.72
+     - 1.7
    * - offset
      - 120
-     - 0.21
-     - 0.30
-     - 25.1
-   * - model (CPU time from the bench)
+     - 0.08
+     - 0.11
+     - 9.4
+   * - model
      - 4
-     - 2.1
-     - 2.2
-     - 8.5
+     - 1.25
+     - 1.29
+     - 5.0
    * - logic
      - 1
-     - 0.3
-     - 0.3
-     - 0.3
+     - 0.15
+     - 0.15
+     - 0.2
 
-The four planted faults of ``signoff/ldo.toml`` took 308 s of wall time
-after the rows (one supply run, the model at four corners and the logic bench
-twice), and the comparator and divider configurations, the build and the unit
-and logic tests under a minute each. The flow took about 7 CPU minutes in
-the work tree (407 CPU s).
+The four planted faults of ``signoff/ldo.toml`` took 126 s of wall time
+after the rows, and the flow about 2.7 minutes of wall time. The drawn
+blocks' own configurations took, in user and system CPU time in the work
+tree at commit 1ed2cfa: the pass unit 14 s, the output cap 26 s, the pass
+array 60 s, the analog core 250 s (of which its four window runs take about
+45 s each, most of it the expansion of the kit's transistor models), the
+comparator 23 s and the divider 33 s.
 
-The three new transistor runs at ss_hot cost about 9 minutes. They were paid
-for by these measured savings: both offset searches in one transient on two
-dividers (37.7 to 25.1 minutes over the 120 runs), start-up runs at 1 mA
-that now settle in 41 to 51 cycles instead of 95 to 174 (34.5 to 18.3
-minutes for the eight start-up runs), the step bench's earlier step and
-early end (16.9 to 8.1 minutes for its four runs), and early ends that check
-the measure's own condition every cycle. Making the logic's output levels follow VIN cost
-about 4 % of every whole-circuit run (an XSPICE multiplier per line), and
-reading the clock against a fixed threshold saved the 4.5 % that a
-differential clock input cost. The model bench grew from 1.4 to 2.1 CPU
-minutes a corner with the 30-sample trip points, the event scenarios and the
-pass unit at three supplies, and the planted fault that it catches runs it
-at four corners again.
+Drawing the blocks made every whole-circuit run dearer. The extracted unit
+adds 2,560 coupling capacitors to the array, about 5 to 14 % of a hold run
+in side-by-side runs, and the core's own configuration adds about 4 CPU
+minutes. Two measured savings pay for it. The hold bench caps its time step
+at 200 ns instead of 50 ns between clock edges, which takes 20 % of the time
+points out of a hold run with the same code and VOUT in the five runs
+compared (ss_hot at 1.71 V and 1 mA from PRESET 255: 10,868 points against
+8,737), and the hold runs took 61.8 minutes against the 71.2 minutes of the
+schematic design's runs in the CI of b8808b3. KLU's relative pivot threshold
+of 0.1, which the extracted unit needs, made a schematic hold run about 4 %
+faster as well. Kept from before: KLU, trtol 7, device bypass, start-up runs
+that end once settled, seven offset bisection steps, both offset searches in
+one transient, early ends at the measure's own condition, and a flow that
+stops at the route stage. Each whole-circuit run still spends about 20 to
+25 s expanding the kit's transistor subcircuits (about 25 ms for each of
+its 850 MOSFETs, whose model bins are expanded per instance) before its
+analysis starts.

@@ -299,13 +299,14 @@ def plot_offset(runs, out):
 
 
 def plot_supply_step(runs, out):
-    corners = ("ss_hot", "ss_cold")
+    # each corner from its own run, which starts one code above its own highest resting code
+    corners = {"ss_hot": "supply_step", "ss_cold": "supply_step_cold"}
     colours = {"ss_hot": "tab:red", "ss_cold": "tab:blue"}
     shape, axes = figure(3, 6.2, ratios=[1, 2, 1.5])
     vin_axis, vout_axis, code_axis = axes[:, 0]
     notes = []
-    for corner in corners:
-        folder = find_run(runs, "supply_step", "supply_step", corner, vdd=1.71, iload=0.5e-3, supply_step=0.18)
+    for corner, name in corners.items():
+        folder = find_run(runs, name, "supply_step", corner, vdd=1.71, iload=0.5e-3, supply_step=0.18)
         run = folder.waves("supply_step")
         figures = measure.supply_step_figures(run)
         up = measure.event_time(run, "up_at")

@@ -101,59 +101,66 @@ VIN until the loop has stepped down.
 ## Results
 
 Worst case of each row over the corners tt, ss_cold, ss_hot and ff_cold, from
-the sign-off run of the clean CI run of commit 81b74e4 on 2026-12-21. The
-first clean CI run with the fast steps, of commit 27b8285, gave the same
-figures but for the supply step up (8 cycles), which then started in the
-middle of the window. That run simulates the extracted layouts of the
-comparator and the divider and the schematics of the pass array and the
-output cap, with the accumulator RTL in co-simulation. Rows marked "project"
-are the project's own, in `signoff/ldo.toml`. The per-corner figures, the
-load changes at three corners, the crossings, the hold with mismatch and the
-CPU time of each bench are in `doc/results.rst`.
+the sign-off run of the clean CI run of commit aa409b4 on 2026-12-21. That
+run simulates the extracted layouts of the comparator, the divider, the pass
+unit (all 256 instances of the array) and the output cap, joined by the
+analog top with the extracted capacitance of its routes, and the accumulator
+RTL in co-simulation. Rows marked "project" are the project's own, in
+`signoff/ldo.toml` and the drawn blocks' configurations. The per-corner
+figures, the load changes at three corners, the crossings, the hold with
+mismatch and the CPU time of each bench are in `doc/results.rst`.
 
 | row | limit | worst | where |
 |---|---|---|---|
 | regulation (code frozen, VOUT in 1.15 to 1.25 V), 0.2 / 0.5 / 1 mA | 1 | 1 | every corner |
 | code changes, last 40 of 200 cycles | 0 | 0 | every corner |
 | ripple | 4 mV | under 0.001 mV | every corner |
-| lowest VOUT | 1.15 V | 1.1833 V | ss_cold, 1 mA |
-| highest VOUT | 1.25 V | 1.2081 V | ff_cold, 0.2 mA |
-| settled code at 1.71 V, 1 mA, from PRESET 255 | 230 | 197 | ss_cold, ss_hot |
-| highest code that can rest in the window there (project, model) | 230 | 209 | ss_hot |
-| droop, 0.5 to 0.6 mA in 100 ns | 200 mV | 130.0 mV | ff_cold |
-| recovery after the step | 60 cycles | 7 | tt, ss_hot |
-| start-up from PRESET 16 | 255 cycles | 51 | ss_cold, ss_hot, 1 mA |
-| start-up peak | 1.25 V | 1.2205 V | ss_cold, 0.2 mA |
+| lowest VOUT | 1.15 V | 1.1722 V | tt, 1 mA |
+| highest VOUT | 1.25 V | 1.2246 V | ff_cold, 1 mA |
+| settled code at 1.71 V, 1 mA, from PRESET 255 | 230 | 185 | ss_hot |
+| highest code that can rest in the window there (project, model) | 230 | 189 | ss_hot |
+| droop, 0.5 to 0.6 mA in 100 ns | 200 mV | 131.0 mV | ff_cold |
+| recovery after the step | 60 cycles | 7 | ss_hot |
+| start-up from PRESET 16 | 255 cycles | 49 | ss_cold, ss_hot, 1 mA |
+| start-up peak | 1.25 V | 1.2175 V | ss_cold, 0.2 mA |
 | offset sigma, upper comparator, extracted | 3 mV | 1.50 mV | ss_cold, 30 samples |
 | offset sigma, lower comparator, extracted | 3 mV | 1.57 mV | ss_cold, 30 samples |
-| supply current less load, 0.2 mA | 10 uA | 3.76 uA | tt |
+| supply current less load, 0.2 mA | 10 uA | 3.73 uA | tt |
 | both comparators asserted at a falling edge (project) | 0 | 0 | every corner |
-| wake-up, 0.2 to 1 mA in 100 ns, until frozen in the band (project) | 40 cycles | 32 | ss_hot |
+| wake-up, 0.2 to 1 mA in 100 ns, until frozen in the band (project) | 40 cycles | 31 | ss_hot |
 | release, 1 to 0.2 mA in 100 ns (project) | 40 cycles | 31 | ss_hot |
 | VIN 1.71 to 1.89 V in 1 us at 0.5 mA, and back (project) | 10 cycles | 9 / 8 | ss_hot |
-| the same four events, model (project) | 40, 40, 10, 10 cycles | 33, 34, 9, 8 | ff_cold for the load changes |
-| model step per code at 0.5 mA against the transistor array | 15 % | 5e-6 % | tt |
-| model droop, 0.5 to 0.6 mA (stretch) | 150 mV | 129.9 mV | ff_cold |
-| model hold margin, 30-sample trip points (project) | 0 mV | 8.1 mV | ff_cold |
+| the same four events, model (project) | 40, 40, 10, 10 cycles | 35, 35, 9, 8 | ff_cold for the load changes |
+| model step per code at 0.5 mA against the transistor array | 15 % | 2e-5 % | tt |
+| model droop, 0.5 to 0.6 mA (stretch) | 150 mV | 130.9 mV | ff_cold |
+| model hold margin, 30-sample trip points (project) | 0 mV | 5.3 mV | ff_cold |
+| pass unit with its switch, extracted (project) | 62 to 110 kohm | 70.35 to 91.21 kohm | ff_cold, ss_hot |
+| the same through the drawn array, 100 units on at 0.5 mA (project) | 62 to 110 kohm | 70.34 to 91.21 kohm | ff_cold, ss_hot |
+| output cap at 1 MHz, extracted (project) | 170 to 235 pF | 179.4 to 227.0 pF | ff_cold, ss_cold and ss_hot |
+| wrong window decisions of the drawn core at VOUT 1.16 and 1.24 V (project) | 0 | 0 | every corner |
 | accumulator bench failures, unknown outputs after reset | 0 | 0 | Icarus |
 | setup slack, ss_100C_1v60, 5 % derate | 0 ns | 16.6 ns | routed accumulator |
 | hold slack, ff_n40C_1v95, 5 % derate | 0 ns | 0.123 ns | routed accumulator |
 | detailed router violations | 0 | 0 | routed accumulator |
 | logic current while the code holds (project) | 5 uA | 0.26 uA | routed accumulator, tt |
 
-Every row of the whole LDO runs on the extracted comparator and divider. The
-load changes and supply steps run on transistors at ss_hot in CI and on the
-model at every corner, and `make load-change` runs them on transistors at
-ss_hot, ff_cold and ff_cold at 1.71 V (30 to 34 cycles for the load changes,
-8 or 9 for the supply steps). The model rows come from the behavioural
-model, whose parameters the model bench simulates at each corner, and the
-flow rows from the accumulator routed by OpenROAD. The IP's own current
-while the code holds is about 4.0 uA at tt (3.76 uA analog, 0.26 uA logic).
-The datasheet, `doc/datasheet.rst`, gives the characteristics with the source
-of each figure, the curves, and the behaviour outside the rows.
-`signoff/pending` lists what is still open: the CI wall time, the fast step
-rule's margin in a window narrowed by offsets, and a transistor run of the
-slowest load ramp that leaves the band.
+Every drawn cell shows zero DRC errors in KLayout and Magic and matches its
+schematic in LVS, and the planted layout faults (a misplaced divider tap, a
+thermometer pin misnamed in the array) fail LVS. The pass unit was re-sized
+before it was drawn: the generator's 0.35 um strip has two models in the
+kit, and the unit sits between them (80.8 kohm at tt in sign-off, 89.1 kohm
+on the kit's discrete models, `make unit-models`). The load changes and
+supply steps run on transistors at ss_hot in CI and on the model at every
+corner, and `make load-change` runs them on transistors at ss_hot, ff_cold
+and ff_cold at 1.71 V. The model rows come from the behavioural model, whose
+parameters the model bench simulates at each corner, and the flow rows from
+the accumulator routed by OpenROAD. The IP's own current while the code
+holds is about 4.0 uA at tt (3.73 uA analog, 0.26 uA logic). The datasheet,
+`doc/datasheet.rst`, gives the characteristics with the source of each
+figure, the curves, the layout and the behaviour outside the rows.
+`signoff/pending` lists what is still open: the fast step rule's margin in a
+window narrowed by offsets, and a transistor run of the slowest load ramp
+that leaves the band.
 
 ## Commands
 
@@ -165,8 +172,8 @@ the SKY130 PDK under `$PDK_ROOT`. Only a run
 whose last line is `SIGNOFF PASS` is signed off. While rows stay open on
 `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
-Main job, the hold bench at the typical corner (four runs, about 7 CPU minutes
-each):
+Main job, the hold bench at the typical corner (four runs, about 4 CPU minutes
+each on the host of the CI figures):
 
     make hold
 
@@ -180,8 +187,11 @@ runs stay outside CI and their results are in `doc/results.rst`:
 `make crossings` (every block at the crossings of the ranges),
 `make hold-mismatch` (hold with eight mismatch samples) and `make load-change`
 (wake-up, release and supply steps on transistors at ss_hot, ff_cold and
-ff_cold at 1.71 V, about 22 CPU minutes). `make layout-png` redraws the layout
-pictures. `make flow` takes the accumulator through OpenROAD into
+ff_cold at 1.71 V, about 22 CPU minutes). `make layout` writes every drawn
+cell's GDS under `build/layout`, with the analog core's LEF
+(`build/layout/ldo_analog.lef`), and `make layout-png` redraws the layout
+pictures. `make unit-models` reads the pass unit on the kit's discrete
+resistor models, which sign-off does not load. `make flow` takes the accumulator through OpenROAD into
 `build/flow` (about 5 minutes on two cores), `make model-records` writes the
 model's step per code over the load range at every corner, `make
 model-crossings` runs the model bench at the crossings, `make model-rules`
