@@ -634,7 +634,7 @@ CPU time
 
 The CI of the project should finish in 30 minutes on 8 cores and take at most
 200 CPU minutes on the machine that runs it, so that a machine with 2 cores
-can still land it. Three clean CI runs were made on one 8-core machine on
+can still land it. Four clean CI runs were made on one 8-core machine on
 2026-12-21, each with an empty HOME, every configuration ``SIGNOFF PASS`` and
 nothing else running, and timed by the shell's ``times``:
 
@@ -657,13 +657,21 @@ nothing else running, and timed by the shell's ``times``:
      - every block drawn (the sign-off run of this page)
      - 18.4 min
      - 114.3 min
+   * - 3903dca
+     - the same, with the datasheet's own supply-step PRESETs and shared
+       painting procedures in the layout scripts
+     - 23.1 min
+     - 141.9 min
 
-The same commit b8808b3 took 184.6 CPU minutes and 30.8 minutes of wall time
-(as 81b74e4, the docs aside) on the machine of the earlier CI figures, 1.49
-times as long. Scaled by that ratio, the drawn design would take about 170 to
-192 CPU minutes and 27 to 32 minutes there. Clean runs of one commit differ
-by about 10 % on this machine, so the drawn design costs about what the
-schematic one did. The table gives each bench's runs in the sign-off run of
+The runs of aa409b4 and 3903dca simulate the same circuits with the same
+figures, and every bench of the later run, the untouched offset bench among
+them, took about 20 % longer, so clean runs on this machine differ by that
+much. The same commit b8808b3 took 184.6 CPU minutes and 30.8 minutes of wall
+time (as 81b74e4, the docs aside) on the machine of the earlier CI figures,
+1.49 times as long. Scaled by that ratio, the drawn design would take about
+170 to 211 CPU minutes and 27 to 34 minutes there, so the budget holds on
+this machine and may not hold on the slower one, which keeps ``ci_time`` on
+the open list. The table gives each bench's runs in the sign-off run of
 the CI of aa409b4, timed from the deck's start to the end of its log with
 eight runs at once, which is close to their CPU time (minutes):
 

@@ -159,8 +159,10 @@ holds is about 4.0 uA at tt (3.73 uA analog, 0.26 uA logic). The datasheet,
 `doc/datasheet.rst`, gives the characteristics with the source of each
 figure, the curves, the layout and the behaviour outside the rows.
 `signoff/pending` lists what is still open: the fast step rule's margin in a
-window narrowed by offsets, and a transistor run of the slowest load ramp
-that leaves the band.
+window narrowed by offsets, a transistor run of the slowest load ramp that
+leaves the band, and the CI time, which meets the budget on the machine of
+these figures (114 to 142 CPU minutes, 18 to 23 minutes) but may not on a
+machine half as fast.
 
 ## Commands
 
