@@ -447,8 +447,8 @@ The worst setup path is the 20 ns input bound on RST_N. The fast step added
 64 cells (816 in all) and its own clock gate for the run of decisions. With
 the run on the free clock a hold drew 0.31 uA. The largest step that an edge
 can make is 15 lines, because a step of 16 needs code 255. The IP's own
-current while the code holds is 3.76 uA of analog (the supply bench of the
-signed-off design) and 0.26 uA of logic at tt, about 4.0 uA in all.
+current while the code holds is 3.73 uA of analog (the supply bench of the
+sign-off run) and 0.26 uA of logic at tt, about 4.0 uA in all.
 
 Crossings
 ---------

@@ -3,16 +3,17 @@
 .subckt ldo_comparator inp inn clk out vin vss
 
 * bias branch
-* The poly resistors take the model of the 0.35 um generator that draws
-* them, as the extracted layout does. It reads 14% above the generic
-* res_high_po at this width, so the bias current and the preamplifier loads
-* move together and the gain and common mode hold.
-* 2.2 Mohm (w=0.35, 2 mm, drawn as 40 strips of 50 um) sets 0.30 uA at tt
+* The poly resistors take the model name of the 0.35 um generator that
+* draws them, as the extracted layout does, so the bias current and the
+* preamplifier loads move together and the gain and common mode hold on
+* either of the kit's model sets (the discrete one reads 11 % higher).
+* 2.0 Mohm in sign-off's models (w=0.35, 2 mm, drawn as 40 strips of 50 um)
+* sets 0.34 uA at tt
 xr_bias pbias vss vss sky130_fd_pr__res_high_po_0p35 l=2000
 * long L so the mirror ratio holds over the tail's Vsd
 xm_bias pbias pbias vin vin sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Drawn as one 6 um finger, which draws 1.9 times the bias current (0.59 uA
-* at tt) as the first-cut figures assumed. Three 2 um fingers, the same
+* Drawn as one 6 um finger, which draws 1.9 times the bias current, as the
+* first-cut figures assumed. Three 2 um fingers, the same
 * width, draw 2.9 times and lift the preamplifier outputs by 0.25 V.
 xm_tail ptail pbias vin vin sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
