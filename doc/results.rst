@@ -634,7 +634,7 @@ CPU time
 
 The CI of the project should finish in 30 minutes on 8 cores and take at most
 200 CPU minutes on the machine that runs it, so that a machine with 2 cores
-can still land it. Four clean CI runs were made on one 8-core machine on
+can still land it. Five clean CI runs were made on one 8-core machine on
 2026-12-21, each with an empty HOME, every configuration ``SIGNOFF PASS`` and
 nothing else running, and timed by the shell's ``times``:
 
@@ -662,6 +662,10 @@ nothing else running, and timed by the shell's ``times``:
        painting procedures in the layout scripts
      - 23.1 min
      - 141.9 min
+   * - 188e4a9
+     - the same, with comments mended
+     - 19.8 min
+     - 116.6 min
 
 The runs of aa409b4 and 3903dca simulate the same circuits with the same
 figures, and every bench of the later run, the untouched offset bench among
