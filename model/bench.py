@@ -36,7 +36,6 @@ SUPPLIES = (1.71, 1.80, 1.89)
 STEP_LOAD = 0.5e-3
 TRANSISTOR_LOADS = (0.2e-3, 0.5e-3, 1e-3)
 MODEL_LOADS = tuple(np.round(np.arange(0.2, 1.0001, 0.05), 2) * 1e-3)
-SPREAD = 3
 RESTING_DISTANCES = (1e-3, 3e-3)
 
 # Words in an ngspice log that void a run, whatever it printed after them
@@ -347,30 +346,66 @@ def trip_statistics(balances, trips):
     }
 
 
+def fine_units(simulator, supply):
+    """Each fine bit's current into VOUT switched on and off, at the supplies of
+    the coarse unit's tables. One array has every bit off and each of seven
+    more has one bit on, so a bit's on current is its array's current less
+    the leakage of the six bits that stay off, taken as an equal share of the
+    array that is all off."""
+    simulator.run("fine_array", simulator.deck("fine_array"))
+    bits = model.ARRAY_FINE_BITS
+    table = read_table(simulator.folder / "fine_array.dat", bits + 3)
+    count = len(SUPPLIES)
+    if len(table) % count:
+        raise BenchError(f"the fine array table has {len(table)} rows, not {count} sweeps of equal length")
+    blocks = np.split(table, count)
+    found = [[] for _ in range(bits)]
+    for block, supply, unit in zip(blocks, SUPPLIES, supply.units):
+        if not np.array_equal(block[:, 0], unit.vout):
+            raise BenchError("the fine array sweep has other VOUT points than the pass unit's")
+        if np.abs(block[:, -1] - supply).max() > 1e-6:
+            raise BenchError(f"a fine array sweep is not at VIN {supply} V")
+        leakage = block[:, 1] / bits
+        for bit in range(bits):
+            found[bit].append(model.PassUnit(unit.vout, block[:, 2 + bit] - (bits - 1) * leakage, leakage))
+    return [model.SupplyUnits(SUPPLIES, units) for units in found]
+
+
+def fine_ratio_error(ldo):
+    """The largest error of a fine bit's current into 1.2 V against its share
+    of a coarse unit's, in percent."""
+    coarse = float(ldo.unit.on(model.TARGET))
+    errors = [abs(float(table.on(model.TARGET)) / (coarse * 2 ** bit / 2 ** model.ARRAY_FINE_BITS) - 1) * 100
+              for bit, table in enumerate(ldo.fine_at(ldo.vin))]
+    return max(errors)
+
+
 def array(simulator, ldo):
-    """VOUT of the transistor array at the codes around each load's operating code, and
-    the output node's capacitance at the step load's code."""
+    """VOUT of the transistor array at the coarse codes around each load's
+    operating code, every fine bit off, and the output node's capacitance at
+    the step load's code. Coarse code n turns on units 0 to n - 1."""
+    fine = 2 ** model.ARRAY_FINE_BITS
     plans = {}
     for load in TRANSISTOR_LOADS:
-        centre = ldo.operating_code(load)
-        plans[load] = [code for code in range(centre - 2, centre + 4) if 0 <= code <= model.CODE_MAX]
+        centre = round(ldo.operating_code(load) / fine)
+        plans[load] = [code for code in range(centre - 2, centre + 4) if 0 <= code < model.UNITS]
 
     # each operating point changes only the lines that differ from the last one
-    lines = [f"von{k} on{k} 0 {{vdd}}" if k == 0 else f"von{k} on{k} 0 0" for k in range(model.UNITS)]
+    lines = [f"von{k} on{k} 0 0" for k in range(model.UNITS)]
     control, names, state = [], {}, 0
     for load, codes in plans.items():
         control.append(f"alter iload dc = {load:.6g}")
         for code in codes:
-            for unit in range(min(state, code) + 1, max(state, code) + 1):
-                control.append(f"alter von{unit} dc = {'$&supply' if unit <= code else '0'}")
+            for unit in range(min(state, code), max(state, code)):
+                control.append(f"alter von{unit} dc = {'$&supply' if unit < code else '0'}")
             state = code
             name = f"array_vout_{len(names)}"
             names[name] = (load, code)
             control += ["op", f"let {name} = v(vout)", f"print {name}"]
-    step_code = ldo.operating_code(STEP_LOAD)
+    step_code = round(ldo.operating_code(STEP_LOAD) / fine)
     capacitance = [f"alter iload dc = {STEP_LOAD:.6g}"]
-    for unit in range(min(state, step_code) + 1, max(state, step_code) + 1):
-        capacitance.append(f"alter von{unit} dc = {'$&supply' if unit <= step_code else '0'}")
+    for unit in range(min(state, step_code), max(state, step_code)):
+        capacitance.append(f"alter von{unit} dc = {'$&supply' if unit < step_code else '0'}")
 
     text = simulator.deck(
         "array",
@@ -452,13 +487,15 @@ def main():
             found = comparator[side]
             return model.Comparator(trips[side]["mean"], trips[side]["sigma"], found["noise"], found["tap_delay"], found["preamp_delay"])
 
+        fine = fine_units(simulator, supply)
         ldo = model.Ldo(unit, model.TARGET / ratios["divider_current"], vin, comparator_of("upper"), comparator_of("lower"),
-                        supply=supply)
+                        supply=supply, fine=fine)
         transistors, ldo.capacitance = array(simulator, ldo)
 
         # figures
         figures = {}
         figures["unit_kohm"] = (vin - model.TARGET) / float(unit.on(model.TARGET)) / 1e3
+        figures["fine_ratio_error_pct"] = fine_ratio_error(ldo)
         for supply_vin in SUPPLIES:
             figures[f"unit_kohm_{supply_vin:.2f}v".replace(".", "p")] = (supply_vin - model.TARGET) / float(supply.at(supply_vin).on(model.TARGET)) / 1e3
         figures["upper_threshold_v"] = model.VREF / ratios["upper_ratio"]
@@ -485,15 +522,15 @@ def main():
         for distance in RESTING_DISTANCES:
             figures[f"trip_probability_{distance * 1e3:g}mv"] = model.noise_step_probability(distance, ldo.noise)
 
+        # coarse steps against the transistor array, every fine bit off
+        fine_units_per_code = 2 ** model.ARRAY_FINE_BITS
         step = transistors[STEP_LOAD]
         figures["code_0p5ma"] = step["code"]
-        figures["step_mv"] = ldo.step(STEP_LOAD, step["code"]) * 1e3
+        figures["step_mv"] = ldo.step(STEP_LOAD, step["code"] * fine_units_per_code, fine_units_per_code) * 1e3
         figures["step_transistor_mv"] = step["step"] * 1e3
         figures["step_error_pct"] = abs(figures["step_mv"] - figures["step_transistor_mv"]) / figures["step_transistor_mv"] * 100
-        figures["vout_error_mv"] = (float(ldo.vout(step["code"], STEP_LOAD)) - step["vout"]) * 1e3
-        steps = {load: ldo.step(load) for load in MODEL_LOADS}
-        figures["step_max_mv"] = max(ldo.bracketing_step(load) for load in MODEL_LOADS) * 1e3
-        figures["hold_margin_mv"] = ldo.hold_margin(MODEL_LOADS, SPREAD) * 1e3
+        figures["vout_error_mv"] = (float(ldo.vout(step["code"] * fine_units_per_code, STEP_LOAD)) - step["vout"]) * 1e3
+        steps = {load: ldo.step(load, size=fine_units_per_code) for load in MODEL_LOADS}
 
         # A loop run that cannot be judged leaves out its own figures, whose
         # rows then fail for want of a value, and the rest are still printed.

@@ -7,14 +7,21 @@ from dataclasses import dataclass, field, replace
 import numpy as np
 
 UNITS = 256
-CODE_MAX = UNITS - 1
 VREF = 0.6
 TARGET = 1.2
 PERIOD = 1e-6
 
-# nominal window of the 39/2/39 divider
-THRESHOLD_UPPER = VREF * 80 / 39
-THRESHOLD_LOWER = VREF * 80 / 41
+# The fine array has seven binary bits, so the code K counts 128 fine units to
+# a coarse unit. A rule may use fewer fine bits, the top bits of the array.
+ARRAY_FINE_BITS = 7
+
+# nominal windows of the divider: inner taps 39 and 41, outer taps 37 and 43
+# units above VSS, of 80
+DIVIDER_UNITS = 80
+INNER_TAPS = (39, 41)
+OUTER_TAPS = (37, 43)
+THRESHOLD_UPPER = VREF * DIVIDER_UNITS / INNER_TAPS[0]
+THRESHOLD_LOWER = VREF * DIVIDER_UNITS / INNER_TAPS[1]
 
 # specification's VOUT band and the frozen stretch that settling needs, as in
 # benches/measure.py
@@ -53,25 +60,14 @@ class PassUnit:
         if np.any(np.diff(self.on_current) > 0):
             raise ModelError("pass unit current rises with VOUT")
 
-        self._points = self.vout.tolist()
-        self._on = self.on_current.tolist()
-        self._off = self.off_current.tolist()
-
     def on(self, vout):
         return np.interp(vout, self.vout, self.on_current)
 
     def off(self, vout):
         return np.interp(vout, self.vout, self.off_current)
 
-    def at(self, vout):
-        """On and off current and their slopes at one VOUT, for the loop's inner step."""
-        points = self._points
-        index = min(max(bisect.bisect_right(points, vout) - 1, 0), len(points) - 2)
-        width = points[index + 1] - points[index]
-        on_slope = (self._on[index + 1] - self._on[index]) / width
-        off_slope = (self._off[index + 1] - self._off[index]) / width
-        offset = vout - points[index]
-        return self._on[index] + on_slope * offset, on_slope, self._off[index] + off_slope * offset, off_slope
+    def scaled(self, share):
+        return PassUnit(self.vout, self.on_current * share, self.off_current * share)
 
 
 @dataclass
@@ -98,9 +94,28 @@ class SupplyUnits:
             index = min(max(int(np.searchsorted(self.supplies, vin)) - 1, 0), len(self.supplies) - 2)
             share = (vin - self.supplies[index]) / (self.supplies[index + 1] - self.supplies[index])
             low, high = self.units[index], self.units[index + 1]
+            if len(self._cache) > 4096:
+                self._cache.clear()
             self._cache[vin] = PassUnit(low.vout, low.on_current + share * (high.on_current - low.on_current),
                                         low.off_current + share * (high.off_current - low.off_current))
         return self._cache[vin]
+
+    def scaled(self, share):
+        return SupplyUnits(self.supplies, [unit.scaled(share) for unit in self.units])
+
+
+class ArrayTable:
+    """Current of the whole array at one code against VOUT, for the loop's inner step."""
+
+    def __init__(self, vout, current):
+        self.points = vout.tolist()
+        self.current = current.tolist()
+
+    def at(self, vout):
+        points = self.points
+        index = min(max(bisect.bisect_right(points, vout) - 1, 0), len(points) - 2)
+        slope = (self.current[index + 1] - self.current[index]) / (points[index + 1] - points[index])
+        return self.current[index] + slope * (vout - points[index]), slope
 
 
 @dataclass
@@ -121,8 +136,20 @@ def bench_load(level, vout):
     return level * 0.5 * (1 + np.tanh((vout - 0.1) / 0.025))
 
 
+def outer_comparators(upper, lower, taps=OUTER_TAPS):
+    """The outer pair at the divider's outer taps: copies of the inner pair's
+    comparators, so the same sigma, noise and time constants, with the trip
+    points moved by the taps' ratio."""
+    return (replace(upper, trip=upper.trip * INNER_TAPS[0] / taps[0]),
+            replace(lower, trip=lower.trip * INNER_TAPS[1] / taps[1]))
+
+
 @dataclass
 class Ldo:
+    """The analog side at one corner. The code K counts fine units: K >> 7
+    coarse units are on, and bit j of K mod 128 turns on fine bit j, whose
+    table is its own (2^j / 128 of a coarse unit when none is given)."""
+
     unit: PassUnit
     divider_resistance: float
     vin: float
@@ -130,6 +157,21 @@ class Ldo:
     lower: Comparator
     capacitance: float = math.nan
     supply: SupplyUnits = None
+    fine: list = None
+    outer_upper: Comparator = None
+    outer_lower: Comparator = None
+
+    def __post_init__(self):
+        if self.outer_upper is None or self.outer_lower is None:
+            self.outer_upper, self.outer_lower = outer_comparators(self.upper, self.lower)
+        if self.fine is not None and len(self.fine) != ARRAY_FINE_BITS:
+            raise ModelError(f"the fine array has {len(self.fine)} bit tables, not {ARRAY_FINE_BITS}")
+        self._tables = {}
+        self._fine = {}
+
+    @property
+    def ideal_fine(self):
+        return self.fine is None
 
     def at_supply(self, vin):
         """The same LDO at another VIN, from the supply tables."""
@@ -144,11 +186,47 @@ class Ldo:
             raise ModelError("the model has no unit tables at other supplies")
         return self.supply.at(vin)
 
+    def fine_at(self, vin):
+        """The fine bits' tables at one VIN, bit 0 first."""
+        if vin in self._fine:
+            return self._fine[vin]
+        if self.fine is None:
+            unit = self.unit_at(vin)
+            found = [unit.scaled(2 ** bit / 2 ** ARRAY_FINE_BITS) for bit in range(ARRAY_FINE_BITS)]
+        else:
+            found = [bit.at(vin) if isinstance(bit, SupplyUnits) else bit for bit in self.fine]
+        if len(self._fine) > 4096:
+            self._fine.clear()
+        self._fine[vin] = found
+        return found
+
     # static behaviour
 
-    def array_current(self, code, vout):
-        on = np.asarray(code) + 1
-        return on * self.unit.on(vout) + (UNITS - on) * self.unit.off(vout)
+    def array_current(self, code, vout, vin=None):
+        """Current of the array at code K (on the array's seven fine bits) into VOUT."""
+        vin = self.vin if vin is None else vin
+        unit = self.unit_at(vin)
+        code = np.asarray(code)
+        coarse = code >> ARRAY_FINE_BITS
+        current = coarse * unit.on(vout) + (UNITS - coarse) * unit.off(vout)
+        for bit, table in enumerate(self.fine_at(vin)):
+            lit = (code >> bit) & 1
+            current = current + np.where(lit, table.on(vout), table.off(vout))
+        return current
+
+    def table(self, code, vin):
+        """The array's current against VOUT at one code and VIN, kept for reuse."""
+        key = (code, vin)
+        if key not in self._tables:
+            if len(self._tables) > 20000:
+                self._tables.clear()
+            unit = self.unit_at(vin)
+            coarse = code >> ARRAY_FINE_BITS
+            current = coarse * unit.on_current + (UNITS - coarse) * unit.off_current
+            for bit, fine in enumerate(self.fine_at(vin)):
+                current = current + (fine.on_current if (code >> bit) & 1 else fine.off_current)
+            self._tables[key] = ArrayTable(unit.vout, current)
+        return self._tables[key]
 
     def net_current(self, code, vout, load):
         """Current into the output capacitance: array less load less divider."""
@@ -161,33 +239,64 @@ class Ldo:
         code = np.asarray(code)
         low = np.full(code.shape, self.unit.vout[0])
         high = np.full(code.shape, self.unit.vout[-1])
-        for _ in range(60):
+        for _ in range(50):
             middle = (low + high) / 2
             rising = self.net_current(code, middle, load) > 0
             low = np.where(rising, middle, low)
             high = np.where(rising, high, middle)
         return (low + high) / 2
 
+    def code_above(self, level, load):
+        """The lowest code whose VOUT reaches level, or the top code plus one."""
+        low, high = 0, UNITS * 2 ** ARRAY_FINE_BITS
+        while low < high:
+            middle = (low + high) // 2
+            if float(self.vout(middle, load)) >= level:
+                high = middle
+            else:
+                low = middle + 1
+        return low
+
     def operating_code(self, load):
         """The code whose VOUT lies nearest 1.2 V at this load."""
-        codes = np.arange(UNITS)
-        return int(np.argmin(np.abs(self.vout(codes, load) - TARGET)))
+        above = self.code_above(TARGET, load)
+        candidates = [code for code in (above - 1, above) if 0 <= code < UNITS * 2 ** ARRAY_FINE_BITS]
+        return min(candidates, key=lambda code: abs(float(self.vout(code, load)) - TARGET))
 
-    def step(self, load, code=None):
-        """VOUT step from code to code + 1, at the operating code unless one is given."""
+    def step(self, load, code=None, size=1):
+        """VOUT step from code to code + size, at the operating code unless one is given."""
         code = self.operating_code(load) if code is None else code
-        if not 0 <= code < CODE_MAX:
-            raise ModelError(f"no step above code {code}")
-        return float(self.vout(code + 1, load) - self.vout(code, load))
+        return float(self.vout(code + size, load) - self.vout(code, load))
 
-    def bracketing_step(self, load):
-        """VOUT step between the two codes that bracket 1.2 V, the step that must fit
-        inside the window for some code to hold."""
-        levels = self.vout(np.arange(UNITS), load)
-        above = np.nonzero(levels > TARGET)[0]
-        if len(above) == 0 or above[0] == 0:
-            raise ModelError(f"no two codes bracket 1.2 V at {load * 1e3:g} mA")
-        return float(levels[above[0]] - levels[above[0] - 1])
+    def hold_step(self, load, rule):
+        """The largest VOUT move of the rule's small step from any code whose VOUT
+        lies in the window or up to 20 mV under it, coarse boundaries included:
+        the step that must fit inside the window for some code to hold."""
+        first = self.code_above(self.lower.trip - 20e-3, load)
+        last = self.code_above(self.upper.trip, load)
+        top = UNITS * 2 ** ARRAY_FINE_BITS - 1
+        if first >= top:
+            raise ModelError(f"no code reaches the window at {load * 1e3:g} mA")
+        codes = np.arange(first, min(last, top) + 1)
+        scale = ARRAY_FINE_BITS - rule.fine_bits
+        sizes = np.array([rule.small_step(int(code) >> scale) << scale for code in codes])
+        upper = np.minimum(codes + sizes, top)
+        return float(np.max(self.vout(upper, load) - self.vout(codes, load)))
+
+    def boundary_step(self, load, reach=8):
+        """How far one fine step across the coarse boundary nearest 1.2 V moves
+        VOUT beyond the mean of the fine steps around it, or None where no
+        boundary lies within 60 mV of 1.2 V."""
+        fine = 2 ** ARRAY_FINE_BITS
+        boundary = round(self.operating_code(load) / fine) * fine
+        if not fine <= boundary < UNITS * fine:
+            return None
+        levels = self.vout(np.arange(boundary - reach, boundary + reach + 1), load)
+        if abs(levels[reach] - TARGET) > 60e-3:
+            return None
+        steps = np.diff(levels)
+        across = steps[reach - 1]
+        return float(across - np.delete(steps, reach - 1).mean())
 
     def output_resistance(self, code, load):
         vout = self.vout(code, load)
@@ -205,11 +314,13 @@ class Ldo:
         """Distance from a resting VOUT to the nearer trip point, negative outside."""
         return min(vout - self.lower.trip, self.upper.trip - vout)
 
-    def hold_margin(self, loads, spread=3):
-        """Window between the trip points, each moved inward by `spread` sigma, less
-        the largest bracketing step over the loads."""
-        window = (self.upper.trip - spread * self.upper.sigma) - (self.lower.trip + spread * self.lower.sigma)
-        return window - max(self.bracketing_step(load) for load in loads)
+    def window(self, spread=3):
+        """Window between the trip points, each moved inward by `spread` sigma."""
+        return (self.upper.trip - spread * self.upper.sigma) - (self.lower.trip + spread * self.lower.sigma)
+
+    def hold_margin(self, loads, rule, spread=3):
+        """The narrowed window less the largest hold step over the loads."""
+        return self.window(spread) - max(self.hold_step(load, rule) for load in loads)
 
 
 def noise_step_probability(distance, noise):
@@ -226,96 +337,123 @@ def rc_droop(load_step, resistance, capacitance, time):
 
 @dataclass(frozen=True)
 class StepRule:
-    """Step size against the code and the run of equal decisions.
+    """Step sizes as fractions of the code K, waits and the outer window.
 
-    The step is one unit until `fast_after` equal decisions in a row, and
-    max(1, (N + 1) // divisor) from then on. A second stage can take over at
-    `grow_after` equal decisions with its own divisor. With `doubling`, the
-    fast step starts at 2 units and doubles each cycle, never above the
-    proportional step. Down steps may have a divisor of their own, and the
-    fast step may have a floor above one unit."""
+    Between the windows the first `fast_after` - 1 equal decisions step by
+    max(1, K >> slow_shift) and the later ones by max(1, K >> fast_shift).
+    Below the outer window the code steps up every cycle, by
+    max(1, K >> outer_shift) from outer_fast_from on and by the fast step
+    under it, and a wait ends at once; above it the code steps down by the
+    same sizes. An outer decision clears the run unless outer_in_run. After
+    every other step that moves K the loop waits ceil(c0 / K') - 1 cycles,
+    with K' the new code or, for "leading" waits, the power of two of its
+    leading bit. c0 and outer_fast_from are given at seven fine bits and
+    scale with the fine bits of the rule."""
 
     fast_after: int = 3
-    divisor: int = 16
-    down_divisor: int = 0
-    grow_after: int = 0
-    grow_divisor: int = 0
-    doubling: bool = False
-    least: int = 1
+    slow_shift: int = 7
+    fast_shift: int = 4
+    outer_shift: int = 3
+    outer_fast_from: int = 4096
+    c0: int = 1000
+    waits: str = "leading"
+    outer: bool = True
+    outer_in_run: bool = False
+    fine_bits: int = ARRAY_FINE_BITS
     label: str = field(default="", compare=False)
 
     def __post_init__(self):
-        if self.fast_after < 1 or self.divisor < 1 or self.down_divisor < 0 or self.least < 1:
+        if self.fast_after < 1 or min(self.slow_shift, self.fast_shift, self.outer_shift) < 0 or self.c0 < 1:
             raise ModelError(f"step rule {self} has no meaning")
-        if self.grow_after and not (self.grow_after > self.fast_after and self.grow_divisor >= 1):
-            raise ModelError(f"step rule {self} grows before its fast steps")
+        if self.waits not in ("leading", "exact", "none"):
+            raise ModelError(f"step rule waits {self.waits!r} are not leading, exact or none")
+        if not 0 <= self.fine_bits <= ARRAY_FINE_BITS:
+            raise ModelError(f"the array has {ARRAY_FINE_BITS} fine bits, not {self.fine_bits}")
 
     @property
-    def run_limit(self):
-        """Where the run saturates: the last run length that changes the step."""
-        if self.doubling:
-            return self.fast_after + 7
-        return max(self.fast_after, self.grow_after)
+    def top(self):
+        return UNITS * 2 ** self.fine_bits - 1
+
+    def scale(self, value):
+        return max(1, round(value * 2 ** self.fine_bits / 2 ** ARRAY_FINE_BITS))
 
     @property
     def name(self):
         if self.label:
             return self.label
-        words = [f"run {self.fast_after}"]
-        if self.doubling:
-            words.append("doubling")
-        words.append(f"(N+1)/{self.divisor}")
-        if self.down_divisor and self.down_divisor != self.divisor:
-            words.append(f"down (N+1)/{self.down_divisor}")
-        if self.grow_after:
-            words.append(f"from run {self.grow_after} (N+1)/{self.grow_divisor}")
-        if self.least > 1:
-            words.append(f"at least {self.least}")
-        return " ".join(words)
+        words = [f"F {self.fine_bits}", f"K>>{self.slow_shift} then K>>{self.fast_shift} from run {self.fast_after}"]
+        if self.outer:
+            words.append(f"outer K>>{self.outer_shift} from {self.outer_fast_from}")
+            if self.outer_in_run:
+                words.append("counted into the run")
+        else:
+            words.append("no outer window")
+        words.append("no waits" if self.waits == "none" else f"waits {self.waits} c0 {self.c0}")
+        return ", ".join(words)
 
-    def size(self, code, run, decision):
-        if run < self.fast_after:
-            return 1
-        divisor = self.down_divisor if decision < 0 and self.down_divisor else self.divisor
-        if self.grow_after and run >= self.grow_after:
-            divisor = self.grow_divisor
-        proportional = max(self.least, (code + 1) // divisor)
-        if self.doubling:
-            return min(2 ** (run - self.fast_after + 1), proportional)
-        return proportional
+    def small_step(self, code):
+        return max(1, code >> self.slow_shift)
+
+    def inner_size(self, code, run):
+        return self.small_step(code) if run < self.fast_after else max(1, code >> self.fast_shift)
+
+    def outer_size(self, code):
+        shift = self.outer_shift if code >= self.scale(self.outer_fast_from) else self.fast_shift
+        return max(1, code >> shift)
+
+    def wait(self, code):
+        if self.waits == "none":
+            return 0
+        c0 = self.scale(self.c0)
+        if self.waits == "exact":
+            return math.ceil(c0 / max(code, 1)) - 1
+        return math.ceil(c0 / 2 ** max(code.bit_length() - 1, 0)) - 1
+
+    def preset(self, preset):
+        """K that PRESET loads: PRESET coarse units and half of one."""
+        return preset * 2 ** self.fine_bits + 2 ** self.fine_bits // 2
 
 
-FIRST_CUT = StepRule()
-DEFAULT_RULE = FIRST_CUT
-
-# the signed-off loop, one unit a cycle whatever the run
-ONE_UNIT = StepRule(fast_after=255, divisor=256, label="one unit")
+# The rule of the RTL, chosen with make model-rules (doc/design_notes.rst):
+# the plan's first cut with small steps of K >> 7 and waits of c0 = 1000.
+DEFAULT_RULE = StepRule()
+FIRST_CUT = StepRule(slow_shift=8, c0=2000, label="first cut: K>>8 then K>>4 from run 3, outer K>>3 from 4096, waits leading c0 2000")
 
 
 @dataclass(frozen=True)
-class Step:
-    decision: int   # +1 up, -1 down, 0 hold
-    run: int
-    size: int
+class State:
     code: int
+    run: int = 0
+    last: int = 0     # +1 up, -1 down, 0 none
+    wait: int = 0
+    size: int = 0     # the step just taken, signed
 
 
-def step_rule(code, run, last, above, below, rule=DEFAULT_RULE):
-    """One falling edge of the counting accumulator.
+def accumulate(state, above, below, far_above, far_below, rule=DEFAULT_RULE):
+    """One falling edge of the accumulator while it counts."""
+    code, run, last, wait = state.code, state.run, state.last, state.wait
+    outer_up = rule.outer and far_below and not far_above
+    outer_down = rule.outer and far_above and not far_below
+    if wait > 0 and not outer_up:
+        return State(code, run, last, wait - 1)
 
-    run is the number of equal non-hold decisions in a row up to the last
-    edge and last is the decision taken there. A hold clears the run and
-    leaves the code, a reversal restarts the run at 1, and the code is
-    clipped at 0 and 255."""
-    if below and not above:
-        decision = 1
-    elif above and not below:
-        decision = -1
+    if outer_up or outer_down:
+        direction = 1 if outer_up else -1
+        size = rule.outer_size(code)
+        if rule.outer_in_run:
+            run = min(run + 1, rule.fast_after) if run > 0 and direction == last else 1
+        else:
+            run = 0
+    elif below != above:
+        direction = 1 if below else -1
+        run = min(run + 1, rule.fast_after) if run > 0 and direction == last else 1
+        size = rule.inner_size(code, run)
     else:
-        return Step(0, 0, 0, code)
-    run = min(run + 1, rule.run_limit) if run > 0 and decision == last else 1
-    size = rule.size(code, run, decision)
-    return Step(decision, run, size, min(max(code + decision * size, 0), CODE_MAX))
+        return State(code, 0, last, 0)
+
+    moved = min(max(code + direction * size, 0), rule.top)
+    pause = 0 if outer_up or moved == code else rule.wait(moved)
+    return State(moved, run, direction, pause, moved - code)
 
 
 # cycle-by-cycle loop
@@ -328,7 +466,9 @@ def _ramp(time, start, edge):
 class Scenario:
     """A run of a whole-circuit bench: reset, release with PRESET, a load with a
     linear change of load_step over step_edge, and VIN with a step of
-    supply_step up at supply_up and back at supply_down."""
+    supply_step up at supply_up and back at supply_down. A run of the model
+    alone can instead start from code K with VOUT where it holds that code,
+    which the falling edges after the release then keep in place of PRESET."""
 
     preset: int
     load: float
@@ -343,6 +483,7 @@ class Scenario:
     supply_up: float = math.inf
     supply_down: float = math.inf
     supply_edge: float = 1e-6
+    code: int = None
 
     def load_at(self, time):
         return self.load + self.load_step * _ramp(time, self.step_time, self.step_edge)
@@ -365,9 +506,15 @@ class Trace:
     time: np.ndarray
     vout: np.ndarray
     edges: np.ndarray      # rising clock edges from the release on
-    codes: np.ndarray      # code registered when each edge comes
-    above: np.ndarray      # decisions taken at each edge
+    codes: np.ndarray      # code K registered when each edge comes
+    above: np.ndarray      # inner decisions taken at each edge
     below: np.ndarray
+    fine_bits: int = ARRAY_FINE_BITS
+
+    @property
+    def coarse(self):
+        """CODE[7:0] at each edge, the coarse units fully on."""
+        return self.codes >> self.fine_bits
 
     def average(self, start, stop):
         if not self.time[0] <= start < stop <= self.time[-1]:
@@ -395,7 +542,7 @@ class Trace:
         return int(np.searchsorted(self.edges, moment, side="right"))
 
     def frozen(self, first_edge, last_edge):
-        """Whether the code holds and both comparators read hold over edges first_edge to last_edge - 1."""
+        """Whether the whole code holds and both comparators read hold over edges first_edge to last_edge - 1."""
         if not 0 <= first_edge < last_edge <= len(self.edges):
             raise ModelError(f"edges {first_edge} to {last_edge} are not in the run")
         codes = self.codes[first_edge:last_edge]
@@ -430,26 +577,28 @@ class Trace:
 def run(ldo, scenario, rule=DEFAULT_RULE, time_step=TIME_STEP):
     """The loop from the release of RST_N to scenario.stop.
 
-    VOUT integrates on the output capacitance between clock edges. Each
-    comparator sees VOUT through the divider tap and the preamplifier, a
-    single time constant each, and decides on the rising edge against its
-    trip point. The accumulator takes the next code from step_rule on the
-    falling edge, half a cycle later, and loads PRESET on the first two
-    falling edges after the release with its run held at 0. The run starts
-    from the state that RST_N leaves: code 0, with VOUT where one unit meets
-    the load."""
-    code = 0
-    run_length = 0
-    last = 0
+    VOUT integrates on the output capacitance between clock edges. Each of
+    the four comparators sees VOUT through its divider tap and its
+    preamplifier, a single time constant each, and decides on the rising edge
+    against its trip point. The accumulator takes the next state from
+    accumulate on the falling edge, half a cycle later, and loads PRESET on
+    the first two falling edges after the release with its run and wait
+    cleared. The run starts from the state that RST_N leaves: K = 0, every
+    unit off, with VOUT where the off array meets the load."""
+    start = 0 if scenario.code is None else scenario.code
+    state = State(start)
     synchroniser = [0, 0]
-    above = below = False
+    decisions = (False, False, False, False)
     if not ldo.capacitance > 0:
         raise ModelError("the loop needs the output capacitance")
-    unit = ldo.unit_at(scenario.vin_at(scenario.release, ldo.vin))
-    vout = held_vout(ldo, code, scenario.load_at(scenario.release), unit)
-    comparators = (ldo.upper, ldo.lower)
-    taps = [vout, vout]
-    preamps = [vout, vout]
+    scale = ARRAY_FINE_BITS - rule.fine_bits
+    vin = scenario.vin_at(scenario.release, ldo.vin)
+    vout = held_vout(ldo, start << scale, scenario.load_at(scenario.release), vin)
+    table = ldo.table(start << scale, vin)
+    comparators = (ldo.upper, ldo.lower, ldo.outer_upper, ldo.outer_lower)
+    trips = [comparator.trip for comparator in comparators]
+    taps = [vout] * 4
+    preamps = [vout] * 4
 
     # Clock edges from the release on. A rising edge at the very moment of the
     # release is the first cycle, as in the start-up bench, where the clock
@@ -463,6 +612,8 @@ def run(ldo, scenario, rule=DEFAULT_RULE, time_step=TIME_STEP):
     times, vouts = [scenario.release], [vout]
     edges, codes, aboves, belows = [], [], [], []
     now = scenario.release
+    capacitance = ldo.capacitance
+    conductance = 1 / ldo.divider_resistance
     for when, kind in events:
         when = max(when, now)
         steps = math.ceil((when - now) / time_step - 1e-9)
@@ -473,16 +624,19 @@ def run(ldo, scenario, rule=DEFAULT_RULE, time_step=TIME_STEP):
             middle = now + length / 2
             level = scenario.load_at(middle)
             if scenario.supply_moves:
-                unit = ldo.unit_at(scenario.vin_at(middle, ldo.vin))
+                table = ldo.table(state.code << scale, scenario.vin_at(middle, ldo.vin))
 
             # C dV/dt = I(V), integrated exactly for I linear in V about this point
-            current, slope = _output_current(ldo, unit, code, level, vout)
-            rate = slope * length / ldo.capacitance
+            current, slope = table.at(vout)
+            shape = math.tanh((vout - 0.1) / 0.025)
+            current -= level * 0.5 * (1 + shape) + vout * conductance
+            slope -= level * 0.5 * (1 - shape * shape) / 0.025 + conductance
+            rate = slope * length / capacitance
             growth = math.expm1(rate) / rate if abs(rate) > 1e-12 else 1.0
-            vout = vout + current * length / ldo.capacitance * growth
+            vout = vout + current * length / capacitance * growth
 
             # each comparator sees VOUT through its tap and its preamplifier
-            for side in (0, 1):
+            for side in range(4):
                 taps[side] = vout + (taps[side] - vout) * tap_decay[side]
                 preamps[side] = taps[side] + (preamps[side] - taps[side]) * preamp_decay[side]
             now += length
@@ -490,45 +644,31 @@ def run(ldo, scenario, rule=DEFAULT_RULE, time_step=TIME_STEP):
             vouts.append(vout)
 
         if kind == "rising":
-            above = preamps[0] > ldo.upper.trip
-            below = preamps[1] < ldo.lower.trip
+            decisions = (preamps[0] > trips[0], preamps[1] < trips[1], preamps[2] > trips[2], preamps[3] < trips[3])
             edges.append(when)
-            codes.append(code)
-            aboves.append(above)
-            belows.append(below)
+            codes.append(state.code)
+            aboves.append(decisions[0])
+            belows.append(decisions[1])
         elif kind == "falling":
             if not synchroniser[1]:
-                code, run_length, last = scenario.preset, 0, 0
+                state = State(rule.preset(scenario.preset) if scenario.code is None else scenario.code)
             else:
-                step = step_rule(code, run_length, last, above, below, rule)
-                code, run_length, last = step.code, step.run, step.decision
+                state = accumulate(state, *decisions, rule)
             synchroniser = [1, synchroniser[0]]
+            table = ldo.table(state.code << scale, scenario.vin_at(when, ldo.vin))
 
     return Trace(np.array(times), np.array(vouts), np.array(edges), np.array(codes, dtype=int),
-                 np.array(aboves, dtype=bool), np.array(belows, dtype=bool))
+                 np.array(aboves, dtype=bool), np.array(belows, dtype=bool), rule.fine_bits)
 
 
-def _output_current(ldo, unit, code, level, vout):
-    """Current into the output capacitance and its slope dI/dV."""
-    on, on_slope, off, off_slope = unit.at(vout)
-    units_on = code + 1
-    units_off = UNITS - units_on
-    shape = math.tanh((vout - 0.1) / 0.025)
-    load = level * 0.5 * (1 + shape)
-    load_slope = level * 0.5 * (1 - shape * shape) / 0.025
-    current = units_on * on + units_off * off - load - vout / ldo.divider_resistance
-    slope = units_on * on_slope + units_off * off_slope - load_slope - 1 / ldo.divider_resistance
-    return current, slope
-
-
-def held_vout(ldo, code, level, unit=None):
-    """VOUT that a fixed code holds with the testbench load."""
-    unit = ldo.unit if unit is None else unit
-    low, high = unit.vout[0], unit.vout[-1]
+def held_vout(ldo, code, level, vin=None):
+    """VOUT that a fixed code K holds with the testbench load."""
+    vin = ldo.vin if vin is None else vin
+    table = ldo.table(code, vin)
+    low, high = table.points[0], table.points[-1]
     for _ in range(60):
         middle = (low + high) / 2
-        units_on = code + 1
-        current = units_on * unit.on(middle) + (UNITS - units_on) * unit.off(middle)
+        current = table.at(middle)[0]
         if current - bench_load(level, middle) - middle / ldo.divider_resistance > 0:
             low = middle
         else:
@@ -542,28 +682,45 @@ def parameters(ldo):
     """Everything that rebuilds the model, as plain numbers and lists."""
     if ldo.supply is None:
         raise ModelError("the model has no unit tables at other supplies to save")
-    return {
+    found = {
         "vin": ldo.vin,
         "divider_resistance": ldo.divider_resistance,
         "capacitance": ldo.capacitance,
         "upper": vars(ldo.upper),
         "lower": vars(ldo.lower),
+        "outer_upper": vars(ldo.outer_upper),
+        "outer_lower": vars(ldo.outer_lower),
         "supplies": ldo.supply.supplies.tolist(),
         "unit_vout": ldo.supply.units[0].vout.tolist(),
         "unit_on": [unit.on_current.tolist() for unit in ldo.supply.units],
         "unit_off": [unit.off_current.tolist() for unit in ldo.supply.units],
     }
+    if ldo.fine is not None:
+        found["fine_on"] = [[unit.on_current.tolist() for unit in bit.units] for bit in ldo.fine]
+        found["fine_off"] = [[unit.off_current.tolist() for unit in bit.units] for bit in ldo.fine]
+    return found
 
 
 def from_parameters(found):
+    """The model from its parameters. Files of the coarse-only loop carry no
+    outer pair and no fine tables: the outer pair then comes from the inner
+    one and the divider's taps, and the fine bits are scaled coarse units."""
     try:
-        units = [PassUnit(found["unit_vout"], on, off) for on, off in zip(found["unit_on"], found["unit_off"], strict=True)]
+        vout = found["unit_vout"]
+        units = [PassUnit(vout, on, off) for on, off in zip(found["unit_on"], found["unit_off"], strict=True)]
         supply = SupplyUnits(found["supplies"], units)
-        ldo = Ldo(supply.at(found["vin"]), float(found["divider_resistance"]), float(found["vin"]),
-                  Comparator(**found["upper"]), Comparator(**found["lower"]), float(found["capacitance"]), supply)
+        fine = None
+        if "fine_on" in found or "fine_off" in found:
+            fine = [SupplyUnits(found["supplies"], [PassUnit(vout, on, off) for on, off in zip(ons, offs, strict=True)])
+                    for ons, offs in zip(found["fine_on"], found["fine_off"], strict=True)]
+        upper, lower = Comparator(**found["upper"]), Comparator(**found["lower"])
+        outer = (Comparator(**found["outer_upper"]), Comparator(**found["outer_lower"])) if "outer_upper" in found else outer_comparators(upper, lower)
+        ldo = Ldo(supply.at(found["vin"]), float(found["divider_resistance"]), float(found["vin"]), upper, lower,
+                  float(found["capacitance"]), supply, fine, *outer)
     except (KeyError, TypeError, ValueError) as error:
         raise ModelError(f"model parameters are incomplete or garbled: {error!r}") from None
-    numbers = (ldo.divider_resistance, ldo.capacitance, *vars(ldo.upper).values(), *vars(ldo.lower).values())
+    numbers = (ldo.divider_resistance, ldo.capacitance,
+               *(value for comparator in (ldo.upper, ldo.lower, ldo.outer_upper, ldo.outer_lower) for value in vars(comparator).values()))
     if not all(isinstance(number, (int, float)) and math.isfinite(number) for number in numbers):
         raise ModelError("model parameters hold a value that is not a finite number")
     return ldo

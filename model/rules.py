@@ -5,7 +5,7 @@ import argparse
 import json
 import sys
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import replace
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -16,54 +16,63 @@ import scenarios  # noqa: E402
 
 R = model.StepRule
 CANDIDATES = (
-    model.ONE_UNIT,
+    model.DEFAULT_RULE,
     model.FIRST_CUT,
-    R(fast_after=2, divisor=16),
-    R(fast_after=4, divisor=16),
-    R(fast_after=2, divisor=8),
-    R(fast_after=3, divisor=8),
-    R(fast_after=4, divisor=8),
-    R(fast_after=2, divisor=32),
-    R(fast_after=3, divisor=32),
-    R(fast_after=4, divisor=32),
-    R(fast_after=3, divisor=16, grow_after=5, grow_divisor=8),
-    R(fast_after=2, divisor=16, grow_after=4, grow_divisor=8),
-    R(fast_after=3, divisor=32, grow_after=5, grow_divisor=16),
-    R(fast_after=2, divisor=16, doubling=True),
-    R(fast_after=2, divisor=8, doubling=True),
-    R(fast_after=3, divisor=8, doubling=True),
-    R(fast_after=3, divisor=16, down_divisor=32),
-    R(fast_after=3, divisor=32, down_divisor=16),
-    R(fast_after=3, divisor=8, down_divisor=16),
-    R(fast_after=3, divisor=16, least=2),
-    R(fast_after=2, divisor=16, least=2),
-    R(fast_after=3, divisor=16, down_divisor=8),
-    R(fast_after=3, divisor=16, grow_after=4, grow_divisor=8),
-    R(fast_after=3, divisor=16, doubling=True),
+    R(slow_shift=8, c0=2000, outer_in_run=True, outer_fast_from=0, label="L1 failing case: outer K>>3 at every K, counted into the run"),
+    R(outer=False, label="no outer window"),
+    R(waits="none", label="no waits"),
+    R(waits="exact"),
+    R(c0=500),
+    R(c0=2000),
+    R(c0=4000),
+    R(slow_shift=8),
+    R(slow_shift=6),
+    R(fast_shift=5),
+    R(fast_after=4),
+    R(fast_after=2),
+    R(outer_fast_from=2048),
+    R(outer_fast_from=8192),
+    R(fine_bits=6),
+    R(fine_bits=5),
 )
 
-# Figures that judge a rule: limit, whether larger is worse, and the
-# specification's or the project's row that sets the limit. Figures with no
-# limit are printed for comparison.
+# Outer thresholds: the divider's outer taps, units above VSS of 80. Each
+# pair is swept with the default rule.
+OUTER_TAPS = ((36, 44), (38, 42))
+
+# Figures that judge a rule: limit, whether larger is worse. The limits are
+# the specification's rows and the project's own. Figures with no limit are
+# printed for comparison.
 JUDGED = (
     ("hold_regulating_0p2ma", 1, False),
     ("hold_regulating_0p5ma", 1, False),
     ("hold_regulating_1ma", 1, False),
+    ("hold_regulating_2ua", 1, False),
+    ("hold_regulating_5ua", 1, False),
+    ("hold_regulating_20ua", 1, False),
+    ("hold_regulating_50ua", 1, False),
+    ("hold_margin_mv", 20, False),
+    ("hold_margin_light_mv", 0, False),
     ("startup_cycles_0p2ma", 255, True),
     ("startup_cycles_1ma", 255, True),
-    ("startup_peak_0p2ma_v", 1.25, True),
-    ("startup_peak_1ma_v", 1.25, True),
+    ("startup_peak_presets_v", 1.25, True),
     ("recovery_cycles", 60, True),
     ("droop_mv", 200, True),
     ("settled_code", 230, True),
-    ("wake_up_cycles", 40, True),
-    ("release_cycles", 40, True),
+    ("resting_code_max", 230, True),
+    ("wake_up_cycles", 25, True),
+    ("release_cycles", 25, True),
+    ("light_wake_up_cycles", 100, True),
+    ("light_release_cycles", 500, True),
+    ("light_release_vout_min_v", 1.15, False),
     ("supply_up_cycles", 10, True),
     ("supply_down_cycles", 10, True),
-    ("wake_up_vout_min_v", None, False),
-    ("release_vout_max_v", None, True),
-    ("supply_rise_mv", None, True),
-    ("supply_fall_mv", None, True),
+    ("supply_up_cycles_0p2ma", 10, True),
+    ("supply_down_cycles_0p2ma", 10, True),
+    ("hold_settled_2ua", None, True),
+    ("hold_settled_5ua", None, True),
+    ("hold_peak_5ua_v", None, True),
+    ("boundary_step_mv", None, True),
     ("slowest_ramp_us", None, True),
 )
 
@@ -102,25 +111,47 @@ def load_models(folders):
 
 
 def narrowed(ldo, spread=3):
-    """The same LDO with each trip point moved `spread` sigma into the window,
-    where a fast step crosses the window most easily."""
-    upper = replace(ldo.upper, trip=ldo.upper.trip - spread * ldo.upper.sigma)
-    lower = replace(ldo.lower, trip=ldo.lower.trip + spread * ldo.lower.sigma)
-    return replace(ldo, upper=upper, lower=lower)
+    """The same LDO with each trip point of both pairs moved `spread` sigma
+    into its window, where a fast step crosses the window most easily."""
+    moved = {}
+    for name, sign in (("upper", -1), ("lower", 1), ("outer_upper", -1), ("outer_lower", 1)):
+        comparator = getattr(ldo, name)
+        moved[name] = replace(comparator, trip=comparator.trip + sign * spread * comparator.sigma)
+    return replace(ldo, **moved)
 
 
 def sampled(models, count, seed=1):
-    """For each corner, `count` copies with both trip points drawn anew from
-    their mean and sigma, with a fixed seed."""
+    """For each corner, `count` copies with all four trip points drawn anew
+    from their mean and sigma, with a fixed seed."""
     generator = np.random.default_rng(seed)
     found = {}
     for corner in sorted(models):
         ldo = models[corner]
         for index in range(count):
-            upper = replace(ldo.upper, trip=ldo.upper.trip + ldo.upper.sigma * generator.standard_normal())
-            lower = replace(ldo.lower, trip=ldo.lower.trip + ldo.lower.sigma * generator.standard_normal())
-            found[f"{corner}{SAMPLE}{index + 1}"] = replace(ldo, upper=upper, lower=lower)
+            drawn = {name: replace(getattr(ldo, name), trip=getattr(ldo, name).trip + getattr(ldo, name).sigma * generator.standard_normal())
+                     for name in ("upper", "lower", "outer_upper", "outer_lower")}
+            found[f"{corner}{SAMPLE}{index + 1}"] = replace(ldo, **drawn)
     return found
+
+
+@dataclass(frozen=True)
+class Candidate:
+    """A step rule, with the divider's outer taps where they differ from the drawn ones."""
+
+    rule: model.StepRule
+    taps: tuple = None
+
+    @property
+    def name(self):
+        if self.taps is None:
+            return self.rule.name
+        return f"{self.rule.name}, outer taps {self.taps[0]} and {self.taps[1]}"
+
+    def applied(self, ldo):
+        if self.taps is None:
+            return ldo
+        outer = model.outer_comparators(ldo.upper, ldo.lower, self.taps)
+        return replace(ldo, outer_upper=outer[0], outer_lower=outer[1])
 
 
 def worst(results, name, larger_worse):
@@ -138,12 +169,16 @@ def meets(value, limit, larger_worse):
 
 
 def _figures(job):
-    rule, corner, ldo = job
+    """Every figure of one candidate at one corner. The margins and the slowest
+    ramp are figures of the corner's own trip points, so the narrowed and
+    sampled copies leave them out."""
+    candidate, corner, ldo = job
+    own = not (corner.endswith(NARROW) or SAMPLE in corner)
+    groups = scenarios.GROUPS if own else [group for group in scenarios.GROUPS if group is not scenarios.margins]
     try:
-        ramp = not (corner.endswith(NARROW) or SAMPLE in corner)
-        return rule, corner, scenarios.figures(ldo, rule, ramp=ramp), ""
+        return candidate, corner, scenarios.figures(candidate.applied(ldo), candidate.rule, ramp=own, groups=groups), ""
     except model.ModelError as error:
-        return rule, corner, None, str(error)
+        return candidate, corner, None, str(error)
 
 
 def sweep(models, rules, jobs):
@@ -190,7 +225,8 @@ def main(arguments):
     try:
         models = load_models(options.runs)
         models.update({corner + NARROW: narrowed(ldo) for corner, ldo in list(models.items())} | sampled(models, options.samples))
-        chosen = CANDIDATES if options.only is None else [CANDIDATES[int(place)] for place in options.only.split(",")]
+        candidates = [Candidate(rule) for rule in CANDIDATES] + [Candidate(model.DEFAULT_RULE, taps) for taps in OUTER_TAPS]
+        chosen = candidates if options.only is None else [candidates[int(place)] for place in options.only.split(",")]
         results, failures = sweep(models, chosen, options.jobs)
     except (RulesError, ValueError, IndexError) as error:
         print(f"rules.py: {error}", file=sys.stderr)

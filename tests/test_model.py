@@ -7,6 +7,7 @@ import subprocess
 import sys
 import tempfile
 import unittest
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -25,6 +26,10 @@ CAPACITANCE = 200e-12
 NO_DIVIDER = 1e15
 
 
+FINE = 2 ** model.ARRAY_FINE_BITS
+NEVER = (20.0, -20.0)
+
+
 def ideal_unit(resistance=UNIT, vin=VIN):
     """A unit that is a plain resistor from VIN, with no leakage when off."""
     vout = np.linspace(0, vin, 361)
@@ -35,45 +40,70 @@ def comparator(trip, sigma=1e-3, noise=0.2e-3, tap_tau=90e-9, preamp_tau=140e-9)
     return model.Comparator(trip, sigma, noise, tap_tau, preamp_tau)
 
 
-def ideal_ldo(upper=model.THRESHOLD_UPPER, lower=model.THRESHOLD_LOWER, divider=NO_DIVIDER, **details):
-    return model.Ldo(ideal_unit(), divider, VIN, comparator(upper, **details), comparator(lower, **details), CAPACITANCE)
+def ideal_ldo(upper=model.THRESHOLD_UPPER, lower=model.THRESHOLD_LOWER, divider=NO_DIVIDER, outer=None, **details):
+    """An LDO of ideal units and fine bits. The outer pair sits at the
+    divider's outer taps unless outer gives its two trip points."""
+    found = model.Ldo(ideal_unit(), divider, VIN, comparator(upper, **details), comparator(lower, **details), CAPACITANCE)
+    if outer is not None:
+        found = replace(found, outer_upper=comparator(outer[0], **details), outer_lower=comparator(outer[1], **details))
+    return found
 
 
 class IdealArrayTest(unittest.TestCase):
-    def test_step_of_an_ideal_resistive_array(self):
-        # VOUT = VIN - I R / (N + 1): 0.5 mA through 88 kohm units puts code 72
-        # at 1.19726 V and code 73 at 1.20541 V, so 72 is nearer 1.2 V
+    def test_vout_of_an_ideal_resistive_array(self):
+        # VOUT = VIN - I R 128 / K: 0.5 mA through 88 kohm units needs 73.33
+        # units for 1.2 V, K = 9386.7, of which 9387 lies nearer (1.200021 V)
         ldo = ideal_ldo()
-        self.assertEqual(ldo.operating_code(0.5e-3), 72)
-        self.assertAlmostEqual(float(ldo.vout(72, 0.5e-3)), 1.8 - 44 / 73, delta=1e-9)
-        self.assertAlmostEqual(ldo.step(0.5e-3) * 1e3, 8.14511, delta=1e-4)
+        self.assertEqual(ldo.operating_code(0.5e-3), 9387)
+        self.assertAlmostEqual(float(ldo.vout(72 * FINE, 0.5e-3)), 1.8 - 44 / 72, delta=1e-9)
+        self.assertAlmostEqual(float(ldo.vout(72 * FINE + 64, 0.5e-3)), 1.8 - 44 / 72.5, delta=1e-9)
+        self.assertAlmostEqual(ldo.step(0.5e-3, 9386) * 1e6, 44 * FINE * (1 / 9386 - 1 / 9387) * 1e6, delta=1e-3)
+        self.assertAlmostEqual(ldo.step(0.5e-3, 72 * FINE, FINE) * 1e3, (44 / 72 - 44 / 73) * 1e3, delta=1e-6)
 
-    def test_bracketing_step(self):
-        # codes 72 and 73 bracket 1.2 V at 0.5 mA; at 0.2 mA, 28 (1.1931 V) and 29 (1.2133 V)
+    def test_fine_bits_and_coarse_units_add(self):
+        # K = 5 x 128 + 85 turns on five units and fine bits 0, 2, 4 and 6
         ldo = ideal_ldo()
-        self.assertAlmostEqual(ldo.bracketing_step(0.5e-3) * 1e3, 8.14511, delta=1e-4)
-        self.assertAlmostEqual(ldo.bracketing_step(0.2e-3) * 1e3, 17.6 / 29 * 1e3 - 17.6 / 30 * 1e3, delta=1e-4)
-
-    def test_step_grows_as_the_load_falls(self):
-        ldo = ideal_ldo()
-        self.assertGreater(ldo.step(0.2e-3), 2 * ldo.step(1e-3))
+        self.assertAlmostEqual(float(ldo.array_current(5 * FINE + 85, 1.2)), (5 + 85 / 128) * 0.6 / UNIT, delta=1e-15)
+        self.assertEqual(float(ldo.array_current(0, 1.2)), 0.0)
 
     def test_divider_current_lowers_vout(self):
-        # (N + 1) (VIN - V) / R = I + V / Rd, solved for V
+        # G (VIN - V) = I + V / Rd, solved for V
         ldo = ideal_ldo(divider=800e3)
-        conductance = 73 / UNIT
+        conductance = 9387 / FINE / UNIT
         expected = (conductance * VIN - 0.5e-3) / (conductance + 1 / 800e3)
-        self.assertAlmostEqual(float(ldo.vout(72, 0.5e-3)), expected, delta=1e-9)
+        self.assertAlmostEqual(float(ldo.vout(9387, 0.5e-3)), expected, delta=1e-9)
 
     def test_output_resistance_of_the_units_on(self):
         ldo = ideal_ldo()
-        self.assertAlmostEqual(ldo.output_resistance(72, 0.5e-3), UNIT / 73, delta=0.01)
+        self.assertAlmostEqual(ldo.output_resistance(9387, 0.5e-3), UNIT * FINE / 9387, delta=0.01)
 
     def test_unit_with_leakage_when_off(self):
+        # 247 units off and seven fine bits off, the ideal bits leaking their share
         vout = np.linspace(0, VIN, 361)
         unit = model.PassUnit(vout, (VIN - vout) / UNIT, np.full_like(vout, 1e-9))
         ldo = model.Ldo(unit, NO_DIVIDER, VIN, comparator(1.23), comparator(1.17))
-        self.assertAlmostEqual(float(ldo.array_current(9, 1.2)), 10 * 0.6 / UNIT + 246e-9, delta=1e-15)
+        self.assertAlmostEqual(float(ldo.array_current(9 * FINE, 1.2)), 9 * 0.6 / UNIT + 247e-9 + 127 / 128 * 1e-9, delta=1e-15)
+
+    def test_fine_tables_of_their_own(self):
+        # bit 6 carrying 0.6 of a unit instead of 0.5 moves K = 64 to 0.6 units
+        vout = np.linspace(0, VIN, 361)
+        fine = [ideal_unit(UNIT * 2 ** (7 - bit)) for bit in range(7)]
+        fine[6] = ideal_unit(UNIT / 0.6)
+        ldo = model.Ldo(ideal_unit(), NO_DIVIDER, VIN, comparator(1.23), comparator(1.17), CAPACITANCE, fine=fine)
+        self.assertAlmostEqual(float(ldo.array_current(64, 1.2)), 0.6 * 0.6 / UNIT, delta=1e-15)
+        self.assertAlmostEqual(float(ldo.array_current(63, 1.2)), 63 / 128 * 0.6 / UNIT, delta=1e-15)
+        with self.assertRaises(model.ModelError):
+            model.Ldo(ideal_unit(), NO_DIVIDER, VIN, comparator(1.23), comparator(1.17), fine=fine[:6])
+        # Across a coarse boundary K = 128 n - 1 to 128 n the array then gains
+        # 1 - 0.6 - 63 / 128 units, a step down where a fine step is 1 / 128
+        self.assertLess(ldo.boundary_step(0.5e-3), -10 * ldo.step(0.5e-3))
+        self.assertAlmostEqual(ideal_ldo().boundary_step(0.5e-3), 0.0, delta=1e-7)
+
+    def test_outer_pair_at_the_outer_taps(self):
+        ldo = ideal_ldo(upper=1.2308, lower=1.1707)
+        self.assertAlmostEqual(ldo.outer_upper.trip, 1.2308 * 39 / 37, delta=1e-12)
+        self.assertAlmostEqual(ldo.outer_lower.trip, 1.1707 * 41 / 43, delta=1e-12)
+        self.assertEqual(ldo.outer_upper.sigma, ldo.upper.sigma)
 
 
 class DroopTest(unittest.TestCase):
@@ -82,76 +112,76 @@ class DroopTest(unittest.TestCase):
         self.assertAlmostEqual(model.rc_droop(0.1e-3, 1.38e3, 200e-12, 1e-6) * 1e3, 134.3158, delta=1e-3)
 
     def test_loop_integrates_the_rc_between_edges(self):
-        # Trip points far outside the rails freeze the code at PRESET, so VOUT
-        # after a sharp load step follows the RC of the units that are on.
+        # Trip points far outside the rails freeze the code at PRESET 72, 72.5
+        # units, so VOUT after a sharp load step follows their RC.
         ldo = ideal_ldo(upper=10.0, lower=-10.0)
         scenario = model.Scenario(preset=72, load=0.5e-3, load_step=0.1e-3, step_time=20.0e-6, step_edge=1e-12, stop=25e-6)
         trace = model.run(ldo, scenario)
-        self.assertTrue(np.all(trace.codes[2:] == 72))
-        resistance = UNIT / 73
+        self.assertTrue(np.all(trace.codes[2:] == 72 * FINE + 64))
+        self.assertTrue(np.all(trace.coarse[2:] == 72))
+        resistance = UNIT / 72.5
         before = VIN - 0.5e-3 * resistance
         for elapsed in (0.1e-6, 0.3e-6, 1e-6):
             expected = before - model.rc_droop(0.1e-3, resistance, CAPACITANCE, elapsed)
             measured = np.interp(scenario.step_time + elapsed, trace.time, trace.vout)
             self.assertAlmostEqual(measured, expected, delta=0.2e-3)
 
-    def test_loop_droop_until_the_first_code_step(self):
-        # With the step just after a rising edge, the next decision comes 1 us
-        # later and the code moves half a cycle after that, so the droop is the
-        # RC's at 1.5 us, less what the filtered decision loses.
-        ldo = ideal_ldo(tap_tau=1e-12, preamp_tau=1e-12)
-        scenario = model.Scenario(preset=72, load=0.5e-3, load_step=0.1e-3, step_time=20.0e-6 + 1e-12, step_edge=1e-12, stop=30e-6)
-        trace = model.run(ldo, scenario)
-        self.assertEqual(trace.codes[np.searchsorted(trace.edges, scenario.step_time)], 72)
-        before = trace.average(scenario.step_time - 5e-6, scenario.step_time)
-        droop = before - trace.vout[trace.time >= scenario.step_time].min()
-        self.assertAlmostEqual(droop, model.rc_droop(0.1e-3, UNIT / 73, CAPACITANCE, 1.5e-6), delta=0.5e-3)
-
 
 class LoopTimingTest(unittest.TestCase):
-    def test_preset_on_two_falling_edges_then_one_step_a_cycle(self):
-        # Release at 2.2 us, rising edges at whole microseconds. PRESET loads at
-        # 2.5 and 3.5 us, and the decision of 4 us moves the code at 4.5 us.
-        ldo = ideal_ldo(upper=10.0, lower=9.0)
-        trace = model.run(ldo, model.Scenario(preset=20, load=0.5e-3, stop=8.2e-6), model.ONE_UNIT)
+    def codes(self, preset, upper, lower, outer=NEVER, cycles=6, rule=model.FIRST_CUT):
+        ldo = ideal_ldo(upper=upper, lower=lower, outer=outer)
+        return model.run(ldo, model.Scenario(preset=preset, load=0.5e-3, stop=(cycles + 2.2) * 1e-6), rule)
+
+    def test_preset_on_two_falling_edges_then_a_step_a_cycle(self):
+        # Release at 2.2 us, rising edges at whole microseconds. PRESET 20 (K
+        # 2624) loads at 2.5 and 3.5 us, and the decision of 4 us moves the
+        # code at 4.5 us by 2624 >> 8 = 10. K over 2048 waits no cycle, so the
+        # third equal decision steps by 2644 >> 4 = 165 and the next by 175.
+        trace = self.codes(20, 10.0, 9.0)
         np.testing.assert_allclose(trace.edges, [3e-6, 4e-6, 5e-6, 6e-6, 7e-6, 8e-6])
-        self.assertEqual(trace.codes.tolist(), [20, 20, 21, 22, 23, 24])
+        self.assertEqual(trace.codes.tolist(), [2624, 2624, 2634, 2644, 2809, 2984])
         self.assertTrue(trace.below.all())
 
-    def test_run_is_zero_while_preset_loads(self):
-        # The decisions of 3 and 4 us meet the two PRESET loads and start no
-        # run, so the third equal decision is that of 6 us, whose fast step of
-        # 103 // 16 = 6 shows at 7 us.
-        ldo = ideal_ldo(upper=10.0, lower=9.0)
-        trace = model.run(ldo, model.Scenario(preset=100, load=0.5e-3, stop=8.2e-6))
-        self.assertEqual(trace.codes.tolist(), [100, 100, 101, 102, 108, 114])
+    def test_waits_after_steps_under_2048(self):
+        # PRESET 5 is K 704, whose leading bit 512 gives a wait of
+        # ceil(2000 / 512) - 1 = 3 cycles after each step of 704 >> 8 = 2
+        trace = self.codes(5, 10.0, 9.0, cycles=12)
+        self.assertEqual(trace.codes.tolist(), [704, 704, 706, 706, 706, 706, 708, 708, 708, 708, 752, 752])
+
+    def test_below_the_outer_window_a_step_every_cycle(self):
+        # K 704 steps by 704 >> 4 = 44 with no wait; from PRESET 40 (K 5184,
+        # over 4096) by an eighth
+        self.assertEqual(self.codes(5, 10.0, 9.0, outer=(20.0, 9.0)).codes.tolist(), [704, 704, 748, 794, 843, 895])
+        self.assertEqual(self.codes(40, 10.0, 9.0, outer=(20.0, 9.0)).codes.tolist()[:4], [5184, 5184, 5832, 6561])
+
+    def test_above_the_outer_window_steps_with_waits(self):
+        # K 704 down by 44 to 660 (leading bit 512, three cycles' wait)
+        self.assertEqual(self.codes(5, -9.0, -10.0, outer=(-9.0, -20.0), cycles=8).codes.tolist(),
+                         [704, 704, 660, 660, 660, 660, 619, 619])
 
     def test_above_steps_down_and_below_steps_up(self):
         cases = ((-10.0, -11.0, -1), (11.0, 10.0, +1))
         for upper, lower, direction in cases:
-            trace = model.run(ideal_ldo(upper=upper, lower=lower), model.Scenario(preset=100, load=0.5e-3, stop=12.2e-6), model.ONE_UNIT)
-            self.assertEqual(trace.codes[-1] - trace.codes[1], direction * (len(trace.codes) - 2))
+            trace = self.codes(100, upper, lower, cycles=10)
+            self.assertTrue(np.all(np.diff(trace.codes[1:]) * direction > 0))
 
     def test_code_saturates_at_both_ends(self):
-        for preset, upper, lower, end in ((255, 11.0, 10.0, 255), (0, -10.0, -11.0, 0), (250, 11.0, 10.0, 255)):
-            trace = model.run(ideal_ldo(upper=upper, lower=lower), model.Scenario(preset=preset, load=0.5e-3, stop=10.2e-6))
+        for preset, upper, lower, end in ((255, 11.0, 10.0, 32767), (0, -10.0, -11.0, 0), (250, 11.0, 10.0, 32767)):
+            trace = self.codes(preset, upper, lower, cycles=60, rule=model.StepRule(waits="none", slow_shift=8))
             self.assertEqual(trace.codes[-1], end)
-            self.assertTrue(np.all(np.diff(trace.codes) * (end - preset) >= 0))
+            self.assertTrue(np.all(np.diff(trace.codes) * (end - trace.codes[0]) >= 0))
 
     def test_edge_at_the_release_is_the_first_cycle(self):
         scenario = model.Scenario(preset=16, load=0.2e-3, release=30e-6, clock_start=25e-6, stop=33.2e-6)
         trace = model.run(ideal_ldo(), scenario)
         self.assertAlmostEqual(trace.edges[0], 30e-6, delta=1e-12)
-        self.assertEqual(trace.codes[:3].tolist(), [0, 16, 16])
+        self.assertEqual(trace.codes[:3].tolist(), [0, 2112, 2112])
 
     def test_loop_holds_inside_the_window(self):
-        # Code 69 (1.1714 V) is inside the window, but half a cycle after it
-        # is applied VOUT is still 0.5 mV under the lower threshold, with a
-        # time constant of 0.25 us. The loop goes on to 70 (1.1803 V), which
-        # is the code at the edge of 14 us, cycle 12.
-        trace = model.run(ideal_ldo(tap_tau=1e-12, preamp_tau=1e-12), model.Scenario(preset=60, load=0.5e-3, stop=60.2e-6), model.ONE_UNIT)
-        self.assertEqual(trace.codes[-1], 70)
-        self.assertEqual(trace.settled_from(0), 12)
+        trace = model.run(ideal_ldo(tap_tau=1e-12, preamp_tau=1e-12), model.Scenario(preset=60, load=0.5e-3, stop=60.2e-6))
+        self.assertTrue(trace.frozen(len(trace.edges) - 20, len(trace.edges)))
+        level = float(np.interp(trace.edges[-1], trace.time, trace.vout))
+        self.assertTrue(model.THRESHOLD_LOWER < level < model.THRESHOLD_UPPER)
 
 
 class SettledTest(unittest.TestCase):
@@ -194,13 +224,23 @@ class WorstPickTest(unittest.TestCase):
         self.assertAlmostEqual(ldo.rest_distance(1.235), -5e-3, delta=1e-12)
 
     def test_hold_margin_takes_the_largest_step_in_any_order(self):
-        # window 60 mV less 3 x (1 + 2) mV of offsets less the step at 0.2 mA
-        ldo = model.Ldo(ideal_unit(), NO_DIVIDER, VIN, comparator(1.23, sigma=1e-3), comparator(1.17, sigma=2e-3))
-        expected = 0.06 - 9e-3 - 17.6 / 29 + 17.6 / 30
-        self.assertAlmostEqual(ldo.hold_margin([0.2e-3, 0.5e-3, 1e-3]), expected, delta=1e-12)
-        self.assertAlmostEqual(ldo.hold_margin([1e-3, 0.5e-3, 0.2e-3]), expected, delta=1e-12)
+        # Window 60 mV less 3 x (1 + 2) mV of offsets less the largest small
+        # step near the window. At 0.2 mA the codes from 20 mV under the lower
+        # trip point (1.15 V) to the upper one run from K = 3466 to 3911, and
+        # VOUT = VIN - 17.6 x 128 / K. The small step K >> 8 grows from 13 to
+        # 14 at K = 3584, where it moves VOUT most, by 17.6 x 128 x 14 /
+        # (3584 x 3598). At 1 mA the same holds at K = 17408, where the step
+        # grows to 68, and that step is the largest of the three loads.
+        ldo = model.Ldo(ideal_unit(), NO_DIVIDER, VIN, comparator(1.17 + 0.06, sigma=1e-3), comparator(1.17, sigma=2e-3))
+        rule = model.FIRST_CUT
+        self.assertAlmostEqual(ldo.hold_step(0.2e-3, rule), 17.6 * 128 * 14 / (3584 * 3598), delta=1e-9)
+        step = 88 * 128 * 68 / (17408 * 17476)
+        self.assertAlmostEqual(ldo.hold_step(1e-3, rule), step, delta=1e-9)
+        expected = 0.06 - 9e-3 - step
+        self.assertAlmostEqual(ldo.hold_margin([0.2e-3, 0.5e-3, 1e-3], rule), expected, delta=1e-9)
+        self.assertAlmostEqual(ldo.hold_margin([1e-3, 0.5e-3, 0.2e-3], rule), expected, delta=1e-9)
         swapped = model.Ldo(ideal_unit(), NO_DIVIDER, VIN, comparator(1.23, sigma=2e-3), comparator(1.17, sigma=1e-3))
-        self.assertAlmostEqual(swapped.hold_margin([1e-3, 0.2e-3]), expected, delta=1e-12)
+        self.assertAlmostEqual(swapped.hold_margin([1e-3, 0.2e-3], rule), expected, delta=1e-9)
 
     def test_nearest_code_from_either_side(self):
         below = bench.nearest_step({40: 1.180, 41: 1.1990, 42: 1.2150, 43: 1.228})
@@ -275,58 +315,96 @@ class SimulatorOutputTest(unittest.TestCase):
 
 
 class StepRuleTest(unittest.TestCase):
-    def steps(self, code, decisions, rule=model.FIRST_CUT):
-        """Codes, runs and step sizes after each of a list of decisions ('u', 'd', 'h', 'b' for both)."""
-        run, last, found = 0, 0, []
+    DECISIONS = {"u": (False, True, False, False), "d": (True, False, False, False), "h": (False, False, False, False),
+                 "b": (True, True, False, False), "U": (False, True, False, True), "D": (True, False, True, False),
+                 "B": (True, True, True, True), "o": (False, True, True, True)}
+
+    def steps(self, code, decisions, rule=model.FIRST_CUT, wait=0):
+        """Code, run, wait and step after each of a list of decisions: u, d and
+        h for up, down and hold, b for both inner comparators, U and D from
+        outside the outer window, B for all four and o for both outer ones
+        with the lower inner one."""
+        state, found = model.State(code, wait=wait), []
         for decision in decisions:
-            above, below = {"u": (False, True), "d": (True, False), "h": (False, False), "b": (True, True)}[decision]
-            step = model.step_rule(code, run, last, above, below, rule)
-            code, run, last = step.code, step.run, step.decision
-            found.append((code, run, step.size))
+            state = model.accumulate(state, *self.DECISIONS[decision], rule)
+            found.append((state.code, state.run, state.wait, state.size))
         return found
 
-    def test_third_equal_decision_steps_fast(self):
-        # 102 + 103 // 16 = 108, then 108 + 109 // 16 = 114, with the run held at 3
-        self.assertEqual(self.steps(100, "uuuu"), [(101, 1, 1), (102, 2, 1), (108, 3, 6), (114, 3, 6)])
-        self.assertEqual(self.steps(114, "ddd"), [(113, 1, 1), (112, 2, 1), (105, 3, 7)])
+    def test_third_equal_decision_steps_by_a_sixteenth(self):
+        # 10000 + 39 + 39, then 10078 >> 4 = 629, with the run held at 3
+        self.assertEqual(self.steps(10000, "uuuu"), [(10039, 1, 0, 39), (10078, 2, 0, 39), (10707, 3, 0, 629), (11376, 3, 0, 669)])
+        self.assertEqual(self.steps(10000, "ddd"), [(9961, 1, 0, -39), (9923, 2, 0, -38), (9303, 3, 0, -620)])
 
-    def test_hold_clears_the_run_and_the_same_decision_steps_by_one(self):
-        self.assertEqual(self.steps(100, "uuhu"), [(101, 1, 1), (102, 2, 1), (102, 0, 0), (103, 1, 1)])
-        self.assertEqual(self.steps(100, "uuuhu"), [(101, 1, 1), (102, 2, 1), (108, 3, 6), (108, 0, 0), (109, 1, 1)])
+    def test_hold_clears_the_run(self):
+        self.assertEqual([found[:2] for found in self.steps(10000, "uuhu")], [(10039, 1), (10078, 2), (10078, 0), (10117, 1)])
 
     def test_both_asserted_holds(self):
-        self.assertEqual(self.steps(100, "uuub"), [(101, 1, 1), (102, 2, 1), (108, 3, 6), (108, 0, 0)])
+        for both in "bB":
+            self.assertEqual(self.steps(10000, "uu" + both)[-1], (10078, 0, 0, 0))
 
-    def test_reversal_in_a_fast_run_steps_by_one(self):
-        # 202 + 203 // 16 = 214, 214 + 215 // 16 = 227; 198 - 199 // 16 = 186, 186 - 187 // 16 = 175
-        self.assertEqual(self.steps(200, "uuuud")[-2:], [(227, 3, 13), (226, 1, 1)])
-        self.assertEqual(self.steps(200, "ddddu")[-2:], [(175, 3, 11), (176, 1, 1)])
+    def test_both_outer_asserted_leave_the_inner_decision(self):
+        self.assertEqual(self.steps(10000, "uuo")[-1], (10707, 3, 0, 629))
+
+    def test_reversal_steps_small(self):
+        self.assertEqual(self.steps(10000, "uuud")[-1], (10707 - 41, 1, 0, -41))
+
+    def test_outer_decision_clears_the_run(self):
+        # two small steps, an outer one of 10078 >> 3 = 1259, and the next
+        # decision between the windows is a first one again
+        self.assertEqual(self.steps(10000, "uuUu"), [(10039, 1, 0, 39), (10078, 2, 0, 39), (11337, 0, 0, 1259), (11381, 1, 0, 44)])
+
+    def test_outer_step_sizes(self):
+        # an eighth from 4096 on, a sixteenth under it, at least one
+        self.assertEqual(self.steps(4096, "U")[0][3], 512)
+        self.assertEqual(self.steps(4095, "U")[0][3], 255)
+        self.assertEqual(self.steps(10, "U")[0][3], 1)
+        self.assertEqual(self.steps(4096, "D")[0][3], -512)
+
+    def test_waits_after_inner_and_outer_down_steps_only(self):
+        # 600 - 2 = 598 and 600 - 37 = 563 lie over 512: ceil(2000 / 512) - 1 = 3
+        self.assertEqual(self.steps(600, "d")[0], (598, 1, 3, -2))
+        self.assertEqual(self.steps(600, "D")[0], (563, 0, 3, -37))
+        self.assertEqual(self.steps(600, "U")[0], (637, 0, 0, 37))
+
+    def test_a_wait_ignores_all_but_a_far_below_decision(self):
+        self.assertEqual(self.steps(600, "uDdhb", wait=5), [(600, 0, 4, 0), (600, 0, 3, 0), (600, 0, 2, 0), (600, 0, 1, 0), (600, 0, 0, 0)])
+        self.assertEqual(self.steps(600, "U", wait=5), [(637, 0, 0, 37)])
+
+    def test_wait_lengths(self):
+        rule = model.FIRST_CUT
+        for code, wait in ((0, 1999), (1, 1999), (2, 999), (3, 999), (100, 31), (127, 31), (128, 15), (1024, 1), (2047, 1), (2048, 0), (32767, 0)):
+            self.assertEqual(rule.wait(code), wait, code)
+        chosen = model.DEFAULT_RULE
+        for code, wait in ((1, 999), (100, 15), (128, 7), (1023, 1), (1024, 0)):
+            self.assertEqual(chosen.wait(code), wait, code)
+        exact = model.StepRule(waits="exact", c0=2000)
+        self.assertEqual([exact.wait(code) for code in (1, 100, 1000, 2000)], [1999, 19, 1, 0])
+        self.assertEqual(model.StepRule(waits="none").wait(1), 0)
 
     def test_clipped_at_both_ends_and_never_wrapped(self):
-        self.assertEqual(self.steps(250, "uuu"), [(251, 1, 1), (252, 2, 1), (255, 3, 15)])
-        self.assertEqual(self.steps(255, "u"), [(255, 1, 1)])
-        self.assertEqual(self.steps(1, "ddd"), [(0, 1, 1), (0, 2, 1), (0, 3, 1)])
+        self.assertEqual(self.steps(32760, "uuu")[-1][0], 32767)
+        self.assertEqual(self.steps(32767, "u")[-1], (32767, 1, 0, 0))
+        self.assertEqual(self.steps(32700, "U")[-1][0], 32767)
+        self.assertEqual(self.steps(1, "ddd"), [(0, 1, 1999, -1), (0, 1, 1998, 0), (0, 1, 1997, 0)])
+        self.assertEqual(self.steps(3, "D")[-1], (2, 0, 999, -1))
 
-    def test_step_at_a_few_codes(self):
-        rule = model.FIRST_CUT
-        for code, size in ((0, 1), (14, 1), (15, 1), (30, 1), (31, 2), (47, 3), (127, 8), (254, 15), (255, 16)):
-            self.assertEqual(rule.size(code, 3, 1), size, code)
-            self.assertEqual(rule.size(code, 2, 1), 1, code)
+    def test_chosen_rule_steps_by_a_128th_first(self):
+        self.assertEqual(self.steps(10000, "uuu", model.DEFAULT_RULE), [(10078, 1, 0, 78), (10156, 2, 0, 78), (10790, 3, 0, 634)])
 
-    def test_other_rules(self):
-        grows = model.StepRule(fast_after=3, divisor=16, grow_after=5, grow_divisor=8)
-        self.assertEqual([size for _, _, size in self.steps(100, "uuuuuu", grows)], [1, 1, 6, 6, 14, 16])
-        doubling = model.StepRule(fast_after=2, divisor=16, doubling=True)
-        self.assertEqual([size for _, _, size in self.steps(100, "uuuuu", doubling)], [1, 2, 4, 6, 7])
-        asymmetric = model.StepRule(divisor=16, down_divisor=8)
-        self.assertEqual(asymmetric.size(127, 3, 1), 8)
-        self.assertEqual(asymmetric.size(127, 3, -1), 16)
-        self.assertEqual([size for _, _, size in self.steps(100, "uuuu", model.ONE_UNIT)], [1, 1, 1, 1])
-        floor = model.StepRule(least=2)
-        self.assertEqual([size for _, _, size in self.steps(10, "uuuu", floor)], [1, 1, 2, 2])
+    def test_l1_case_counts_outer_decisions_into_the_run(self):
+        counted = model.StepRule(slow_shift=8, c0=2000, outer_in_run=True, outer_fast_from=0)
+        self.assertEqual([found[1] for found in self.steps(2112, "UUUu", counted)], [1, 2, 3, 3])
+        self.assertEqual(self.steps(2112, "U", counted)[0][3], 264)
+
+    def test_fewer_fine_bits_scale_the_wait_and_the_eighths(self):
+        rule = model.StepRule(fine_bits=6, c0=2000)
+        self.assertEqual(rule.top, 16383)
+        self.assertEqual(rule.preset(16), 16 * 64 + 32)
+        self.assertEqual(rule.wait(1024), 0)
+        self.assertEqual(rule.outer_size(2048), 256)
 
     def test_rule_without_meaning_fails(self):
-        for details in ({"divisor": 0}, {"fast_after": 0}, {"grow_after": 2, "grow_divisor": 8}, {"least": 0}):
+        for details in ({"fast_after": 0}, {"c0": 0}, {"waits": "sometimes"}, {"fine_bits": 8}):
             with self.assertRaises(model.ModelError, msg=details):
                 model.StepRule(**details)
 
@@ -372,19 +450,19 @@ class SupplyTest(unittest.TestCase):
 
     def test_supply_step_raises_vout_of_a_frozen_code(self):
         # With the trip points outside the rails the code stays at PRESET, and
-        # VOUT follows VIN through the units that are on, less the load.
+        # VOUT follows VIN through the 72.5 units that are on, less the load.
         ldo = supplied_ldo(upper=10.0, lower=-10.0)
         scenario = model.Scenario(preset=72, load=0.5e-3, stop=40e-6, vin=1.71, supply_step=0.18, supply_up=10e-6, supply_down=25e-6)
         trace = model.run(ldo, scenario)
-        drop = 0.5e-3 * UNIT / 73
+        drop = 0.5e-3 * UNIT / 72.5
         for moment, vin in ((9.9e-6, 1.71), (24.9e-6, 1.89), (39.9e-6, 1.71)):
             self.assertAlmostEqual(float(np.interp(moment, trace.time, trace.vout)), vin - drop, delta=0.2e-3)
 
     def test_resting_code_max(self):
-        # 1 mA through 88 kohm units at 1.71 V rests under 1.2308 V up to code
-        # 182 (1.22913 V); code 183 gives 1.23174 V
+        # 1 mA through 88 kohm units at 1.71 V rests under 1.230769 V up to
+        # 183.627 units, K = 23504 (1.230767 V)
         ldo = supplied_ldo(vin=1.71)
-        self.assertEqual(scenarios.resting_code_max(ldo, 1e-3), 182)
+        self.assertEqual(scenarios.resting_code_max(ldo, 1e-3), 23504)
 
     def test_parameters_round_trip_and_garbled_ones_fail(self):
         ldo = supplied_ldo()
@@ -414,7 +492,7 @@ class SettledStretchTest(unittest.TestCase):
 
 
 class LoopFiguresTest(unittest.TestCase):
-    GROUPS = ("load_step", "startup", "load_changes", "supply_step", "hold", "low_supply_code")
+    GROUPS = ("margins", "load_step", "startup", "load_changes", "light_changes", "supply_step", "hold", "light_hold", "low_supply_code")
 
     def figures(self, failing, failures):
         originals = {name: getattr(scenarios, name) for name in self.GROUPS}
@@ -429,7 +507,8 @@ class LoopFiguresTest(unittest.TestCase):
         for name in self.GROUPS:
             setattr(scenarios, name, group(name))
         try:
-            return scenarios.figures(None, None, ramp=False, failures=failures)
+            return scenarios.figures(None, None, ramp=False, failures=failures,
+                                     groups=[getattr(scenarios, name) for name in self.GROUPS])
         finally:
             for name, function in originals.items():
                 setattr(scenarios, name, function)
