@@ -5,8 +5,10 @@
 * unit's and the bits track it at every corner. One strip of the summed
 * length has a single head for the whole bit. It left the bits up to 3.5 %
 * strong against 2.3 % for the series strips, and the carry into the next
-* coarse unit then moved VOUT the wrong way. The 254 strips add about 0.2 s
-* of expansion to a run, against 13 s or more for the coarse array.
+* coarse unit then moved VOUT the wrong way. The generator draws straight
+* strips only, so a drawn array will extract as these 254 strips anyway.
+* They cost about 0.2 s of expansion and, in a transient of the coarse array
+* alone, about 18 % more time in load and factoring.
 
 .subckt ldo_fine_array fine0 fine1 fine2 fine3 fine4 fine5 fine6 vin vout vss
 
