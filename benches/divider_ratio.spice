@@ -1,4 +1,4 @@
-* Divider ratio: thresholds at VOUT from the two tap ratios
+* Divider ratio: thresholds at VOUT from the four tap ratios
 
 .include ../netlist/ldo_divider.spice
 
@@ -7,11 +7,13 @@ vset vset 0 1.2
 rset vset vout 100
 
 * divider with one comparator input on each tap
-xdivider vout tap_upper tap_lower 0 ldo_divider
+xdivider vout tap_upper tap_lower tap_outer_upper tap_outer_lower 0 ldo_divider
 cload_upper tap_upper 0 0.2p
 cload_lower tap_lower 0 0.2p
+cload_outer_upper tap_outer_upper 0 0.2p
+cload_outer_lower tap_outer_lower 0 0.2p
 
-.save v(vout) v(tap_upper) v(tap_lower)
+.save v(vout) v(tap_upper) v(tap_lower) v(tap_outer_upper) v(tap_outer_lower)
 
 .control
 set num_threads=1
@@ -31,7 +33,11 @@ end
 * a tap that still moves over the last 100 steps voids the run
 let upper_drift = abs(v(tap_upper)[last] - v(tap_upper)[last - 100])
 let lower_drift = abs(v(tap_lower)[last] - v(tap_lower)[last - 100])
-if (upper_drift gt 1e-6) | (lower_drift gt 1e-6)
+let outer_upper_drift = abs(v(tap_outer_upper)[last] - v(tap_outer_upper)[last - 100])
+let outer_lower_drift = abs(v(tap_outer_lower)[last] - v(tap_outer_lower)[last - 100])
+let inner_moving = (upper_drift gt 1e-6) | (lower_drift gt 1e-6)
+let outer_moving = (outer_upper_drift gt 1e-6) | (outer_lower_drift gt 1e-6)
+if inner_moving | outer_moving
   echo "error: taps not settled"
   quit 1
 end
@@ -40,10 +46,16 @@ let ratio_upper = v(tap_upper)[last] / v(vout)[last]
 let ratio_lower = v(tap_lower)[last] / v(vout)[last]
 let upper_threshold = 0.6 / ratio_upper
 let lower_threshold = 0.6 / ratio_lower
+let ratio_outer_upper = v(tap_outer_upper)[last] / v(vout)[last]
+let ratio_outer_lower = v(tap_outer_lower)[last] / v(vout)[last]
+let outer_upper_threshold = 0.6 / ratio_outer_upper
+let outer_lower_threshold = 0.6 / ratio_outer_lower
 let vout_end = v(vout)[last]
 echo "vout_settled = $&vout_end"
 echo "upper_threshold = $&upper_threshold"
 echo "lower_threshold = $&lower_threshold"
+echo "outer_upper_threshold = $&outer_upper_threshold"
+echo "outer_lower_threshold = $&outer_lower_threshold"
 .endc
 
 .end

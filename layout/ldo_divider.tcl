@@ -54,12 +54,15 @@ foreach end [list $bottom $top] {
 }
 
 # ports
-# Both taps leave from the bottom, mirrored about the centre of the row, so
-# they see the same wiring. vss and vout leave from the top in the same way.
+# The taps leave from the bottom in pairs mirrored about the centre of the
+# row, so the two of a pair see the same wiring. vss and vout leave from the
+# top in the same way.
 set below [expr {[lindex $bottom 0] - 2.0}]
 set above [expr {[lindex $top 1] + 2.0}]
+stub 38.5 [lindex $bottom 1] $below tap_outer_upper
 stub 40.5 [lindex $bottom 1] $below tap_upper
 stub 42.5 [lindex $bottom 1] $below tap_lower
+stub 44.5 [lindex $bottom 1] $below tap_outer_lower
 stub 2 [lindex $top 0] $above vss
 stub 81 [lindex $top 0] $above vout
 

@@ -1,6 +1,6 @@
 * Window divider of the LDO, 80 res_high_po units from VOUT
 
-.subckt ldo_divider vout tap_upper tap_lower vss
+.subckt ldo_divider vout tap_upper tap_lower tap_outer_upper tap_outer_lower vss
 
 * Every unit is 1.41 um by 42.2 um, one of the widths that Magic's generators
 * draw, and 10.0 kohm at tt, so the string draws 1.5 uA at 1.2 V. The combined
@@ -9,7 +9,7 @@
 * coefficient and gives 0.45 %, or 0.6 mV. Units stay separate instances so
 * each one takes its own mismatch draw.
 
-* lower string, 39 units from vss to tap_upper
+* lower string, 39 units from vss to tap_upper, with tap_outer_upper after 37
 xlow1 vss low1 vss sky130_fd_pr__res_high_po_1p41 l=42.2
 xlow2 low1 low2 vss sky130_fd_pr__res_high_po_1p41 l=42.2
 xlow3 low2 low3 vss sky130_fd_pr__res_high_po_1p41 l=42.2
@@ -46,18 +46,18 @@ xlow33 low32 low33 vss sky130_fd_pr__res_high_po_1p41 l=42.2
 xlow34 low33 low34 vss sky130_fd_pr__res_high_po_1p41 l=42.2
 xlow35 low34 low35 vss sky130_fd_pr__res_high_po_1p41 l=42.2
 xlow36 low35 low36 vss sky130_fd_pr__res_high_po_1p41 l=42.2
-xlow37 low36 low37 vss sky130_fd_pr__res_high_po_1p41 l=42.2
-xlow38 low37 low38 vss sky130_fd_pr__res_high_po_1p41 l=42.2
+xlow37 low36 tap_outer_upper vss sky130_fd_pr__res_high_po_1p41 l=42.2
+xlow38 tap_outer_upper low38 vss sky130_fd_pr__res_high_po_1p41 l=42.2
 xlow39 low38 tap_upper vss sky130_fd_pr__res_high_po_1p41 l=42.2
 
 * between the taps, 2 units
 xmid1 tap_upper mid vss sky130_fd_pr__res_high_po_1p41 l=42.2
 xmid2 mid tap_lower vss sky130_fd_pr__res_high_po_1p41 l=42.2
 
-* upper string, 39 units from tap_lower to vout
+* upper string, 39 units from tap_lower to vout, with tap_outer_lower after 2
 xhigh1 tap_lower high1 vss sky130_fd_pr__res_high_po_1p41 l=42.2
-xhigh2 high1 high2 vss sky130_fd_pr__res_high_po_1p41 l=42.2
-xhigh3 high2 high3 vss sky130_fd_pr__res_high_po_1p41 l=42.2
+xhigh2 high1 tap_outer_lower vss sky130_fd_pr__res_high_po_1p41 l=42.2
+xhigh3 tap_outer_lower high3 vss sky130_fd_pr__res_high_po_1p41 l=42.2
 xhigh4 high3 high4 vss sky130_fd_pr__res_high_po_1p41 l=42.2
 xhigh5 high4 high5 vss sky130_fd_pr__res_high_po_1p41 l=42.2
 xhigh6 high5 high6 vss sky130_fd_pr__res_high_po_1p41 l=42.2
