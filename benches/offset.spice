@@ -1,4 +1,4 @@
-LDO comparator offset bench: trip points of both comparators, each on a divider of its own
+LDO comparator offset bench: trip points of the inner comparators, all four on one divider
 
 .include ../netlist/ldo_comparator.spice
 .include ../netlist/ldo_divider.spice
@@ -11,31 +11,33 @@ vvin vin 0 {vdd}
 vclk clk_ideal 0 pulse(0 {vdd} 200n 2n 2n 498n 1u)
 rclk clk_ideal clk 100
 
-* held VOUT of each divider through a source resistance, starting at the
-* nominal thresholds
-vset_upper set_upper 0 1.230769
-rset_upper set_upper vout_upper 100
-vset_lower set_lower 0 1.170732
-rset_lower set_lower vout_lower 100
+* held VOUT through a source resistance, starting at the upper threshold
+vset set 0 1.230769
+rset set vout 100
 
-* dividers and comparators
-* Each comparator sits on a divider of its own, so both searches share one
-* transient and take half the time of searching one after the other. Each tap
-* still carries a whole divider's mismatch, and both comparators load the one
-* VREF source.
-xdivider_upper vout_upper tap_upper spare_lower 0 ldo_divider
-xdivider_lower vout_lower spare_upper tap_lower 0 ldo_divider
+* divider and comparators, wired as in the analog core
+* The outer pair sit on taps two units from the inner ones and are clocked and
+* loaded like them, so their input current and kick reach the inner taps as
+* they do on the chip. With one divider the two inner searches take turns, the
+* upper one first.
+xdivider vout tap_upper tap_lower tap_outer_upper tap_outer_lower 0 ldo_divider
 xupper tap_upper vref clk above vin 0 ldo_comparator
 xlower vref tap_lower clk below vin 0 ldo_comparator
+xouter_upper tap_outer_upper vref clk far_above vin 0 ldo_comparator
+xouter_lower vref tap_outer_lower clk far_below vin 0 ldo_comparator
 
 * flip-flop input loads
 cabove above 0 2f
 cbelow below 0 2f
+cfar_above far_above 0 2f
+cfar_below far_below 0 2f
 
 * The default reltol lets the 200 kohm taps settle with errors of a few
 * hundred uV, which scatters the trip points by 0.3 mV with the time step.
-.options noinit reltol=1e-4
-.save v(above) v(below) v(vout_upper) v(vout_lower)
+* KLU and a 100 ns step cap cut a tt run from 24 to 15 CPU seconds with the
+* same trip points.
+.options noinit reltol=1e-4 klu
+.save v(above) v(below) v(far_above) v(far_below) v(vout)
 
 .control
 set num_threads=1
@@ -50,12 +52,14 @@ set num_threads=1
 * (19.5 mV at the tap, over six sigma of the offset limit). Seven steps leave
 * a 0.3 mV bracket at the tap, whose 0.09 mV rms adds well under 1 % to a
 * 2 mV sigma. A comparator that never toggles leaves one outcome unseen, and
-* a run that stops early or an undecided output also voids its figure.
+* a run that stops early or an undecided output also voids its figure. The
+* brackets stay 14 mV at the tap inside the outer thresholds, so an outer
+* comparator that asserts or is undecided at a read voids both figures.
 let vref_nominal = 0.6
 let span = 0.04
 let steps = 7
 let supply = @vvin[dc]
-let tstop = 2.3e-6 + steps * 2e-6
+let tstop = 2.3e-6 + 2 * steps * 2e-6
 
 * index 0 is the upper comparator, 1 the lower one
 let ratios = vector(2)
@@ -72,50 +76,49 @@ let high_node = vector(2) * 0
 let seen_low = vector(2) * 0
 let seen_high = vector(2) * 0
 let bad_level = vector(2) * 0
-let decision = vector(2)
-let node = vector(2)
+let outer_wrong = 0
 let read_at = 2.3e-6
 stop when time > $&read_at
-tran 20n $&tstop
+tran 20n $&tstop 0 100n
 
 let step = 0
-while step lt steps
+while step lt 2 * steps
+  let which = step ge steps
   let last = length(time) - 1
   if time[last] lt read_at
-    let bad_level[0] = 1
-    let bad_level[1] = 1
+    let bad_level[which] = 1
   end
-  let decision[0] = v(above)[last]
-  let decision[1] = v(below)[last]
-  let node[0] = v(vout_upper)[last]
-  let node[1] = v(vout_lower)[last]
+  if which
+    let decision = v(below)[last]
+  else
+    let decision = v(above)[last]
+  end
+  let node = v(vout)[last]
+  if (v(far_above)[last] gt 0.2 * supply) | (v(far_below)[last] gt 0.2 * supply)
+    let outer_wrong = 1
+  end
 
   * above asserts over its trip point, below under it
-  let which = 0
-  while which lt 2
-    if (decision[which] gt 0.2 * supply) & (decision[which] lt 0.8 * supply)
-      let bad_level[which] = 1
-    end
-    let middle = (low[which] + high[which]) / 2
-    let asserted = decision[which] gt 0.5 * supply
-    if asserted = 1 - which
-      let high[which] = middle
-      let high_node[which] = node[which]
-      let seen_high[which] = 1
-    else
-      let low[which] = middle
-      let low_node[which] = node[which]
-      let seen_low[which] = 1
-    end
-    let which = which + 1
+  if (decision gt 0.2 * supply) & (decision lt 0.8 * supply)
+    let bad_level[which] = 1
+  end
+  let middle = (low[which] + high[which]) / 2
+  let asserted = decision gt 0.5 * supply
+  if asserted = 1 - which
+    let high[which] = middle
+    let high_node[which] = node
+    let seen_high[which] = 1
+  else
+    let low[which] = middle
+    let low_node[which] = node
+    let seen_low[which] = 1
   end
 
   let step = step + 1
-  if step lt steps
-    let upper_next = (low[0] + high[0]) / 2
-    let lower_next = (low[1] + high[1]) / 2
-    alter vset_upper dc = $&upper_next
-    alter vset_lower dc = $&lower_next
+  if step lt 2 * steps
+    let which = step ge steps
+    let next = (low[which] + high[which]) / 2
+    alter vset dc = $&next
     let read_at = read_at + 2e-6
     delete all
     stop when time > $&read_at
@@ -125,6 +128,11 @@ end
 
 * figures of the finished searches
 let failed = 0
+if outer_wrong
+  echo "error: an outer comparator asserted or was undecided inside the window"
+  let bad_level[0] = 1
+  let bad_level[1] = 1
+end
 let converged = seen_low * seen_high * (1 - bad_level)
 let trip = (low_node + high_node) / 2
 let offset_mv = (trip * ratios - vref_nominal) * 1000
