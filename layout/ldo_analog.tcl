@@ -51,10 +51,11 @@ proc place {cell name orientation x y} {
 # floorplan
 
 # Bottom to top: the pass array with its on pins along the bottom edge, the
-# output cap, the divider upside down with its taps at the top, and the two
-# comparators upside down with their inputs facing the taps. The upper
-# comparator is on the left and the lower one is its mirror image on the
-# right, so the two tap routes mirror each other about the core's centre.
+# output cap, the divider upside down with its taps at the top, and the four
+# comparators upside down in one row with their inputs facing the taps. The
+# upper comparators are on the left and the lower ones are their mirror
+# images on the right, so the tap routes mirror each other about the core's
+# centre. The outer pair sit beyond the inner pair, past the array's edges.
 set array_width 358.4
 set array_top 91.67
 set centre [expr {$array_width / 2.0}]
@@ -77,25 +78,34 @@ set divider_top [expr {$divider_y + 1.405}]
 set gap 6.0
 set upper_x [expr {$centre - $gap / 2.0 - 138.985}]
 set lower_x [expr {$centre + $gap / 2.0 + 138.985}]
-set comparator_y [expr {$divider_top + 6.93 + 60.785}]
+set outer_upper_x [expr {$upper_x + 0.22 - $gap - 138.985}]
+set outer_lower_x [expr {$lower_x - 0.22 + $gap + 138.985}]
+set comparator_y [expr {$divider_top + 8.93 + 60.785}]
 set core_top [expr {$comparator_y + 4.885}]
+set core_left [expr {$outer_upper_x + 0.22}]
+set core_right [expr {$outer_lower_x - 0.22}]
 
 place ldo_pass_array array 0 0 0
 place ldo_output_cap cap 0 $cap_x $cap_y
 place ldo_divider divider v $divider_x $divider_y
 place ldo_comparator upper v $upper_x $comparator_y
 place ldo_comparator lower 180 $lower_x $comparator_y
+place ldo_comparator outer_upper v $outer_upper_x $comparator_y
+place ldo_comparator outer_lower 180 $outer_lower_x $comparator_y
 
-# Points of a comparator's own um in the core. Both are upside down, and the
-# lower one is also mirrored left to right.
-proc upper_at {x y} {
-    global upper_x comparator_y
-    return [list [expr {$upper_x + $x}] [expr {$comparator_y - $y}]]
+# Points of a comparator's own um in the core. All are upside down, and the
+# lower ones are also mirrored left to right.
+proc comparator_at {name x y} {
+    global comparator_y
+    set origin [set ::${name}_x]
+    if {$name in {upper outer_upper}} {
+        return [list [expr {$origin + $x}] [expr {$comparator_y - $y}]]
+    }
+    return [list [expr {$origin - $x}] [expr {$comparator_y - $y}]]
 }
 
-proc lower_at {x y} {
-    global lower_x comparator_y
-    return [list [expr {$lower_x - $x}] [expr {$comparator_y - $y}]]
+proc comparator_points {x y} {
+    lmap name {outer_upper upper lower outer_lower} {comparator_at $name $x $y}
 }
 
 proc divider_at {x y} {
@@ -106,11 +116,12 @@ proc divider_at {x y} {
 # supply spines
 
 # VSS rises on the left from the array's VSS strap and VIN on the right from
-# its VIN strap. Both carry only the comparators' and the gate drivers'
-# currents. The 1 mA of VIN enters at its pin on the array's strap.
+# its VIN strap, both outside the outer comparators. Both carry only the
+# comparators' and the gate drivers' currents. The 1 mA of VIN enters at its
+# pin on the array's strap.
 set spine 2.0
-set vss_x [expr {-0.5 - $spine / 2.0}]
-set vin_x [expr {$array_width + 0.5 + $spine / 2.0}]
+set vss_x [expr {$core_left - 0.5 - $spine / 2.0}]
+set vin_x [expr {$core_right + 0.5 + $spine / 2.0}]
 
 # Comparator straps in metal4, at heights in the comparators' own um that
 # cross no track of the preamplifier outputs or the StrongARM's decision
@@ -160,38 +171,49 @@ vertical metal4 $x [expr {$cap_top - 1.0}] [expr {$drop_y + 0.165}] 0.5
 # input channel
 
 # Metal2 tracks between the divider and the comparators, from the bottom: a
-# VSS shield, the two taps on one track, a VSS shield, VREF. The taps leave
-# the divider on metal1 and reach the comparators on metal3, as VREF does.
-set track [dict create shield_low 1.43 taps 2.43 shield_high 3.43 vref 4.43]
+# VSS shield, the outer taps on one track, a VSS shield, the inner taps on
+# one track, a VSS shield, VREF. The taps leave the divider on metal1 and
+# reach the comparators on metal3, as VREF does. The divider's outer taps
+# lie two units outside its inner ones.
+set track [dict create shield_low 1.43 outer_taps 2.43 shield_middle 3.43 \
+    taps 4.43 shield_high 5.43 vref 6.43]
 dict for {name offset} $track {
     dict set track $name [expr {$divider_top + $offset}]
 }
-set tap_y [dict get $track taps]
 set vref_y [dict get $track vref]
 
-lassign [upper_at 91.8 60.065] upper_tap upper_tap_end
-lassign [upper_at 92.5 60.765] upper_vref upper_vref_end
-lassign [lower_at 92.5 60.765] lower_tap lower_tap_end
-lassign [lower_at 91.8 60.065] lower_vref lower_vref_end
+# inputs, tap on inp for the upper ones and on inn for the lower ones
+foreach name {upper outer_upper} {
+    lassign [comparator_at $name 91.8 60.065] ${name}_tap ${name}_tap_end
+    lassign [comparator_at $name 92.5 60.765] ${name}_vref ${name}_vref_end
+}
+foreach name {lower outer_lower} {
+    lassign [comparator_at $name 92.5 60.765] ${name}_tap ${name}_tap_end
+    lassign [comparator_at $name 91.8 60.065] ${name}_vref ${name}_vref_end
+}
 
-foreach {tap x} [list upper [expr {$centre - 1.89}] lower [expr {$centre + 1.89}]] {
-    vertical metal1 $x [expr {$divider_top - 0.3}] [expr {$tap_y + 0.16}] 0.5
-    via1 $x $tap_y
+foreach {tap offset level} {upper -1.89 taps lower 1.89 taps
+        outer_upper -5.67 outer_taps outer_lower 5.67 outer_taps} {
+    set x [expr {$centre + $offset}]
+    set y [dict get $track $level]
+    vertical metal1 $x [expr {$divider_top - 0.3}] [expr {$y + 0.16}] 0.5
+    via1 $x $y
     set end [set ${tap}_tap]
-    horizontal metal2 $tap_y $x $end 0.4
-    via2 $end $tap_y
-    vertical metal3 $end [expr {$tap_y - 0.165}] [expr {[set ${tap}_tap_end] + 0.3}] 0.33
+    horizontal metal2 $y $x $end 0.4
+    via2 $end $y
+    vertical metal3 $end [expr {$y - 0.165}] [expr {[set ${tap}_tap_end] + 0.3}] 0.33
 }
 
-horizontal metal2 $vref_y $upper_vref $lower_vref 0.4
-foreach x [list $upper_vref $lower_vref] end [list $upper_vref_end $lower_vref_end] {
+horizontal metal2 $vref_y $outer_upper_vref $outer_lower_vref 0.4
+foreach name {outer_upper upper lower outer_lower} {
+    set x [set ${name}_vref]
     via2 $x $vref_y
-    vertical metal3 $x [expr {$vref_y - 0.165}] [expr {$end + 0.3}] 0.33
+    vertical metal3 $x [expr {$vref_y - 0.165}] [expr {[set ${name}_vref_end] + 0.3}] 0.33
 }
 
-set shield_left [expr {$upper_tap - 0.7}]
-set shield_right [expr {$lower_vref + 0.7}]
-foreach name {shield_low shield_high} {
+set shield_left [expr {$outer_upper_tap - 0.7}]
+set shield_right [expr {$outer_lower_vref + 0.7}]
+foreach name {shield_low shield_middle shield_high} {
     horizontal metal2 [dict get $track $name] $shield_left $shield_right 0.4
 }
 
@@ -201,40 +223,43 @@ vertical metal3 $centre [expr {$vref_y - 0.165}] $core_top 0.33
 via2 $centre $vref_y
 foreach x [list [expr {$centre - 1.4}] [expr {$centre + 1.4}]] {
     vertical metal3 $x [expr {[dict get $track shield_low] - 0.165}] $core_top 0.33
-    via2 $x [dict get $track shield_low]
-    via2 $x [dict get $track shield_high]
+    foreach name {shield_low shield_middle shield_high} {
+        via2 $x [dict get $track $name]
+    }
     via3 $x $vss_strap_y
 }
 
 # comparator supplies
 
-horizontal metal4 $vss_strap_y $vss_x [expr {[lindex [lower_at 84.8 0] 0] + 0.5}] 1.0
+horizontal metal4 $vss_strap_y $vss_x [expr {[lindex [comparator_at outer_lower 84.8 0] 0] + 0.5}] 1.0
 via3_field [expr {$vss_x - $spine / 2.0}] [expr {$vss_strap_y - 0.5}] \
     [expr {$vss_x + $spine / 2.0}] [expr {$vss_strap_y + 0.5}]
-foreach point [list [upper_at 84.8 28.0] [lower_at 84.8 28.0]] {
+foreach point [comparator_points 84.8 28.0] {
     via3 {*}$point 0.72
 }
 
-horizontal metal4 $vin_strap_y [expr {[lindex [upper_at 89.0 0] 0] - 0.25}] $vin_x 0.5
+horizontal metal4 $vin_strap_y [expr {[lindex [comparator_at outer_upper 89.0 0] 0] - 0.25}] $vin_x 0.5
 via3_field [expr {$vin_x - $spine / 2.0}] [expr {$vin_strap_y - 0.75}] \
     [expr {$vin_x + $spine / 2.0}] [expr {$vin_strap_y + 0.75}]
-foreach point [list [upper_at 89.0 14.2] [lower_at 89.0 14.2]] {
+foreach point [comparator_points 89.0 14.2] {
     via3 {*}$point
 }
 
 # clock and outputs
 
-# The clock joins the two clk spines in metal4 below the outputs' reach and
+# The clock joins the four clk spines in metal4 below the outputs' reach and
 # leaves at the top on the upper comparator's spine. Each output leaves on
 # metal4 from the bottom of its own spine.
-lassign [upper_at 128.62 34.8] upper_clk clk_y
-lassign [lower_at 128.62 34.8] lower_clk
-horizontal metal4 $clk_y [expr {$upper_clk - 0.165}] [expr {$lower_clk + 0.165}] 0.5
-via3 $upper_clk $clk_y
-via3 $lower_clk $clk_y
-vertical metal3 $upper_clk [lindex [upper_at 0 1.7] 1] $core_top 0.33
+lassign [comparator_at upper 128.62 34.8] upper_clk clk_y
+set clk_left [lindex [comparator_at outer_upper 128.62 0] 0]
+set clk_right [lindex [comparator_at outer_lower 128.62 0] 0]
+horizontal metal4 $clk_y [expr {$clk_left - 0.165}] [expr {$clk_right + 0.165}] 0.5
+foreach point [comparator_points 128.62 34.8] {
+    via3 {*}$point
+}
+vertical metal3 $upper_clk [lindex [comparator_at upper 0 1.7] 1] $core_top 0.33
 
-foreach point [list [upper_at 129.32 11.6] [lower_at 129.32 11.6]] {
+foreach point [comparator_points 129.32 11.6] {
     lassign $point x y
     via3 $x $y
     vertical metal4 $x [expr {$y - 0.165}] $core_top 0.4
@@ -248,15 +273,17 @@ pin vss metal3 [expr {$centre - 1.0}] 0 [expr {$centre + 1.0}] 1.2 2
 pin vout metal3 [expr {$centre - 1.0}] 86.67 [expr {$centre + 1.0}] 91.67 3
 pin vref metal3 [expr {$centre - 0.165}] $edge [expr {$centre + 0.165}] $core_top 4
 pin clk metal3 [expr {$upper_clk - 0.165}] $edge [expr {$upper_clk + 0.165}] $core_top 5
-set x [lindex [upper_at 129.32 0] 0]
-pin above metal4 [expr {$x - 0.2}] $edge [expr {$x + 0.2}] $core_top 6
-set x [lindex [lower_at 129.32 0] 0]
-pin below metal4 [expr {$x - 0.2}] $edge [expr {$x + 0.2}] $core_top 7
+set index 6
+foreach {name output} {upper above lower below outer_upper far_above outer_lower far_below} {
+    set x [lindex [comparator_at $name 129.32 0] 0]
+    pin $output metal4 [expr {$x - 0.2}] $edge [expr {$x + 0.2}] $core_top $index
+    incr index
+}
 
 # thermometer lines where the array's stubs meet the bottom edge
 for {set unit 0} {$unit < 256} {incr unit} {
     set x [expr {0.7 + 1.4 * $unit}]
-    pin on$unit metal2 [expr {$x - 0.16}] 0 [expr {$x + 0.16}] 0.3 [expr {$unit + 8}]
+    pin on$unit metal2 [expr {$x - 0.16}] 0 [expr {$x + 0.16}] 0.3 [expr {$unit + $index}]
 }
 
 select top cell

@@ -115,7 +115,8 @@ def owned_statements():
         logic[f"adac_bank{bank}"] = [f"adac_bank{bank}", *vector(descending(lines, "_d")), *vector(descending(lines, "_unit")), "logic_out"]
     return {
         "ldo_analog.spice": {
-            ".subckt ldo_analog": [".subckt", "ldo_analog", "vin", "vss", "vout", "vref", "clk", "above", "below", *ON],
+            ".subckt ldo_analog": [".subckt", "ldo_analog", "vin", "vss", "vout", "vref", "clk", "above", "below",
+                                   "far_above", "far_below", *ON],
             "xarray": ["xarray", *ON, "vin", "vout", "vss", "ldo_pass_array"],
         },
         "ldo_top.spice": {
