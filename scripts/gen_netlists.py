@@ -61,14 +61,18 @@ def pass_array():
 # net's total in the flat extraction of the core less what its blocks' own
 # extractions hold, with the coupling to other nets lumped to VSS.
 ROUTE_LOADS = {
-    "tap_upper": "7.41f",
-    "tap_lower": "7.26f",
-    "vref": "18.88f",
-    "clk": "4.22f",
+    "tap_upper": "7.77f",
+    "tap_lower": "7.57f",
+    "tap_outer_upper": "25.67f",
+    "tap_outer_lower": "25.52f",
+    "vref": "48.80f",
+    "clk": "28.62f",
     "above": "2.03f",
     "below": "1.88f",
+    "far_above": "1.84f",
+    "far_below": "1.84f",
 }
-ROUTE_SOURCE = "from signoff extract signoff/ldo_analog.toml at commit 5ae2aaf on 2026-12-21"
+ROUTE_SOURCE = "from signoff extract signoff/ldo_analog.toml at commit 5a56caa on 2026-12-21"
 
 
 def routed_view(analog):
