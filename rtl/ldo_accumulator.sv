@@ -1,52 +1,84 @@
-// The accumulator turns the window comparators' decisions into the pass
-// array's thermometer code. On each falling edge of clk it steps up on `below`
-// alone, down on `above` alone and holds otherwise, by one unit at first and
-// by a sixteenth of the code from the third equal decision in a row, clipped
-// at 0 and 255. The code and unit_on load together from the same next code
-// behind a clock gate that opens only for a change or a PRESET load. A low
-// rst_n clears the code at once, and PRESET loads after its release.
+// The accumulator turns the comparators' decisions into the pass array's
+// drive. It keeps a 15-bit count K, whose upper eight bits switch whole units
+// through a thermometer and whose lower seven bits drive the binary-weighted
+// fine array, and loads all of them together on the falling edge of clk behind
+// clock gates that open only for a change. The outer comparator pair steps K
+// by an eighth or a sixteenth of itself, and the inner pair by a 256th, or by
+// a sixteenth from the third equal decision in a row, clipped at 0 and 32767.
+// Every inner step and every outer step down starts a wait that grows as K
+// falls, and only a far-below decision cuts it short.
 
 `timescale 1ns / 1ps
 
-module ldo_accumulator (
+module ldo_accumulator #(
+    // A wait after a step lasts about WAIT_SCALE / K cycles
+    parameter int WAIT_SCALE = 2000
+) (
     input  logic         clk,
     input  logic         rst_n,
     input  logic         above,
     input  logic         below,
+    input  logic         far_above,
+    input  logic         far_below,
     input  logic [7:0]   preset,
     output logic [7:0]   code,
+    output logic [6:0]   fine,
     output logic [255:0] unit_on
 );
 
-    // Fast steps
-    // The third equal decision in a row and every one after it step by
-    // (code + 1) >> FAST_SHIFT units, at least one.
-    localparam int FAST_RUN = 3;
-    localparam int FAST_SHIFT = 4;
-    localparam int RUN_BITS = $clog2(FAST_RUN + 1);
-    localparam int STEP_BITS = 9 - FAST_SHIFT;
+    localparam int COUNT_BITS = 15;
+    localparam int FINE_BITS = 7;
+    localparam int STEP_BITS = COUNT_BITS - 3;
+    localparam int WAIT_BITS = 11;
+    localparam logic [COUNT_BITS-1:0] TOP = '1;
 
-    logic [1:0]           release_sync;
-    logic                 counting;
-    logic                 up;
-    logic                 down;
-    logic [RUN_BITS-1:0]  run;
-    logic [RUN_BITS-1:0]  next_run;
-    logic                 rising;
-    logic                 next_rising;
-    logic                 run_change;
-    logic                 run_clk;
-    logic [8:0]           code_plus_one;
-    logic [STEP_BITS-1:0] fast_step;
-    logic [STEP_BITS-1:0] step;
-    logic [8:0]           raised;
-    logic [8:0]           lowered;
-    logic [7:0]           code_up;
-    logic [7:0]           code_down;
-    logic [7:0]           next_code;
-    logic [255:1]         lines;
-    logic                 load;
-    logic                 gated_clk;
+    // Fast inner steps from the third equal decision in a row
+    localparam int FAST_RUN = 3;
+    localparam int RUN_BITS = $clog2(FAST_RUN + 1);
+
+    // Wait after a step to a count whose leading one is at position lead,
+    // ceil(WAIT_SCALE / 2^lead) - 1 cycles
+    function automatic logic [WAIT_BITS-1:0] wait_length(input int lead);
+        return WAIT_BITS'(((WAIT_SCALE + (1 << lead) - 1) >> lead) - 1);
+    endfunction
+
+    logic [1:0]            release_sync;
+    logic                  counting;
+    logic                  up;
+    logic                  down;
+    logic                  outer_up;
+    logic                  outer_down;
+    logic [COUNT_BITS-1:0] count;
+    logic [COUNT_BITS-1:0] next_count;
+    logic [COUNT_BITS-1:0] stepped;
+    logic [COUNT_BITS:0]   raised;
+    logic [COUNT_BITS:0]   lowered;
+    logic [STEP_BITS-1:0]  eighth;
+    logic [STEP_BITS-2:0]  sixteenth;
+    logic [COUNT_BITS-9:0] share;
+    logic [COUNT_BITS-1:0] raised_clipped;
+    logic [COUNT_BITS-1:0] lowered_clipped;
+    logic [STEP_BITS-1:0]  outer_size;
+    logic [STEP_BITS-1:0]  slow_size;
+    logic [STEP_BITS-1:0]  fast_size;
+    logic [STEP_BITS-1:0]  step_size;
+    logic                  step_up;
+    logic                  starts_wait;
+    logic [RUN_BITS-1:0]   run;
+    logic [RUN_BITS-1:0]   next_run;
+    logic                  rising;
+    logic                  next_rising;
+    logic [WAIT_BITS-1:0]  wait_count;
+    logic [WAIT_BITS-1:0]  next_wait_count;
+    logic [WAIT_BITS-1:0]  wait_after_step;
+    logic                  waiting;
+    logic                  load;
+    logic                  run_change;
+    logic                  wait_change;
+    logic                  register_clk;
+    logic                  run_clk;
+    logic                  wait_clk;
+    logic [254:0]          lines;
 
     // Reset release synchroniser
     // Both flops clear at once from the raw rst_n and release on our own
@@ -64,22 +96,91 @@ module ldo_accumulator (
 
     assign counting = release_sync[1];
 
-    // Decision
+    // Decisions
+    assign outer_up = far_below && !far_above;
+    assign outer_down = far_above && !far_below;
     assign up = below && !above;
     assign down = above && !below;
+    assign waiting = wait_count != '0;
 
-    // Run of equal decisions
+    // Step sizes
+    // Above 4096 the outer step is an eighth of K and is never below 512, so
+    // only the sixteenths and 256ths need the floor of one.
+    assign eighth = count[COUNT_BITS-1:3];
+    assign sixteenth = count[COUNT_BITS-1:4];
+    assign share = count[COUNT_BITS-1:8];
+    assign fast_size = (sixteenth != '0) ? STEP_BITS'(sixteenth) : STEP_BITS'(1);
+    assign slow_size = (share != '0) ? STEP_BITS'(share) : STEP_BITS'(1);
+    assign outer_size = (count >= COUNT_BITS'(4096)) ? eighth : fast_size;
+
+    // Step and run of equal decisions
+    // The run holds through a wait, and an outer step or a hold clears it.
     always_comb begin
+        next_run = run;
         next_rising = rising;
-        if (!counting || !(up || down)) begin
+        step_up = 1'b0;
+        step_size = '0;
+        starts_wait = 1'b0;
+
+        if (!counting) begin
             next_run = '0;
-        end else begin
+        end else if (waiting) begin
+            if (outer_up) begin
+                next_run = '0;
+                step_up = 1'b1;
+                step_size = outer_size;
+            end
+        end else if (outer_up || outer_down) begin
+            next_run = '0;
+            step_up = outer_up;
+            step_size = outer_size;
+            starts_wait = outer_down;
+        end else if (up || down) begin
             next_rising = up;
             if (run != '0 && up == rising)
                 next_run = (run == RUN_BITS'(FAST_RUN)) ? run : run + 1'b1;
             else
                 next_run = RUN_BITS'(1);
+            step_up = up;
+            step_size = (next_run == RUN_BITS'(FAST_RUN)) ? fast_size : slow_size;
+            starts_wait = 1'b1;
+        end else begin
+            next_run = '0;
         end
+    end
+
+    // Next count
+    // The sum and the difference carry a sixteenth bit, so a step past either
+    // end shows as a carry or a borrow and clips instead of wrapping.
+    assign raised = {1'b0, count} + (COUNT_BITS + 1)'(step_size);
+    assign lowered = {1'b0, count} - (COUNT_BITS + 1)'(step_size);
+
+    assign raised_clipped = raised[COUNT_BITS] ? TOP : raised[COUNT_BITS-1:0];
+    assign lowered_clipped = lowered[COUNT_BITS] ? '0 : lowered[COUNT_BITS-1:0];
+    assign stepped = step_up ? raised_clipped : lowered_clipped;
+
+    assign next_count = counting ? stepped : {preset, 7'd64};
+
+    // Wait
+    // The table is indexed by the leading one of the new count, with K = 0
+    // taking the entry of K = 1. A step clipped at an end leaves K as it was
+    // and starts no wait.
+    always_comb begin
+        wait_after_step = wait_length(0);
+        for (int lead = 1; lead < COUNT_BITS; lead++)
+            if (stepped[lead])
+                wait_after_step = wait_length(lead);
+    end
+
+    always_comb begin
+        if (!counting)
+            next_wait_count = '0;
+        else if (waiting)
+            next_wait_count = outer_up ? '0 : wait_count - 1'b1;
+        else if (starts_wait && stepped != count)
+            next_wait_count = wait_after_step;
+        else
+            next_wait_count = '0;
     end
 
     // Run clock gate
@@ -105,72 +206,59 @@ module ldo_accumulator (
         end
     end
 
-    // Step size
-    assign code_plus_one = {1'b0, code} + 9'd1;
-    assign fast_step = code_plus_one[8:FAST_SHIFT];
+    // Wait clock gate
+    assign wait_change = next_wait_count != wait_count;
 
-    always_comb begin
-        if (next_run == RUN_BITS'(FAST_RUN) && fast_step != '0)
-            step = fast_step;
+    ldo_clock_gate wait_gate (
+        .clk       (!clk),
+        .enable    (wait_change),
+        .gated_clk (wait_clk)
+    );
+
+    always_ff @(posedge wait_clk or negedge rst_n) begin
+        if (!rst_n)
+            wait_count <= '0;
         else
-            step = STEP_BITS'(1);
-    end
-
-    // Next code
-    // The sum and the difference carry a ninth bit, so a step past either end
-    // shows as a carry or a borrow and clips instead of wrapping.
-    assign raised = {1'b0, code} + 9'(step);
-    assign lowered = {1'b0, code} - 9'(step);
-    assign code_up = raised[8] ? 8'd255 : raised[7:0];
-    assign code_down = lowered[8] ? 8'd0 : lowered[7:0];
-
-    always_comb begin
-        if (!counting)
-            next_code = preset;
-        else if (up)
-            next_code = code_up;
-        else if (down)
-            next_code = code_down;
-        else
-            next_code = code;
+            wait_count <= next_wait_count;
     end
 
     // Register clock gate
     // The gate also stays open while PRESET is selected, even when PRESET
-    // equals the code, because a marginal release can leave the thermometer
-    // lines out of step with the code and only a load mends them. A step is
-    // at least one unit, so the code changes whenever it is not already at the
-    // end it is stepping towards.
-    assign load = !counting || (up && code != 8'd255) || (down && code != 8'd0);
+    // equals the count, because a marginal release can leave the thermometer
+    // lines out of step with the count and only a load mends them.
+    assign load = !counting || stepped != count;
 
     ldo_clock_gate register_gate (
         .clk       (!clk),
         .enable    (load),
-        .gated_clk (gated_clk)
+        .gated_clk (register_clk)
     );
 
-    // Code and thermometer registers
+    // Count and thermometer registers
     // The gate is fed the inverted clock, so these flops still load on the
     // falling edge of clk. While rst_n is low they are held clear whether clk
-    // runs or not, so from power-up the array has unit 0 on instead of a random
+    // runs or not, so from power-up every unit is off instead of a random
     // half. If rst_n rises close to a falling edge, each flop either stays clear
-    // or takes its PRESET value, so for one cycle the array can show fewer units
-    // than PRESET, never more. Counting is still low at the next edge, which
-    // loads PRESET into every flop before the first step is taken. This relies on
+    // or takes its PRESET value, so for one cycle the array can show less than
+    // PRESET, never more. Counting is still low at the next edge, which loads
+    // PRESET into every flop before the first step is taken. This relies on
     // PRESET being steady from before the release until counting.
-    always_ff @(posedge gated_clk or negedge rst_n) begin
+    always_ff @(posedge register_clk or negedge rst_n) begin
         if (!rst_n) begin
-            code <= 8'd0;
+            count <= '0;
             lines <= '0;
         end else begin
-            code <= next_code;
-            for (int k = 1; k < 256; k++)
-                lines[k] <= (k <= next_code);
+            count <= next_count;
+            for (int k = 0; k < 255; k++)
+                lines[k] <= (k < next_count[COUNT_BITS-1:FINE_BITS]);
         end
     end
 
-    // Unit 0 is always on
-    assign unit_on = {lines, 1'b1};
+    assign code = count[COUNT_BITS-1:FINE_BITS];
+    assign fine = count[FINE_BITS-1:0];
+
+    // Unit 255 would need K = 32768, one past the top
+    assign unit_on = {1'b0, lines};
 
 endmodule
 

@@ -6,66 +6,106 @@ module tb_accumulator;
 
     localparam real PERIOD = 1000.0;
 
-    // Step rule of the reference model
+    // Rule of the reference model
+    localparam int TOP = 32767;
     localparam int FAST_RUN = 3;
-    localparam int FAST_DIVISOR = 16;
+    localparam int WAIT_SCALE = 2000;
 
     logic         clk = 1'b0;
     logic         rst_n = 1'b0;
     logic         above = 1'b0;
     logic         below = 1'b0;
+    logic         far_above = 1'b0;
+    logic         far_below = 1'b0;
     logic [7:0]   preset = 8'd0;
     logic [7:0]   code;
+    logic [6:0]   fine;
     logic [255:0] unit_on;
 
     int failures = 0;
     int checked_edges = 0;
-    int model_code = 0;
+
+    // Model state
+    int model_count = 0;
     int model_run = 0;
     int model_direction = 0;
-    int model_step = 0;
+    int model_wait = 0;
     int preset_edges = 0;
-    int hits_top = 0;
-    int hits_bottom = 0;
-    int holds_both = 0;
-    int held_edges = 0;
-    int fast_steps = 0;
-    int fast_clipped_top = 0;
-    int largest_step = 0;
-    int register_edges = 0;
-    int previous_register_edges = 0;
-    int run_edges = 0;
-    int previous_run_edges = 0;
-    int previous_model_run = 0;
-    int previous_model_direction = 0;
     logic model_counting = 1'b0;
-    logic [255:0] previous_lines;
-    int previous_code;
+    logic outer_cleared_run = 1'b0;
+
+    // State at the previous check
+    logic [255:0] previous_lines = '0;
+    int previous_count = 0;
+    int previous_run = 0;
+    int previous_direction = 0;
+    int previous_wait = 0;
+    int register_edges = 0;
+    int run_edges = 0;
+    int wait_edges = 0;
+    int previous_register_edges = 0;
+    int previous_run_edges = 0;
+    int previous_wait_edges = 0;
+
+    // Coverage
+    int crossings_up = 0;
+    int crossings_down = 0;
+    int waits_loaded = 0;
+    int outer_waits_loaded = 0;
+    int waits_ended = 0;
+    int inner_after_outer = 0;
+    int fast_steps = 0;
+    int inner_clipped_top = 0;
+    int outer_clipped_top = 0;
+    int inner_clipped_bottom = 0;
+    int outer_clipped_bottom = 0;
+    int inner_both = 0;
+    int outer_both = 0;
+    int resets_in_wait = 0;
+    int held_edges = 0;
+    int waiting_edges = 0;
+    int largest_step = 0;
+
     int seed;
     realtime last_fall = 0.0;
     int seeds[3] = '{1, 20250, 777};
 
     ldo_accumulator dut (
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .above   (above),
-        .below   (below),
-        .preset  (preset),
-        .code    (code),
-        .unit_on (unit_on)
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .above     (above),
+        .below     (below),
+        .far_above (far_above),
+        .far_below (far_below),
+        .preset    (preset),
+        .code      (code),
+        .fine      (fine),
+        .unit_on   (unit_on)
     );
 
     always #(PERIOD / 2) clk = ~clk;
 
-    function automatic logic [255:0] thermometer(input int value);
+    function automatic logic [255:0] thermometer(input int units);
         logic [255:0] lines;
         for (int k = 0; k < 256; k++)
-            lines[k] = (k <= value);
+            lines[k] = (k < units);
         return lines;
     endfunction
 
     function automatic int distance(input int a, input int b);
         return (a > b) ? a - b : b - a;
+    endfunction
+
+    function automatic int at_least_one(input int value);
+        return (value > 0) ? value : 1;
+    endfunction
+
+    // Wait after a step to count, from the power of two at or below it
+    function automatic int wait_length(input int count);
+        int power = 1;
+        while (power * 2 <= count)
+            power *= 2;
+        return $rtoi($ceil(real'(WAIT_SCALE) / real'(power))) - 1;
     endfunction
 
     task automatic fail(input string message);
@@ -76,133 +116,225 @@ module tb_accumulator;
 
     // Reference model
     // It updates on the falling edge from the inputs the comparators held
-    // through the cycle. Two edges after a release load PRESET, and the run
-    // stays 0 through them.
+    // through the cycle. Two edges after a release load PRESET.
     always @(negedge clk) begin
-        int decision;
+        logic outer_up;
+        logic outer_down;
+        logic up;
+        logic down;
+        int outer_size;
+        int size;
+        int next;
+        int direction;
+
+        outer_up = far_below && !far_above;
+        outer_down = far_above && !far_below;
+        up = below && !above;
+        down = above && !below;
+        outer_size = (model_count >= 4096) ? model_count / 8 : at_least_one(model_count / 16);
         model_counting = 1'b0;
-        model_step = 0;
+
         if (!rst_n) begin
-            model_code = 0;
+            if (model_wait != 0)
+                resets_in_wait++;
+            model_count = 0;
             model_run = 0;
+            model_wait = 0;
             preset_edges = 0;
         end else if (preset_edges < 2) begin
-            model_code = preset;
+            model_count = 128 * preset + 64;
             model_run = 0;
+            model_wait = 0;
             preset_edges++;
-        end else begin
+        end else if (model_wait != 0) begin
             model_counting = 1'b1;
-            decision = (below && !above) ? 1 : (above && !below) ? -1 : 0;
-            if (decision == 0)
+            waiting_edges++;
+            if (outer_up) begin
+                waits_ended++;
+                if (model_count + outer_size > TOP)
+                    outer_clipped_top++;
+                model_count = (model_count + outer_size > TOP) ? TOP : model_count + outer_size;
                 model_run = 0;
-            else if (model_run > 0 && decision == model_direction)
+                model_wait = 0;
+            end else begin
+                model_wait--;
+            end
+        end else if (outer_up || outer_down) begin
+            model_counting = 1'b1;
+            outer_cleared_run = model_run != 0;
+            model_run = 0;
+            if (outer_up) begin
+                if (model_count + outer_size > TOP)
+                    outer_clipped_top++;
+                model_count = (model_count + outer_size > TOP) ? TOP : model_count + outer_size;
+            end else begin
+                next = (model_count - outer_size < 0) ? 0 : model_count - outer_size;
+                if (model_count - outer_size < 0)
+                    outer_clipped_bottom++;
+                if (next != model_count) begin
+                    model_wait = wait_length(next);
+                    if (model_wait != 0)
+                        outer_waits_loaded++;
+                end
+                model_count = next;
+            end
+            if (far_above && far_below)
+                outer_both++;
+        end else if (up || down) begin
+            model_counting = 1'b1;
+            direction = up ? 1 : -1;
+            if (outer_cleared_run && direction == model_direction)
+                inner_after_outer++;
+            outer_cleared_run = 1'b0;
+            if (model_run > 0 && direction == model_direction)
                 model_run = (model_run < FAST_RUN) ? model_run + 1 : FAST_RUN;
             else
                 model_run = 1;
-            if (decision != 0)
-                model_direction = decision;
+            model_direction = direction;
 
-            model_step = 1;
-            if (model_run >= FAST_RUN && (model_code + 1) / FAST_DIVISOR > 1)
-                model_step = (model_code + 1) / FAST_DIVISOR;
-            if (decision != 0 && model_step > 1) begin
+            if (model_run == FAST_RUN) begin
+                size = at_least_one(model_count / 16);
                 fast_steps++;
-                if (model_code + model_step > 255 && decision > 0)
-                    fast_clipped_top++;
+            end else begin
+                size = at_least_one(model_count / 256);
             end
-
-            model_code += decision * model_step;
-            if (model_code > 255)
-                model_code = 255;
-            if (model_code < 0)
-                model_code = 0;
+            next = model_count + direction * size;
+            if (next > TOP) begin
+                inner_clipped_top++;
+                next = TOP;
+            end
+            if (next < 0) begin
+                inner_clipped_bottom++;
+                next = 0;
+            end
+            if (next != model_count) begin
+                model_wait = wait_length(next);
+                if (model_wait != 0)
+                    waits_loaded++;
+            end
+            model_count = next;
+            if (far_above && far_below)
+                outer_both++;
+        end else begin
+            model_counting = 1'b1;
+            outer_cleared_run = 1'b0;
+            model_run = 0;
+            if (above && below)
+                inner_both++;
+            if (far_above && far_below)
+                outer_both++;
         end
     end
 
-    // Clock edges that reach the code and thermometer registers
-    always @(posedge dut.gated_clk)
+    // Clock edges that reach each group of registers
+    always @(posedge dut.register_clk)
         register_edges++;
 
-    // Clock edges that reach the run and its direction
     always @(posedge dut.run_clk)
         run_edges++;
+
+    always @(posedge dut.wait_clk)
+        wait_edges++;
 
     // Checks after every falling edge
     always @(negedge clk) begin
         int moved;
-        int clocked;
-        int run_clocked;
+        int units;
+        int previous_units;
         #1;
         checked_edges++;
+        units = model_count / 128;
+        previous_units = previous_count / 128;
         moved = $countones(unit_on ^ previous_lines);
-        clocked = register_edges - previous_register_edges;
-        run_clocked = run_edges - previous_run_edges;
 
-        if (code !== model_code[7:0])
-            fail($sformatf("code %0d, model %0d", code, model_code));
-        if (unit_on !== thermometer(code))
-            fail($sformatf("unit_on does not match code %0d", code));
-        if (moved != distance(code, previous_code))
-            fail($sformatf("%0d lines moved for code %0d to %0d",
-                           moved, previous_code, code));
+        if (code !== 8'(units) || fine !== 7'(model_count % 128))
+            fail($sformatf("code %0d fine %0d, model K %0d", code, fine, model_count));
+        if (dut.count !== 15'(model_count))
+            fail($sformatf("K %0d, model %0d", dut.count, model_count));
+        if (unit_on !== thermometer(units))
+            fail($sformatf("unit_on does not match %0d units", units));
+        if (moved != distance(units, previous_units))
+            fail($sformatf("%0d lines moved for %0d to %0d units",
+                           moved, previous_units, units));
         if (dut.run !== 2'(model_run))
             fail($sformatf("run %0d, model %0d", dut.run, model_run));
         if (model_run != 0 && dut.rising !== (model_direction > 0))
             fail($sformatf("run direction %0b, model %0d", dut.rising, model_direction));
+        if (dut.wait_count !== 11'(model_wait))
+            fail($sformatf("wait %0d, model %0d", dut.wait_count, model_wait));
 
-        // Register gate
-        if (model_counting && code === previous_code) begin
+        // Clock gates
+        if (model_counting && model_count == previous_count) begin
             held_edges++;
-            if (clocked != 0)
-                fail($sformatf("registers clocked while code %0d holds", code));
-        end else if (rst_n && clocked != 1) begin
-            fail($sformatf("registers clocked %0d times for a change or load", clocked));
+            if (register_edges != previous_register_edges)
+                fail($sformatf("registers clocked while K %0d holds", model_count));
+        end else if (rst_n && register_edges - previous_register_edges != 1) begin
+            fail($sformatf("registers clocked %0d times for a change or load",
+                           register_edges - previous_register_edges));
         end
-        if (rst_n && run_clocked != ((model_run != previous_model_run ||
-                                      model_direction != previous_model_direction) ? 1 : 0))
+        if (rst_n && run_edges - previous_run_edges
+                     != ((model_run != previous_run || model_direction != previous_direction) ? 1 : 0))
             fail($sformatf("run registers clocked %0d times for run %0d to %0d",
-                           run_clocked, previous_model_run, model_run));
+                           run_edges - previous_run_edges, previous_run, model_run));
+        if (rst_n && wait_edges - previous_wait_edges != ((model_wait != previous_wait) ? 1 : 0))
+            fail($sformatf("wait registers clocked %0d times for wait %0d to %0d",
+                           wait_edges - previous_wait_edges, previous_wait, model_wait));
 
+        // Coverage
+        if (model_counting && units > previous_units)
+            crossings_up++;
+        if (model_counting && units < previous_units)
+            crossings_down++;
         if (model_counting && moved > largest_step)
             largest_step = moved;
-        if (rst_n && previous_code == 255 && code == 255 && below && !above)
-            hits_top++;
-        if (rst_n && previous_code == 0 && code == 0 && above && !below)
-            hits_bottom++;
-        if (rst_n && above && below)
-            holds_both++;
+
         previous_lines = unit_on;
-        previous_code = code;
+        previous_count = model_count;
+        previous_run = model_run;
+        previous_direction = model_direction;
+        previous_wait = model_wait;
         previous_register_edges = register_edges;
         previous_run_edges = run_edges;
-        previous_model_run = model_run;
-        previous_model_direction = model_direction;
+        previous_wait_edges = wait_edges;
     end
 
     // Nothing may move between falling edges
     always @(negedge clk)
         last_fall = $realtime;
 
-    always @(code or unit_on) begin
+    always @(code or fine or unit_on) begin
         if ($realtime > 0 && rst_n && $realtime != last_fall)
             fail("outputs changed away from a falling edge");
     end
 
-    // Comparator decision after the rising edge
-    task automatic decide(input logic up, input logic down);
+    // Decisions as {below, above, far_below, far_above}
+    localparam logic [3:0] HOLD = 4'b0000;
+    localparam logic [3:0] UP = 4'b1000;
+    localparam logic [3:0] DOWN = 4'b0100;
+    localparam logic [3:0] FAR_UP = 4'b1010;
+    localparam logic [3:0] FAR_DOWN = 4'b0101;
+    localparam logic [3:0] BOTH = 4'b1100;
+    localparam logic [3:0] BOTH_FAR = 4'b1111;
+    localparam logic [3:0] BOTH_FAR_UP = 4'b1011;
+    localparam logic [3:0] BOTH_FAR_DOWN = 4'b0111;
+    localparam logic [3:0] BOTH_FAR_HOLD = 4'b0011;
+    localparam logic [3:0] FAR_BELOW_ALONE = 4'b0010;
+
+    // Comparator decisions after the rising edge
+    task automatic decide(input logic [3:0] decision);
         @(posedge clk);
         #20;
-        below = up;
-        above = down;
+        {below, above, far_below, far_above} = decision;
     endtask
 
-    // Decision and the code it must give, worked out by hand
-    task automatic expect_step(input logic up, input logic down, input int expected);
-        decide(up, down);
+    // Decision and the count it must give, worked out apart from the model
+    task automatic expect_step(input logic [3:0] decision, input int expected);
+        decide(decision);
         @(negedge clk);
         #2;
-        if (code !== expected[7:0])
-            fail($sformatf("directed: code %0d, expected %0d", code, expected));
+        if (dut.count !== 15'(expected))
+            fail($sformatf("directed decision %4b: K %0d, expected %0d",
+                           decision, dut.count, expected));
     endtask
 
     // The decisions in force are held through the reset and the PRESET loads.
@@ -214,174 +346,263 @@ module tb_accumulator;
         #100 rst_n = 1'b1;
     endtask
 
-    // Random run with a chance of up, down, hold and both, in percent
+    // Random run with a chance of each decision in percent, the rest holds
+    // and a few random patterns of all four comparators
     task automatic random_run(input int cycles, input int up_percent,
-                              input int down_percent, input int both_percent);
+                              input int down_percent, input int far_up_percent,
+                              input int far_down_percent, input int odd_percent);
         int draw;
+        int pattern;
         for (int n = 0; n < cycles; n++) begin
             draw = $unsigned($random(seed)) % 100;
+            pattern = $unsigned($random(seed)) % 16;
             if (draw < up_percent)
-                decide(1'b1, 1'b0);
+                decide(UP);
             else if (draw < up_percent + down_percent)
-                decide(1'b0, 1'b1);
-            else if (draw < up_percent + down_percent + both_percent)
-                decide(1'b1, 1'b1);
+                decide(DOWN);
+            else if (draw < up_percent + down_percent + far_up_percent)
+                decide(FAR_UP);
+            else if (draw < up_percent + down_percent + far_up_percent + far_down_percent)
+                decide(FAR_DOWN);
+            else if (draw < up_percent + down_percent + far_up_percent + far_down_percent
+                            + odd_percent)
+                decide(4'(pattern));
             else
-                decide(1'b0, 1'b0);
+                decide(HOLD);
         end
     endtask
 
     initial begin
-        previous_lines = 256'd1;
-        previous_code = 0;
-
         // The first expect_step after a restart falls on the second PRESET
         // load, whatever its decision.
 
-        // Hold inside a climb, then the same decision
-        restart(8'd80);
-        expect_step(0, 0, 80);
-        expect_step(1, 0, 81);
-        expect_step(1, 0, 82);
-        expect_step(1, 0, 87);
-        expect_step(1, 0, 92);
-        expect_step(1, 0, 97);
-        expect_step(1, 0, 103);
-        expect_step(0, 0, 103);
-        expect_step(0, 0, 103);
-        expect_step(1, 0, 104);
-        expect_step(1, 0, 105);
-        expect_step(1, 0, 111);
-        expect_step(0, 0, 111);
-        expect_step(1, 0, 112);
+        // Coarse boundary crossed by slow steps both ways
+        restart(8'd20);
+        expect_step(HOLD, 2624);
+        expect_step(UP, 2634);
+        expect_step(HOLD, 2634);
+        expect_step(UP, 2644);
+        expect_step(HOLD, 2644);
+        expect_step(UP, 2654);
+        expect_step(HOLD, 2654);
+        expect_step(UP, 2664);
+        expect_step(HOLD, 2664);
+        expect_step(UP, 2674);
+        expect_step(HOLD, 2674);
+        expect_step(UP, 2684);
+        expect_step(HOLD, 2684);
+        expect_step(UP, 2694);
+        expect_step(HOLD, 2694);
+        expect_step(DOWN, 2684);
+        expect_step(HOLD, 2684);
+        expect_step(DOWN, 2674);
 
-        // Reversal inside a fast run
-        expect_step(1, 0, 113);
-        expect_step(1, 0, 120);
-        expect_step(0, 1, 119);
-        expect_step(0, 1, 118);
-        expect_step(0, 1, 111);
-        expect_step(1, 0, 112);
-        expect_step(1, 0, 113);
-        expect_step(1, 0, 120);
-        expect_step(0, 1, 119);
-        expect_step(1, 0, 120);
-        expect_step(0, 1, 119);
-        expect_step(0, 1, 118);
-        expect_step(0, 1, 111);
+        // Coarse boundary crossed by fast steps both ways
+        restart(8'd20);
+        expect_step(HOLD, 2624);
+        expect_step(UP, 2634);
+        expect_step(UP, 2644);
+        expect_step(UP, 2809);
+        expect_step(DOWN, 2799);
+        expect_step(DOWN, 2789);
+        expect_step(DOWN, 2615);
+        expect_step(DOWN, 2452);
 
-        // Both comparators asserted inside a run
-        restart(8'd60);
-        expect_step(1, 1, 60);
-        expect_step(1, 0, 61);
-        expect_step(1, 0, 62);
-        expect_step(1, 0, 65);
-        expect_step(1, 1, 65);
-        expect_step(1, 0, 66);
-        expect_step(1, 0, 67);
-        expect_step(1, 0, 71);
-        expect_step(0, 1, 70);
-        expect_step(0, 1, 69);
-        expect_step(0, 1, 65);
-        expect_step(1, 1, 65);
-        expect_step(0, 1, 64);
+        // Wait ended by a far-below decision
+        restart(8'd2);
+        expect_step(HOLD, 320);
+        expect_step(DOWN, 319);
+        expect_step(HOLD, 319);
+        expect_step(HOLD, 319);
+        expect_step(DOWN, 319);
+        expect_step(FAR_UP, 338);
+        expect_step(UP, 339);
+        expect_step(UP, 339);
+        expect_step(HOLD, 339);
+        expect_step(FAR_BELOW_ALONE, 360);
+        expect_step(HOLD, 360);
+        expect_step(DOWN, 359);
+        expect_step(HOLD, 359);
+        expect_step(HOLD, 359);
+        expect_step(HOLD, 359);
+        expect_step(HOLD, 359);
+        expect_step(HOLD, 359);
+        expect_step(HOLD, 359);
+        expect_step(HOLD, 359);
+        expect_step(DOWN, 358);
 
-        // Fast steps clipped at the top
-        restart(8'd250);
-        expect_step(0, 0, 250);
-        expect_step(1, 0, 251);
-        expect_step(1, 0, 252);
-        expect_step(1, 0, 255);
-        expect_step(1, 0, 255);
-        expect_step(0, 1, 254);
-        expect_step(0, 1, 253);
-        expect_step(0, 1, 238);
-        expect_step(0, 1, 224);
-        restart(8'd241);
-        expect_step(0, 0, 241);
-        expect_step(1, 0, 242);
-        expect_step(1, 0, 243);
-        expect_step(1, 0, 255);
-        restart(8'd230);
-        expect_step(0, 0, 230);
-        expect_step(1, 0, 231);
-        expect_step(1, 0, 232);
-        expect_step(1, 0, 246);
-        expect_step(1, 0, 255);
+        // Outer steps down with their waits, below K = 4096
+        restart(8'd8);
+        expect_step(HOLD, 1088);
+        expect_step(FAR_DOWN, 1020);
+        expect_step(FAR_DOWN, 1020);
+        expect_step(DOWN, 1020);
+        expect_step(FAR_DOWN, 1020);
+        expect_step(FAR_DOWN, 957);
+        expect_step(FAR_DOWN, 957);
+        expect_step(FAR_DOWN, 957);
+        expect_step(FAR_DOWN, 957);
+        expect_step(FAR_UP, 1016);
 
-        // Clipped at the bottom
-        // A fast step is larger than the code only at code 0, where it is
-        // one unit.
-        restart(8'd5);
-        expect_step(0, 0, 5);
-        expect_step(0, 1, 4);
-        expect_step(0, 1, 3);
-        expect_step(0, 1, 2);
-        expect_step(0, 1, 1);
-        expect_step(0, 1, 0);
-        expect_step(0, 1, 0);
-        expect_step(1, 0, 1);
-        restart(8'd40);
-        expect_step(0, 0, 40);
-        expect_step(0, 1, 39);
-        expect_step(0, 1, 38);
-        expect_step(0, 1, 36);
-        expect_step(0, 1, 34);
-
-        // Reset during a fast run, with the decision held through the
-        // PRESET loads
+        // Outer steps down and up above K = 4096
         restart(8'd100);
-        expect_step(1, 0, 100);
-        expect_step(1, 0, 101);
-        expect_step(1, 0, 102);
-        expect_step(1, 0, 108);
-        expect_step(1, 0, 114);
-        restart(8'd100);
-        expect_step(1, 0, 100);
-        expect_step(1, 0, 101);
-        expect_step(1, 0, 102);
-        expect_step(1, 0, 108);
+        expect_step(HOLD, 12864);
+        expect_step(FAR_DOWN, 11256);
+        expect_step(FAR_DOWN, 9849);
+        expect_step(FAR_DOWN, 8618);
+        expect_step(FAR_UP, 9695);
+        expect_step(FAR_UP, 10906);
+        expect_step(FAR_DOWN, 9543);
+        expect_step(HOLD, 9543);
 
-        // Saturation and hold
-        restart(8'd250);
-        repeat (10) decide(1'b1, 1'b0);
-        repeat (3) decide(1'b1, 1'b1);
-        repeat (3) decide(1'b0, 1'b0);
-        repeat (12) decide(1'b0, 1'b1);
-        restart(8'd5);
-        repeat (10) decide(1'b0, 1'b1);
-        repeat (3) decide(1'b1, 1'b1);
-        repeat (3) decide(1'b0, 1'b0);
-        repeat (12) decide(1'b1, 1'b0);
+        // Run cleared by an outer decision
+        restart(8'd100);
+        expect_step(HOLD, 12864);
+        expect_step(UP, 12914);
+        expect_step(UP, 12964);
+        expect_step(UP, 13774);
+        expect_step(FAR_UP, 15495);
+        expect_step(UP, 15555);
+        expect_step(UP, 15615);
+        expect_step(UP, 16590);
+        expect_step(UP, 17626);
+        expect_step(FAR_DOWN, 15423);
+        expect_step(DOWN, 15363);
+        expect_step(DOWN, 15303);
+        expect_step(DOWN, 14347);
+
+        // Run held through a wait
+        restart(8'd4);
+        expect_step(HOLD, 576);
+        expect_step(DOWN, 574);
+        expect_step(HOLD, 574);
+        expect_step(HOLD, 574);
+        expect_step(HOLD, 574);
+        expect_step(DOWN, 572);
+        expect_step(DOWN, 572);
+        expect_step(DOWN, 572);
+        expect_step(DOWN, 572);
+        expect_step(HOLD, 572);
+        expect_step(HOLD, 572);
+        expect_step(HOLD, 572);
+        expect_step(DOWN, 570);
+
+        // Clipping at the top, inner and outer
         restart(8'd255);
-        repeat (4) decide(1'b1, 1'b0);
-        repeat (4) decide(1'b0, 1'b1);
+        expect_step(HOLD, 32704);
+        expect_step(UP, 32767);
+        expect_step(UP, 32767);
+        expect_step(UP, 32767);
+        expect_step(FAR_UP, 32767);
+        expect_step(DOWN, 32640);
+        expect_step(FAR_UP, 32767);
+        expect_step(FAR_UP, 32767);
+
+        // Fast inner step clipped at the top
+        restart(8'd250);
+        expect_step(HOLD, 32064);
+        expect_step(UP, 32189);
+        expect_step(UP, 32314);
+        expect_step(UP, 32767);
+        expect_step(UP, 32767);
+
+        // Both comparators of a pair asserted
+        restart(8'd60);
+        expect_step(HOLD, 7744);
+        expect_step(UP, 7774);
+        expect_step(BOTH, 7774);
+        expect_step(UP, 7804);
+        expect_step(UP, 7834);
+        expect_step(BOTH_FAR, 7834);
+        expect_step(UP, 7864);
+        expect_step(BOTH_FAR_UP, 7894);
+        expect_step(BOTH_FAR_UP, 8387);
+        expect_step(BOTH_FAR_UP, 8911);
+        expect_step(BOTH_FAR_HOLD, 8911);
+        expect_step(BOTH_FAR_DOWN, 8877);
+        expect_step(HOLD, 8877);
+        expect_step(BOTH_FAR_DOWN, 8843);
+
+        // Both comparators asserted inside a wait
+        restart(8'd3);
+        expect_step(HOLD, 448);
+        expect_step(DOWN, 447);
+        expect_step(BOTH, 447);
+        expect_step(BOTH_FAR, 447);
+        expect_step(BOTH_FAR_UP, 447);
+        expect_step(BOTH_FAR_HOLD, 447);
+        expect_step(HOLD, 447);
+        expect_step(BOTH_FAR_DOWN, 447);
+        expect_step(FAR_BELOW_ALONE, 474);
+        expect_step(HOLD, 474);
+
+        // Reset and PRESET inside a wait, with a far-below decision held
+        // through the loads
+        restart(8'd2);
+        expect_step(HOLD, 320);
+        expect_step(DOWN, 319);
+        expect_step(HOLD, 319);
+        decide(FAR_UP);
+        restart(8'd9);
+        expect_step(FAR_UP, 1216);
+        expect_step(FAR_UP, 1292);
+
+        // Down to zero through every wait, then the bottom end
         restart(8'd0);
-        repeat (4) decide(1'b0, 1'b1);
-        repeat (4) decide(1'b1, 1'b0);
+        expect_step(HOLD, 64);
+        for (int n = 0; n < 20000 && dut.count !== '0; n++) begin
+            decide(DOWN);
+            @(negedge clk);
+        end
+        if (dut.count !== '0)
+            fail("K never reached zero");
+        repeat (1999)
+            decide(HOLD);
+        expect_step(HOLD, 0);
+        expect_step(DOWN, 0);
+        expect_step(FAR_DOWN, 0);
+        expect_step(BOTH_FAR_DOWN, 0);
+        expect_step(FAR_UP, 1);
+        expect_step(DOWN, 0);
+        expect_step(HOLD, 0);
+        expect_step(FAR_BELOW_ALONE, 1);
+        expect_step(FAR_UP, 2);
 
         // Random runs with fixed seeds
         foreach (seeds[i]) begin
             seed = seeds[i];
             restart(8'($random(seed)));
-            random_run(1500, 45, 25, 10);
-            random_run(1500, 25, 45, 10);
-            random_run(1000, 30, 30, 20);
-            random_run(1000, 70, 20, 5);
-            random_run(1000, 20, 70, 5);
+            random_run(3000, 30, 30, 3, 3, 4);
+            random_run(3000, 50, 20, 5, 2, 3);
+            random_run(4000, 20, 50, 1, 5, 3);
+            random_run(4000, 25, 35, 2, 2, 6);
+            restart(8'($random(seed)));
+            random_run(2000, 35, 25, 4, 4, 10);
         end
 
-        decide(1'b0, 1'b0);
+        decide(HOLD);
         repeat (2) @(negedge clk);
         #10;
-        $display("edges checked = %0d, top hits = %0d, bottom hits = %0d, both = %0d, held = %0d",
-                 checked_edges, hits_top, hits_bottom, holds_both, held_edges);
-        $display("fast steps = %0d, clipped at the top = %0d, largest step = %0d lines",
-                 fast_steps, fast_clipped_top, largest_step);
-        if (hits_top == 0 || hits_bottom == 0 || holds_both == 0 || held_edges == 0)
-            fail("saturation or a hold was never exercised");
-        if (fast_steps == 0 || fast_clipped_top == 0 || largest_step != 15)
-            fail("fast steps, their clipping or the largest step were never exercised");
+        $display("edges checked = %0d, held = %0d, waiting = %0d, largest step = %0d lines",
+                 checked_edges, held_edges, waiting_edges, largest_step);
+        $display("coarse crossings up = %0d, down = %0d, fast steps = %0d, inner after outer = %0d",
+                 crossings_up, crossings_down, fast_steps, inner_after_outer);
+        $display("waits loaded by inner steps = %0d, by outer steps = %0d, ended by far-below = %0d",
+                 waits_loaded, outer_waits_loaded, waits_ended);
+        $display("clipped at the top inner = %0d, outer = %0d, at the bottom inner = %0d, outer = %0d",
+                 inner_clipped_top, outer_clipped_top, inner_clipped_bottom, outer_clipped_bottom);
+        $display("both inner = %0d, both outer = %0d, resets in a wait = %0d",
+                 inner_both, outer_both, resets_in_wait);
+        if (held_edges == 0 || waiting_edges == 0 || crossings_up == 0 || crossings_down == 0
+            || fast_steps == 0 || inner_after_outer == 0)
+            fail("a hold, a wait, a coarse crossing, a fast step or the run cleared by an outer step was never exercised");
+        if (waits_loaded == 0 || outer_waits_loaded == 0 || waits_ended == 0)
+            fail("a wait or its end was never exercised");
+        if (inner_clipped_top == 0 || outer_clipped_top == 0
+            || inner_clipped_bottom == 0 || outer_clipped_bottom == 0)
+            fail("clipping at an end was never exercised");
+        if (inner_both == 0 || outer_both == 0 || resets_in_wait == 0)
+            fail("both comparators of a pair or a reset in a wait were never exercised");
         $display("failures = %0d", failures);
         if (failures != 0)
             $fatal(1, "tb_accumulator FAILED");
