@@ -123,13 +123,15 @@ if {$corner eq "fast"} {
 # static, and every register holds its state unless it is set below. That
 # leaves the synchroniser, the run of decisions and its direction still, with
 # the run's clock gate closed, as a hold or a long run keeps them. A hold has
-# above and below low and the register clock gate closed. A step counts the
-# code up by one a cycle with that gate open, so code bit k toggles once every
-# 2^k cycles and exactly one of the 255 thermometer flops toggles a cycle. A
-# fast step moves 16 lines every cycle, the largest step of the rule, with the
-# code's upper four bits counting and the lower four still. No code sequence
-# keeps that up for long, so it bounds the current of a fast acquisition.
-# Everything else is propagated from these by the timer.
+# every comparator low and every clock gate closed. A step counts K up by one
+# a cycle with the register gate open, so count bit b toggles once every 2^b
+# cycles, and one thermometer line moves a cycle, the most that a step
+# smaller than 128 can move. A fast step moves 32 lines every cycle, the
+# largest outer step, with every count bit toggling at random. No sequence
+# keeps that up for long, so it bounds the current of a fast acquisition. A
+# wait holds K and counts the wait down by one a cycle behind its own gate, as
+# the loop does for most cycles at light load. Everything else is propagated
+# from these by the timer.
 proc supply_ua {power} {
     return [expr {$power / $::vdd * 1e6}]
 }
@@ -147,51 +149,115 @@ proc register_q {port} {
     return [get_pins -of_objects [lindex $registers 0] -filter "direction == output"]
 }
 
+proc count_q {bit} {
+    if {$bit < 7} {
+        return [register_q [get_ports "fine\[$bit\]"]]
+    }
+    return [register_q [get_ports "code\[[expr {$bit - 7}]\]"]]
+}
+
+# Registers behind one clock gate, through the clock tree's buffers
+proc gated_registers {gate} {
+    set registers {}
+    set pending [get_pins -of_objects $gate -filter "direction == output"]
+    while {[llength $pending] > 0} {
+        set pin [lindex $pending 0]
+        set pending [lrange $pending 1 end]
+        set net [$pin net]
+        if {$net eq "NULL"} {
+            continue
+        }
+        foreach load [get_pins -of_objects $net -filter "direction == input"] {
+            set cell [get_cells -of_objects $load]
+            if {[get_full_name $cell] in $::register_names} {
+                lappend registers $cell
+            } else {
+                lappend pending {*}[get_pins -of_objects $cell -filter "direction == output"]
+            }
+        }
+    }
+    return $registers
+}
+
 proc set_workload {workload} {
+    set counted_bits {}
+    set random_bits {}
+    set wait_bits {}
     switch $workload {
-        hold      { set stepping 0; set counted_bits {}; set lines_moved 0 }
-        step      { set stepping 1; set counted_bits {0 1 2 3 4 5 6 7}; set lines_moved 1 }
-        fast_step { set stepping 1; set counted_bits {4 5 6 7}; set lines_moved 16 }
-        default   { error "unknown workload $workload" }
+        hold {
+            set stepping 0; set waiting 0; set lines_moved 0
+        }
+        step {
+            set stepping 1; set waiting 0; set lines_moved 1
+            set counted_bits {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14}
+        }
+        fast_step {
+            set stepping 1; set waiting 0; set lines_moved 32
+            set random_bits {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14}
+        }
+        wait {
+            set stepping 0; set waiting 1; set lines_moved 0
+            set wait_bits {0 1 2 3 4 5 6 7 8 9 10}
+        }
+        default { error "unknown workload $workload" }
     }
 
-    foreach purpose {register run} {
+    foreach purpose {register run wait} {
         set gate($purpose) {}
     }
     foreach cell [get_cells -hierarchical -filter "ref_name =~ sky130_fd_sc_hd__dlclkp*"] {
-        if {![regexp {^(register|run)_gate\.} [get_full_name $cell] -> purpose]
+        if {![regexp {^(register|run|wait)_gate\.} [get_full_name $cell] -> purpose]
             || $gate($purpose) ne {}} {
             error "unexpected clock gate [get_full_name $cell]"
         }
         set gate($purpose) $cell
     }
-    foreach purpose {register run} {
+    foreach purpose {register run wait} {
         if {$gate($purpose) eq {}} {
             error "no $purpose clock gate"
         }
+    }
+    # Synthesis keeps the wait bits' names, which give their places.
+    set wait_q {}
+    foreach register [gated_registers $gate(wait)] {
+        if {![regexp {^wait_count\[([0-9]+)\]} [get_full_name $register] -> bit]
+            || [dict exists $wait_q $bit]} {
+            error "unexpected register [get_full_name $register] behind the wait gate"
+        }
+        dict set wait_q $bit [get_pins -of_objects $register -filter "direction == output"]
+    }
+    if {[lsort -integer [dict keys $wait_q]] ne {0 1 2 3 4 5 6 7 8 9 10}} {
+        error "wait bits [lsort -integer [dict keys $wait_q]] behind the wait gate"
     }
 
     # The default also seeds the tie cells, which would otherwise toggle.
     set_power_activity -input -activity 0 -duty 0.5
     set_power_activity -input_ports [get_ports {preset[*]}] -activity 0 -duty 0.5
     set_power_activity -input_ports [get_ports rst_n] -activity 0 -duty 1
-    set_power_activity -input_ports [get_ports above] -activity 0 -duty 0
+    set_power_activity -input_ports [get_ports {above far_above far_below}] -activity 0 -duty 0
     set_power_activity -input_ports [get_ports below] -activity 0 -duty $stepping
     set_power_activity -pins [get_pins -of_objects $gate(register) -filter "name == GATE"] \
         -activity 0 -duty $stepping
     set_power_activity -pins [get_pins -of_objects $gate(run) -filter "name == GATE"] \
         -activity 0 -duty 0
+    set_power_activity -pins [get_pins -of_objects $gate(wait) -filter "name == GATE"] \
+        -activity 0 -duty $waiting
 
     foreach register $::register_names {
         set_power_activity -pins [get_pins -of_objects [get_cells $register] \
             -filter "direction == output"] -activity 0 -duty 0.5
     }
-    set lowest [lindex $counted_bits 0]
     foreach bit $counted_bits {
-        set_power_activity -pins [register_q [get_ports "code\[$bit\]"]] \
-            -activity [expr {pow(2, $lowest - $bit)}] -duty 0.5
+        set_power_activity -pins [count_q $bit] -activity [expr {pow(2, -$bit)}] -duty 0.5
     }
-    for {set line 1} {$line < 256} {incr line} {
+    foreach bit $random_bits {
+        set_power_activity -pins [count_q $bit] -activity 0.5 -duty 0.5
+    }
+    foreach bit $wait_bits {
+        set_power_activity -pins [dict get $wait_q $bit] -activity [expr {pow(2, -$bit)}] \
+            -duty 0.5
+    }
+    for {set line 0} {$line < 255} {incr line} {
         set_power_activity -pins [register_q [get_ports "unit_on\[$line\]"]] \
             -activity [expr {$lines_moved / 255.0}] -duty 0.5
     }
@@ -208,7 +274,7 @@ if {$corner eq "typical"} {
     puts "logic_leakage_ua = [format %.3g [supply_ua $leakage]]"
     puts "logic_hold_ua = [format %.3f [supply_ua $total]]"
 
-    foreach workload {step fast_step} {
+    foreach workload {step fast_step wait} {
         set_workload $workload
         report_power
         lassign [sta::design_power [sta::cmd_scene]] internal switching leakage total

@@ -18,8 +18,8 @@ set_load 0.01 [all_outputs]
 # Comparator decisions
 # The SR latches settle within the comparators' 20 ns decision limit after the
 # rising edge, and the code takes them on the falling edge.
-set_input_delay -clock clk -max 20 [get_ports {above below preset[*]}]
-set_input_delay -clock clk -min 0 [get_ports {above below preset[*]}]
+set_input_delay -clock clk -max 20 [get_ports {above below far_above far_below preset[*]}]
+set_input_delay -clock clk -min 0 [get_ports {above below far_above far_below preset[*]}]
 
 # Asynchronous reset
 # The release is synchronised in the design, and a code flop that misses it

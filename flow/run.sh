@@ -85,5 +85,6 @@ figure logic_leakage_ua typical
 figure logic_hold_ua typical
 figure logic_step_ua typical
 figure logic_fast_step_ua typical
+figure logic_wait_ua typical
 
 exit $status

@@ -39,7 +39,7 @@ module ldo_accumulator #(
     // Wait after a step to a count whose leading one is at position lead,
     // ceil(WAIT_SCALE / 2^lead) - 1 cycles
     function automatic logic [WAIT_BITS-1:0] wait_length(input int lead);
-        return WAIT_BITS'(((WAIT_SCALE + (1 << lead) - 1) >> lead) - 1);
+        wait_length = WAIT_BITS'(((WAIT_SCALE + (1 << lead) - 1) >> lead) - 1);
     endfunction
 
     logic [1:0]            release_sync;
