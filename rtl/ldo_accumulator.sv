@@ -53,9 +53,9 @@ module ldo_accumulator #(
     logic [COUNT_BITS-1:0] stepped;
     logic [COUNT_BITS:0]   raised;
     logic [COUNT_BITS:0]   lowered;
-    logic [STEP_BITS-1:0]  eighth;
-    logic [STEP_BITS-2:0]  sixteenth;
-    logic [COUNT_BITS-9:0] share;
+    logic [STEP_BITS-1:0]  outer_part;
+    logic [STEP_BITS-2:0]  fast_part;
+    logic [COUNT_BITS-9:0] slow_part;
     logic [COUNT_BITS-1:0] raised_clipped;
     logic [COUNT_BITS-1:0] lowered_clipped;
     logic [STEP_BITS-1:0]  outer_size;
@@ -106,12 +106,12 @@ module ldo_accumulator #(
     // Step sizes
     // Above 4096 the outer step is an eighth of K and is never below 512, so
     // only the sixteenths and 256ths need the floor of one.
-    assign eighth = count[COUNT_BITS-1:3];
-    assign sixteenth = count[COUNT_BITS-1:4];
-    assign share = count[COUNT_BITS-1:8];
-    assign fast_size = (sixteenth != '0) ? STEP_BITS'(sixteenth) : STEP_BITS'(1);
-    assign slow_size = (share != '0) ? STEP_BITS'(share) : STEP_BITS'(1);
-    assign outer_size = (count >= COUNT_BITS'(4096)) ? eighth : fast_size;
+    assign outer_part = count[COUNT_BITS-1:3];
+    assign fast_part = count[COUNT_BITS-1:4];
+    assign slow_part = count[COUNT_BITS-1:8];
+    assign fast_size = (fast_part != '0) ? STEP_BITS'(fast_part) : STEP_BITS'(1);
+    assign slow_size = (slow_part != '0) ? STEP_BITS'(slow_part) : STEP_BITS'(1);
+    assign outer_size = (count >= COUNT_BITS'(4096)) ? outer_part : fast_size;
 
     // Step and run of equal decisions
     // The run holds through a wait, and an outer step or a hold clears it.
