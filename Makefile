@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all build rtl netlist layout layout-png hold test unit logic flow signoff load-change crossings hold-mismatch
-.PHONY: model-records model-crossings model-rules unit-models datasheet datasheet-runs datasheet-plots clean
+.PHONY: light-load model-records model-crossings model-rules unit-models datasheet datasheet-runs datasheet-plots clean
 
 all: build
 
@@ -75,9 +75,9 @@ signoff: build
 	done; exit $$status
 
 # in-range load and supply changes on transistors at ss_hot, ff_cold and
-# ff_cold at 1.71 V, outside CI. Each run starts a few codes from the code
-# that holds its first load, on the side that leaves VOUT resting near the
-# threshold that the change drives it across.
+# ff_cold at 1.71 V, outside CI. Each run starts from the PRESET nearest the
+# code that holds its first load in the model, and each supply step one code
+# above the highest code that rests at 0.5 mA and 1.71 V.
 LOAD_CHANGE := build/sweeps/load_change
 LOAD_CHANGE_SIM = $(SIGNOFF) sim signoff/ldo.toml
 WAKE_UP := --at iload=0.2m --at load_step=0.8m
@@ -88,27 +88,27 @@ LOAD_CHANGE_RUNS += release_ff_cold_1v71 supply_step_ss_hot supply_step_ff_cold_
 load-change: $(LOAD_CHANGE_RUNS:%=$(LOAD_CHANGE)/%/done)
 
 $(LOAD_CHANGE)/wake_up_ss_hot/done: | build
-	$(LOAD_CHANGE_SIM) load_change --corner ss_hot $(WAKE_UP) --at preset=31 --out $(@D)
+	$(LOAD_CHANGE_SIM) load_change --corner ss_hot $(WAKE_UP) --at preset=36 --out $(@D)
 	touch $@
 
 $(LOAD_CHANGE)/wake_up_ff_cold/done: | build
-	$(LOAD_CHANGE_SIM) load_change --corner ff_cold $(WAKE_UP) --at preset=17 --out $(@D)
+	$(LOAD_CHANGE_SIM) load_change --corner ff_cold $(WAKE_UP) --at preset=20 --out $(@D)
 	touch $@
 
 $(LOAD_CHANGE)/wake_up_ff_cold_1v71/done: | build
-	$(LOAD_CHANGE_SIM) load_change --corner ff_cold --at vdd=1.71 $(WAKE_UP) --at preset=24 --out $(@D)
+	$(LOAD_CHANGE_SIM) load_change --corner ff_cold --at vdd=1.71 $(WAKE_UP) --at preset=27 --out $(@D)
 	touch $@
 
 $(LOAD_CHANGE)/release_ss_hot/done: | build
-	$(LOAD_CHANGE_SIM) load_change --corner ss_hot $(RELEASE) --at preset=193 --out $(@D)
+	$(LOAD_CHANGE_SIM) load_change --corner ss_hot $(RELEASE) --at preset=179 --out $(@D)
 	touch $@
 
 $(LOAD_CHANGE)/release_ff_cold/done: | build
-	$(LOAD_CHANGE_SIM) load_change --corner ff_cold $(RELEASE) --at preset=109 --out $(@D)
+	$(LOAD_CHANGE_SIM) load_change --corner ff_cold $(RELEASE) --at preset=102 --out $(@D)
 	touch $@
 
 $(LOAD_CHANGE)/release_ff_cold_1v71/done: | build
-	$(LOAD_CHANGE_SIM) load_change --corner ff_cold --at vdd=1.71 $(RELEASE) --at preset=150 --out $(@D)
+	$(LOAD_CHANGE_SIM) load_change --corner ff_cold --at vdd=1.71 $(RELEASE) --at preset=138 --out $(@D)
 	touch $@
 
 $(LOAD_CHANGE)/supply_step_ss_hot/done: | build
@@ -116,7 +116,37 @@ $(LOAD_CHANGE)/supply_step_ss_hot/done: | build
 	touch $@
 
 $(LOAD_CHANGE)/supply_step_ff_cold_1v71/done: | build
-	$(LOAD_CHANGE_SIM) supply_step --corner ff_cold --at vdd=1.71 --at preset=73 --out $(@D)
+	$(LOAD_CHANGE_SIM) supply_step --corner ff_cold --at vdd=1.71 --at preset=74 --out $(@D)
+	touch $@
+
+# Light loads on transistors, outside CI: hold at 20 uA at ss_hot, the
+# release from 1 mA to 5 uA at ss_hot, the own current at 5 uA at tt (the
+# analog part's VIN current less the load, over the last 40 cycles of a
+# frozen hold), and 0.2 to 1 mA load ramps at ss_hot over the model's
+# slowest ramp that leaves the band (252 us) and one 20 % slower.
+LIGHT := build/sweeps/light
+LIGHT_RUNS := hold_20ua_ss_hot release_5ua_ss_hot own_current_5ua_tt ramp_252us_ss_hot ramp_302us_ss_hot
+
+light-load: $(LIGHT_RUNS:%=$(LIGHT)/%/done)
+
+$(LIGHT)/hold_20ua_ss_hot/done: | build
+	$(LOAD_CHANGE_SIM) hold_light --corner ss_hot --at iload=20u --at preset=3 --out $(@D)
+	touch $@
+
+$(LIGHT)/release_5ua_ss_hot/done: | build
+	$(LOAD_CHANGE_SIM) load_change --corner ss_hot --at iload=1m --at load_step=-0.995m --at preset=179 --at cycles_after=400 --out $(@D)
+	touch $@
+
+$(LIGHT)/own_current_5ua_tt/done: | build
+	$(LOAD_CHANGE_SIM) hold_light --corner tt --at iload=5u --at preset=0 --out $(@D)
+	touch $@
+
+$(LIGHT)/ramp_252us_ss_hot/done: | build
+	$(LOAD_CHANGE_SIM) load_change --corner ss_hot $(WAKE_UP) --at preset=36 --at step_edge=252u --at cycles_after=320 --out $(@D)
+	touch $@
+
+$(LIGHT)/ramp_302us_ss_hot/done: | build
+	$(LOAD_CHANGE_SIM) load_change --corner ss_hot $(WAKE_UP) --at preset=36 --at step_edge=302u --at cycles_after=370 --out $(@D)
 	touch $@
 
 # blocks and the loop at the crossings of the ranges, outside CI
@@ -213,21 +243,21 @@ $(DATASHEET)/offset/done: benches/offset.spice | build
 	touch $@
 
 # Each corner starts one code above its own highest resting code at 0.5 mA
-# and 1.71 V (95 at ss_hot, the deck's default, and 92 at ss_cold).
+# and 1.71 V (96 at ss_hot, the deck's default, and 93 at ss_cold).
 $(DATASHEET)/supply_step/done: benches/supply_step.spice $(FIXTURE) | build
 	$(DATASHEET_SIM) supply_step --corner ss_hot --out $(@D)
 	touch $@
 
 $(DATASHEET)/supply_step_cold/done: benches/supply_step.spice $(FIXTURE) | build
-	$(DATASHEET_SIM) supply_step --corner ss_cold --at preset=92 --out $(@D)
+	$(DATASHEET_SIM) supply_step --corner ss_cold --at preset=93 --out $(@D)
 	touch $@
 
 $(DATASHEET)/wake_up/done: benches/load_change.spice $(FIXTURE) | build
-	$(DATASHEET_SIM) load_change --corner ss_hot --at iload=0.2m --at load_step=0.8m --at preset=31 --out $(@D)
+	$(DATASHEET_SIM) load_change --corner ss_hot --at iload=0.2m --at load_step=0.8m --at preset=36 --out $(@D)
 	touch $@
 
 $(DATASHEET)/release/done: benches/load_change.spice $(FIXTURE) | build
-	$(DATASHEET_SIM) load_change --corner ss_hot --at iload=1m --at load_step=-0.8m --at preset=193 --out $(@D)
+	$(DATASHEET_SIM) load_change --corner ss_hot --at iload=1m --at load_step=-0.8m --at preset=179 --out $(@D)
 	touch $@
 
 clean:

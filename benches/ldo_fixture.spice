@@ -30,7 +30,7 @@
 
 xldo vin 0 vout vref clk rst_n
 + preset0 preset1 preset2 preset3 preset4 preset5 preset6 preset7
-+ code0 code1 code2 code3 code4 code5 code6 code7
++ code0 code1 code2 code3 code4 code5 code6 code7 fine0 fine1 fine2 fine3 fine4 fine5 fine6
 + ldo_top
 
 * supply with its source resistance, and a step of supply_step that starts at

@@ -1,21 +1,18 @@
 * Load change inside the specified range: settle, then a step of load_step in 100 ns
 
 .include ldo_fixture.spice
-* Each run gives its own PRESET a few codes beyond the code that holds the
-* starting load. The defaults are the release at ss_hot, where codes 168 to
-* 189 all hold 1 mA inside the window. With the fast steps the loop rests
-* wherever its last single step leaves it, not at a threshold, and the
-* model, which starts from the code nearest 1.2 V, gives the same cycle
-* counts within one or two. The loop freezes within 10
-* cycles of the release and the load changes 20 cycles after it.
-.param iload=1m load_step=-0.8m preset=193
-.param step_time=22.7u step_edge=100n
+* Each run gives its own PRESET, the one nearest the code that holds the
+* starting load in the model. The defaults are the release at ss_hot. The
+* loop freezes within 20 cycles of the release and the load changes 30
+* cycles after it; from a light load it changes later, at step_time.
+.param iload=1m load_step=-0.8m preset=179
+.param step_time=32.7u step_edge=100n cycles_after=80
 
 * The control block takes its times from here, because ngspice 45 crashes on
 * a let before the first analysis of this deck.
 .csparam step_time={step_time}
 .csparam first_check={(floor(step_time*1e6+1e-3)+21.5)*1e-6}
-.csparam run_end={(floor(step_time*1e6+1e-3)+80.5)*1e-6}
+.csparam run_end={(floor(step_time*1e6+1e-3)+cycles_after+0.5)*1e-6}
 .csparam logic_half={supply_level/2}
 
 .control
@@ -24,17 +21,17 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save vin vout clk rst_n code0 code1 code2 code3 code4 code5 code6 code7 xldo.above xldo.below
+save vin vout clk rst_n code0 code1 code2 code3 code4 code5 code6 code7 fine0 fine1 fine2 fine3 fine4 fine5 fine6 xldo.above xldo.below
 
 * early end
 * As in the step bench: the run stops once measure.py can read it as settled
-* after the change, and otherwise runs 80 cycles past it, so a recovery that
-* misses the 40 cycles still reads as a miss.
+* after the change, and otherwise runs cycles_after cycles past it, so a
+* recovery that misses its row still reads as a miss.
 stop when time > $&first_check
 tran 5n $&run_end 0 50n
 let check = first_check
 let pauses = 0
-while pauses lt 60
+while pauses lt 200
   if time[length(time) - 1] gt run_end - 1n
     break
   end
@@ -42,7 +39,7 @@ while pauses lt 60
   let outside = 10 * (1 - frame)
   let decided = (time ge check - 20.25u) * (time le check - 0.1u)
   let moved = 0
-  foreach node code0 code1 code2 code3 code4 code5 code6 code7
+  foreach node code0 code1 code2 code3 code4 code5 code6 code7 fine0 fine1 fine2 fine3 fine4 fine5 fine6
     if vecmax(v($node) * frame) - vecmin(v($node) + outside) gt logic_half
       let moved = 1
     end
@@ -71,5 +68,5 @@ end
 
 let step_at = 0 * time + step_time
 let end_at = 0 * time + run_end
-wrdata load_change.dat vin vout clk rst_n code0 code1 code2 code3 code4 code5 code6 code7 xldo.above xldo.below step_at end_at
+wrdata load_change.dat vin vout clk rst_n code0 code1 code2 code3 code4 code5 code6 code7 fine0 fine1 fine2 fine3 fine4 fine5 fine6 xldo.above xldo.below step_at end_at
 .endc

@@ -27,8 +27,13 @@ FROZEN_AT_END = 20
 # smallest VIN change that counts as the supply bench's step
 SUPPLY_STEP_MIN = 0.05
 
+# The whole code K counts fine units, 128 to a coarse unit: CODE[7:0] gives
+# its coarse units and FINE[6:0] the rest. A loop that toggles its fine bits
+# alone keeps CODE still, so every frozen-code figure reads K.
+FINE_BITS = 7
 BITS = [f"code{bit}" for bit in range(8)]
-NEEDED = ["time", "vin", "vout", "clk", "rst_n", *BITS, "xldo.above", "xldo.below"]
+FINE = [f"fine{bit}" for bit in range(FINE_BITS)]
+NEEDED = ["time", "vin", "vout", "clk", "rst_n", *BITS, *FINE, "xldo.above", "xldo.below"]
 
 
 class MeasureError(Exception):
@@ -126,7 +131,10 @@ class Run:
         return value_at(self.time, self.waves[name], moment) > self.logic
 
     def code(self, moment):
-        return sum(self.level(bit, moment) << index for index, bit in enumerate(BITS))
+        """The whole code K at a moment."""
+        coarse = sum(self.level(bit, moment) << index for index, bit in enumerate(BITS))
+        fine = sum(self.level(bit, moment) << index for index, bit in enumerate(FINE))
+        return coarse << FINE_BITS | fine
 
     def decision(self, edge):
         """above and below as the comparators hold them a quarter period after a rising edge."""
@@ -202,7 +210,8 @@ def held_figures(run, cycles):
         "ripple_mv": (high - low) * 1e3,
         "vout_min": low,
         "vout_max": high,
-        "code": max(codes),
+        "code": max(codes) >> FINE_BITS,
+        "whole_code": max(codes),
         "both_asserted": both,
         "rest_mv": min(resting - THRESHOLD_LOW, THRESHOLD_HIGH - resting) * 1e3,
     }
@@ -210,6 +219,20 @@ def held_figures(run, cycles):
 
 def hold_figures(run):
     return held_figures(run, HOLD_CYCLES)
+
+
+def light_hold_figures(run):
+    """A hold that ends once frozen for HOLD_WINDOW cycles, or at its planned end:
+    the hold figures over its last HOLD_WINDOW cycles and the cycles until the
+    whole code froze."""
+    end = constant(run, "end_at")
+    if run.time[-1] < end - run.period / 4 and len(run.rising) < HOLD_WINDOW + 1:
+        raise MeasureError(f"the run stops at {run.time[-1]:.4g} s after {len(run.rising)} cycles")
+    figures = held_figures(run, len(run.rising))
+    settled = run.frozen_from(run.rising)
+    figures["settle_cycles"] = len(run.rising) if settled is None else settled
+    figures["cycles"] = len(run.rising)
+    return figures
 
 
 def supply_figures(run):
@@ -285,8 +308,8 @@ def supply_step_figures(run):
         "vin_low": vin_low,
         "vin_high": vin_high,
         "vin_max": max(run.waves["vin"]),
-        "code_low": run.code(up),
-        "code_high": run.code(down),
+        "code_low": run.code(up) >> FINE_BITS,
+        "code_high": run.code(down) >> FINE_BITS,
         "vout_peak": peak,
         "vout_dip": dip,
         "rise_mv": (peak - level("vout", up)) * 1e3,
@@ -302,6 +325,7 @@ def startup_figures(run):
 
 BENCHES = {
     "hold": hold_figures,
+    "hold_light": light_hold_figures,
     "supply": supply_figures,
     "step": step_figures,
     "startup": startup_figures,

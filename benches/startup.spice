@@ -16,7 +16,7 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save vin vout clk rst_n code0 code1 code2 code3 code4 code5 code6 code7 xldo.above xldo.below
+save vin vout clk rst_n code0 code1 code2 code3 code4 code5 code6 code7 fine0 fine1 fine2 fine3 fine4 fine5 fine6 xldo.above xldo.below
 
 * early end
 * As in the step bench, from the release: the run stops once measure.py can
@@ -33,7 +33,7 @@ while pauses lt 280
   let outside = 10 * (1 - frame)
   let decided = (time ge check - 20.25u) * (time le check - 0.1u)
   let moved = 0
-  foreach node code0 code1 code2 code3 code4 code5 code6 code7
+  foreach node code0 code1 code2 code3 code4 code5 code6 code7 fine0 fine1 fine2 fine3 fine4 fine5 fine6
     if vecmax(v($node) * frame) - vecmin(v($node) + outside) gt logic_half
       let moved = 1
     end
@@ -61,5 +61,5 @@ while pauses lt 280
 end
 
 let end_at = 0 * time + run_end
-wrdata startup.dat vin vout clk rst_n code0 code1 code2 code3 code4 code5 code6 code7 xldo.above xldo.below end_at
+wrdata startup.dat vin vout clk rst_n code0 code1 code2 code3 code4 code5 code6 code7 fine0 fine1 fine2 fine3 fine4 fine5 fine6 xldo.above xldo.below end_at
 .endc

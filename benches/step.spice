@@ -20,7 +20,7 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save vin vout clk rst_n code0 code1 code2 code3 code4 code5 code6 code7 xldo.above xldo.below
+save vin vout clk rst_n code0 code1 code2 code3 code4 code5 code6 code7 fine0 fine1 fine2 fine3 fine4 fine5 fine6 xldo.above xldo.below
 
 * early end
 * From 21 cycles after the step the run pauses at every falling clock edge and
@@ -41,7 +41,7 @@ while pauses lt 60
   let outside = 10 * (1 - frame)
   let decided = (time ge check - 20.25u) * (time le check - 0.1u)
   let moved = 0
-  foreach node code0 code1 code2 code3 code4 code5 code6 code7
+  foreach node code0 code1 code2 code3 code4 code5 code6 code7 fine0 fine1 fine2 fine3 fine4 fine5 fine6
     if vecmax(v($node) * frame) - vecmin(v($node) + outside) gt logic_half
       let moved = 1
     end
@@ -70,5 +70,5 @@ end
 
 let step_at = 0 * time + step_time
 let end_at = 0 * time + run_end
-wrdata step.dat vin vout clk rst_n code0 code1 code2 code3 code4 code5 code6 code7 xldo.above xldo.below step_at end_at
+wrdata step.dat vin vout clk rst_n code0 code1 code2 code3 code4 code5 code6 code7 fine0 fine1 fine2 fine3 fine4 fine5 fine6 xldo.above xldo.below step_at end_at
 .endc

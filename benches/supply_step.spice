@@ -3,13 +3,13 @@
 .include ldo_fixture.spice
 
 * VIN spans the supply range whatever the corner's vdd, and the pins follow
-* its lower level. PRESET 95 is one code above 94, the highest code that
-* rests inside the window at 0.5 mA and 1.71 V on ss_hot, so the loop steps
-* down by one unit onto the upper threshold, where a step up ends highest.
-* From further above, the third decision is a fast step that lands in the
-* middle of the window. Another corner needs its own PRESET. The loop freezes
-* within 10 cycles of the release and VIN steps up 20 cycles after it.
-.param iload=0.5m preset=95
+* its lower level. PRESET 96 is one code above 95, the highest CODE at which
+* VOUT rests inside the window at 0.5 mA and 1.71 V on ss_hot in the model,
+* so the loop steps down in small steps onto the upper threshold, where a
+* step up ends highest. Another corner needs its own PRESET. The loop
+* freezes within 10 cycles of the release and VIN steps up 20 cycles after
+* it.
+.param iload=0.5m preset=96
 .param supply_level=1.71 supply_step=0.18 supply_up=22.2u supply_down=62.2u supply_edge=1u
 
 * The control block takes its times from here, because ngspice 45 crashes on
@@ -26,7 +26,7 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save vin vout clk rst_n code0 code1 code2 code3 code4 code5 code6 code7 xldo.above xldo.below
+save vin vout clk rst_n code0 code1 code2 code3 code4 code5 code6 code7 fine0 fine1 fine2 fine3 fine4 fine5 fine6 xldo.above xldo.below
 
 * early end
 * As in the step bench, but after VIN steps back down: the run stops once
@@ -45,7 +45,7 @@ while pauses lt 20
   let outside = 10 * (1 - frame)
   let decided = (time ge check - 20.25u) * (time le check - 0.1u)
   let moved = 0
-  foreach node code0 code1 code2 code3 code4 code5 code6 code7
+  foreach node code0 code1 code2 code3 code4 code5 code6 code7 fine0 fine1 fine2 fine3 fine4 fine5 fine6
     if vecmax(v($node) * frame) - vecmin(v($node) + outside) gt logic_half
       let moved = 1
     end
@@ -75,5 +75,5 @@ end
 let up_at = 0 * time + supply_up
 let down_at = 0 * time + supply_down
 let end_at = 0 * time + run_end
-wrdata supply_step.dat vin vout clk rst_n code0 code1 code2 code3 code4 code5 code6 code7 xldo.above xldo.below up_at down_at end_at
+wrdata supply_step.dat vin vout clk rst_n code0 code1 code2 code3 code4 code5 code6 code7 fine0 fine1 fine2 fine3 fine4 fine5 fine6 xldo.above xldo.below up_at down_at end_at
 .endc

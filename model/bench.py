@@ -9,6 +9,7 @@ import re
 import subprocess
 import sys
 import time
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -207,8 +208,8 @@ def pass_units(simulator):
 
 def divider(simulator):
     log = simulator.run("divider", simulator.deck("divider"))
-    values = printed(log, ["upper_ratio", "lower_ratio", "divider_current"])
-    for name, nominal in (("upper_ratio", 39 / 80), ("lower_ratio", 41 / 80)):
+    values = printed(log, ["upper_ratio", "lower_ratio", "outer_upper_ratio", "outer_lower_ratio", "divider_current"])
+    for name, nominal in (("upper_ratio", 39 / 80), ("lower_ratio", 41 / 80), ("outer_upper_ratio", 37 / 80), ("outer_lower_ratio", 43 / 80)):
         if abs(values[name] / nominal - 1) > 0.01:
             raise BenchError(f"divider {name} is {values[name]:.5f}, not near {nominal:.5f}")
     if not values["divider_current"] > 0:
@@ -487,9 +488,17 @@ def main():
             found = comparator[side]
             return model.Comparator(trips[side]["mean"], trips[side]["sigma"], found["noise"], found["tap_delay"], found["preamp_delay"])
 
+        # The outer pair are copies of the inner comparators on the outer
+        # taps, so their offsets at the tap are the inner pair's, and each
+        # tap's own ratio refers them to VOUT.
+        def outer_of(side):
+            inner = comparator_of(side)
+            scale = ratios[f"{side}_ratio"] / ratios[f"outer_{side}_ratio"]
+            return replace(inner, trip=inner.trip * scale, sigma=inner.sigma * scale, noise=inner.noise * scale)
+
         fine = fine_units(simulator, supply)
         ldo = model.Ldo(unit, model.TARGET / ratios["divider_current"], vin, comparator_of("upper"), comparator_of("lower"),
-                        supply=supply, fine=fine)
+                        supply=supply, fine=fine, outer_upper=outer_of("upper"), outer_lower=outer_of("lower"))
         transistors, ldo.capacitance = array(simulator, ldo)
 
         # figures
@@ -500,6 +509,8 @@ def main():
             figures[f"unit_kohm_{supply_vin:.2f}v".replace(".", "p")] = (supply_vin - model.TARGET) / float(supply.at(supply_vin).on(model.TARGET)) / 1e3
         figures["upper_threshold_v"] = model.VREF / ratios["upper_ratio"]
         figures["lower_threshold_v"] = model.VREF / ratios["lower_ratio"]
+        figures["outer_upper_trip_v"] = ldo.outer_upper.trip
+        figures["outer_lower_trip_v"] = ldo.outer_lower.trip
         figures["output_cap_pf"] = ldo.capacitance * 1e12
         figures["upper_trip_v"] = ldo.upper.trip
         figures["lower_trip_v"] = ldo.lower.trip
@@ -536,6 +547,13 @@ def main():
         # rows then fail for want of a value, and the rest are still printed.
         loop_failures = []
         figures.update(scenarios.figures(ldo, failures=loop_failures))
+
+        # light holds again with both trip points of each pair three sigma in
+        try:
+            light = scenarios.light_hold(model.narrowed(ldo), model.DEFAULT_RULE)
+            figures.update({f"{name}_narrow": value for name, value in light.items()})
+        except model.ModelError as error:
+            loop_failures.append(str(error))
         for reason in loop_failures:
             print(f"model bench: figures left out, {reason}", file=sys.stderr)
 

@@ -323,6 +323,16 @@ class Ldo:
         return self.window(spread) - max(self.hold_step(load, rule) for load in loads)
 
 
+def narrowed(ldo, spread=3):
+    """The same LDO with each trip point of both pairs moved `spread` sigma
+    into its window, where a fast step crosses the window most easily."""
+    moved = {}
+    for name, sign in (("upper", -1), ("lower", 1), ("outer_upper", -1), ("outer_lower", 1)):
+        comparator = getattr(ldo, name)
+        moved[name] = replace(comparator, trip=comparator.trip + sign * spread * comparator.sigma)
+    return replace(ldo, **moved)
+
+
 def noise_step_probability(distance, noise):
     """Chance per cycle that noise of rms `noise` crosses a trip point `distance` away."""
     return 0.5 * math.erfc(distance / (noise * math.sqrt(2)))

@@ -110,14 +110,7 @@ def load_models(folders):
     return models
 
 
-def narrowed(ldo, spread=3):
-    """The same LDO with each trip point of both pairs moved `spread` sigma
-    into its window, where a fast step crosses the window most easily."""
-    moved = {}
-    for name, sign in (("upper", -1), ("lower", 1), ("outer_upper", -1), ("outer_lower", 1)):
-        comparator = getattr(ldo, name)
-        moved[name] = replace(comparator, trip=comparator.trip + sign * spread * comparator.sigma)
-    return replace(ldo, **moved)
+narrowed = model.narrowed
 
 
 def sampled(models, count, seed=1):

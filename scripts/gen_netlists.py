@@ -20,6 +20,7 @@ WIDTH = 100
 ON = [f"on{k}" for k in range(UNITS)]
 PRESET = [f"preset{bit}" for bit in range(8)]
 CODE = [f"code{bit}" for bit in range(8)]
+FINE = [f"fine{bit}" for bit in range(7)]
 
 
 def wrap(words):
@@ -99,7 +100,7 @@ def routed_view(analog):
 
 def level_shifters():
     """One XSPICE multiplier per output line, scaling its bridge's unit swing to VIN."""
-    return [[f"a{line}", "[", f"{line}_unit", "%vd(vin", "vss)", "]", f"%vd({line}", "vss)", "line_level"] for line in CODE + ON]
+    return [[f"a{line}", "[", f"{line}_unit", "%vd(vin", "vss)", "]", f"%vd({line}", "vss)", "line_level"] for line in CODE + FINE + ON]
 
 
 def owned_statements():
@@ -108,10 +109,13 @@ def owned_statements():
     A list of statements is a group: its lines stand together in the file and
     are found by the first word of each, so the group can grow or shrink."""
     logic = {
-        ".subckt ldo_logic": [".subckt", "ldo_logic", "vin", "vss", "clk", "rst_n", "above", "below", *PRESET, *CODE, *ON],
-        "acosim": ["acosim", *vector(descending(["clk", "rst_n", "above", "below"][::-1], "_d") + descending(PRESET, "_d")),
-                   *vector(descending(CODE, "_d") + descending(ON, "_d")), "logic_model"],
+        ".subckt ldo_logic": [".subckt", "ldo_logic", "vin", "vss", "clk", "rst_n", "above", "below", "far_above", "far_below",
+                              *PRESET, *CODE, *FINE, *ON],
+        "acosim": ["acosim", *vector(descending(["clk", "rst_n", "above", "below", "far_above", "far_below"][::-1], "_d")
+                                     + descending(PRESET, "_d")),
+                   *vector(descending(CODE, "_d") + descending(FINE, "_d") + descending(ON, "_d")), "logic_model"],
         "adac_code": ["adac_code", *vector(descending(CODE, "_d")), *vector(descending(CODE, "_unit")), "logic_out"],
+        "adac_fine": ["adac_fine", *vector(descending(FINE, "_d")), *vector(descending(FINE, "_unit")), "logic_out"],
         "level shifters": level_shifters(),
     }
     for bank in range(UNITS // BANK):
@@ -124,8 +128,10 @@ def owned_statements():
             "xarray": ["xarray", *ON, "vin", "vout", "vss", "ldo_pass_array"],
         },
         "ldo_top.spice": {
-            "xanalog": ["xanalog", "vin", "vss", "vout", "vref", "clk", "above", "below", *ON, "ldo_analog_routed"],
-            "xlogic": ["xlogic", "vin", "vss", "clk", "rst_n", "above", "below", *PRESET, *CODE, *ON, "ldo_logic"],
+            "xanalog": ["xanalog", "vin", "vss", "vout", "vref", "clk", "above", "below", "far_above", "far_below", *ON,
+                        "ldo_analog_routed"],
+            "xlogic": ["xlogic", "vin", "vss", "clk", "rst_n", "above", "below", "far_above", "far_below", *PRESET, *CODE, *FINE,
+                       *ON, "ldo_logic"],
         },
         "ldo_logic.spice": logic,
     }

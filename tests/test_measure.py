@@ -21,10 +21,11 @@ def clock(moment):
     return VDD if 0 < phase < 0.5 else 0.0
 
 
-def synthetic(cycles, codes, vout, above=None, below=None, load=None, step_at=None, vin=None, marks=None, end_at=0):
+def synthetic(cycles, codes, vout, above=None, below=None, load=None, step_at=None, vin=None, marks=None, end_at=0, fine=None):
     """Waveforms of a run with `cycles` clock cycles after the release.
 
-    codes(k) is the code registered at the falling edge of cycle k (k = 0 before the first),
+    codes(k) is CODE registered at the falling edge of cycle k (k = 0 before the first)
+    and fine(k) FINE, 64 unless given,
     above(k) and below(k) are the decisions of the rising edge that starts cycle k, vout(t)
     and vin(t) are the output and supply voltages, step_at the load step time that a step
     deck writes, and marks more such constant columns by name. end_at is the deck's planned
@@ -50,8 +51,8 @@ def synthetic(cycles, codes, vout, above=None, below=None, load=None, step_at=No
 
     def registered(moment):
         # the code moves at the falling edge in the middle of each cycle
-        k = cycle_of(moment - PERIOD / 2)
-        return codes(max(k, 0))
+        k = max(cycle_of(moment - PERIOD / 2), 0)
+        return codes(k), fine(k) if fine else 64
 
     waves = {name: [] for name in measure.NEEDED}
     waves["vload_sense#branch"] = []
@@ -68,9 +69,11 @@ def synthetic(cycles, codes, vout, above=None, below=None, load=None, step_at=No
         waves["vout"].append(vout(moment))
         waves["clk"].append(clock(moment))
         waves["rst_n"].append(VDD if moment > RELEASE else 0.0)
-        code = registered(moment)
+        code, fine_code = registered(moment)
         for bit in range(8):
             waves[f"code{bit}"].append(VDD * ((code >> bit) & 1))
+        for bit in range(7):
+            waves[f"fine{bit}"].append(VDD * ((fine_code >> bit) & 1))
         waves["xldo.above"].append(VDD * bool(k >= 1 and above(k)))
         waves["xldo.below"].append(VDD * bool(k >= 1 and below(k)))
         waves["vload_sense#branch"].append(load(moment) if load else 0.5e-3)
@@ -100,6 +103,36 @@ class HoldTest(unittest.TestCase):
             self.assertEqual(figures["code_changes"], 40)
             self.assertEqual(figures["code"], 78)
             self.assertEqual(figures["regulating"], 0)
+
+    def test_fine_bits_that_toggle_under_a_still_code_are_changes(self):
+        # CODE 21 on every edge while FINE toggles between 106 and 117, a
+        # loop that CODE alone would read as frozen
+        for first, second in ((106, 117), (117, 106)):
+            waves = synthetic(200, lambda k: 21, lambda t: 1.2, fine=lambda k: first if k % 2 else second)
+            figures = measure.hold_figures(measure.Run(waves))
+            self.assertEqual(figures["code_changes"], 40)
+            self.assertEqual(figures["regulating"], 0)
+            self.assertEqual(figures["code"], 21)
+            self.assertEqual(figures["whole_code"], 21 * 128 + 117)
+
+    def test_case_file_with_toggling_fine_bits(self):
+        # tests/cases/hold_fine_toggle.dat, written by its generator beside it
+        with tempfile.TemporaryDirectory() as folder:
+            with open(os.path.join(os.path.dirname(__file__), "cases", "hold_fine_toggle.dat")) as source:
+                text = source.read()
+            with open(os.path.join(folder, "hold.dat"), "w") as target:
+                target.write(text)
+            result = subprocess.run([sys.executable, os.path.join(os.path.dirname(__file__), "..", "benches", "measure.py"), "hold"],
+                                    env={**os.environ, "SIGNOFF_DIR": folder}, capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+        self.assertEqual(figures["code"], "21")
+        self.assertEqual(figures["code_changes"], "40")
+        self.assertEqual(figures["regulating"], "0")
+
+    def test_whole_code_of_a_frozen_run(self):
+        figures = measure.hold_figures(measure.Run(synthetic(200, lambda k: 21, lambda t: 1.2, fine=lambda k: 5)))
+        self.assertEqual((figures["code"], figures["whole_code"], figures["code_changes"]), (21, 2693, 0))
 
     def test_changes_before_the_window_do_not_count(self):
         waves = synthetic(200, lambda k: min(k, 150), lambda t: 1.2)
@@ -466,6 +499,33 @@ class SupplyStepTest(unittest.TestCase):
         self.assertAlmostEqual(figures["vin_high"], 1.89, delta=1e-6)
         self.assertEqual((figures["code_low"], figures["code_high"]), (104, 96))
         self.assertEqual((figures["up_cycles"], figures["down_cycles"]), (9, 8))
+
+
+class LightHoldTest(unittest.TestCase):
+    def test_frozen_after_a_slow_approach(self):
+        # FINE counts down by one a cycle until the falling edge of cycle 59,
+        # which edge 60 reads, and the run ends 40 cycles after that, as the
+        # deck's early end leaves it
+        fine = lambda k: 100 - min(k, 59)
+        waves = synthetic(100, lambda k: 0, lambda t: 1.2, fine=fine, above=lambda k: k < 59)
+        figures = measure.light_hold_figures(measure.Run(waves))
+        self.assertEqual((figures["regulating"], figures["code_changes"], figures["cycles"]), (1, 0, 100))
+        self.assertEqual(figures["settle_cycles"], 60)
+        self.assertEqual((figures["code"], figures["whole_code"]), (0, 41))
+
+    def test_fine_bits_moving_in_the_last_40_cycles(self):
+        for first, second in ((40, 41), (41, 40)):
+            waves = synthetic(100, lambda k: 0, lambda t: 1.2, fine=lambda k: first if k % 2 else second)
+            figures = measure.light_hold_figures(measure.Run(waves))
+            self.assertEqual(figures["regulating"], 0)
+            self.assertEqual(figures["code_changes"], 40)
+            self.assertEqual(figures["whole_code"], 41)
+
+    def test_short_or_unmarked_runs_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.light_hold_figures(measure.Run(synthetic(30, lambda k: 0, lambda t: 1.2, end_at=200e-6)))
+        with self.assertRaises(measure.MeasureError):
+            measure.light_hold_figures(measure.Run(synthetic(100, lambda k: 0, lambda t: 1.2, end_at=None)))
 
 
 class StartupTest(unittest.TestCase):

@@ -10,7 +10,7 @@ vvin vin 0 {vdd}
 @LINES@
 
 xarray @PORTS@ vin vout 0 ldo_pass_array
-xdivider vout tap_upper tap_lower 0 ldo_divider
+xdivider vout tap_upper tap_lower tap_outer_upper tap_outer_lower 0 ldo_divider
 xcap vout 0 ldo_output_cap
 
 * A plain current sink has no clamp to give a second operating point. Its AC

@@ -11,12 +11,16 @@ vclk clk 0 0
 * VOUT, moved to each threshold in turn
 vset vout 0 dc 1.230769 ac 1
 
-xdivider vout tap_upper tap_lower 0 ldo_divider
+xdivider vout tap_upper tap_lower tap_outer_upper tap_outer_lower 0 ldo_divider
 xupper tap_upper vref clk above vin 0 ldo_comparator
 xlower vref tap_lower clk below vin 0 ldo_comparator
+xouter_upper tap_outer_upper vref clk far_above vin 0 ldo_comparator
+xouter_lower vref tap_outer_lower clk far_below vin 0 ldo_comparator
 
 cabove above 0 2f
 cbelow below 0 2f
+cfar_above far_above 0 2f
+cfar_below far_below 0 2f
 
 .control
 set num_threads=1

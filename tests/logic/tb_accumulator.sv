@@ -9,7 +9,7 @@ module tb_accumulator;
     // Rule of the reference model
     localparam int TOP = 32767;
     localparam int FAST_RUN = 3;
-    localparam int WAIT_SCALE = 2000;
+    localparam int WAIT_SCALE = 1000;
 
     logic         clk = 1'b0;
     logic         rst_n = 1'b0;
@@ -196,7 +196,7 @@ module tb_accumulator;
                 size = at_least_one(model_count / 16);
                 fast_steps++;
             end else begin
-                size = at_least_one(model_count / 256);
+                size = at_least_one(model_count / 128);
             end
             next = model_count + direction * size;
             if (next > TOP) begin
@@ -379,70 +379,58 @@ module tb_accumulator;
         // Coarse boundary crossed by slow steps both ways
         restart(8'd20);
         expect_step(HOLD, 2624);
-        expect_step(UP, 2634);
-        expect_step(HOLD, 2634);
         expect_step(UP, 2644);
         expect_step(HOLD, 2644);
-        expect_step(UP, 2654);
-        expect_step(HOLD, 2654);
         expect_step(UP, 2664);
         expect_step(HOLD, 2664);
-        expect_step(UP, 2674);
-        expect_step(HOLD, 2674);
         expect_step(UP, 2684);
         expect_step(HOLD, 2684);
-        expect_step(UP, 2694);
-        expect_step(HOLD, 2694);
-        expect_step(DOWN, 2684);
-        expect_step(HOLD, 2684);
-        expect_step(DOWN, 2674);
+        expect_step(UP, 2704);
+        expect_step(HOLD, 2704);
+        expect_step(DOWN, 2683);
+        expect_step(HOLD, 2683);
+        expect_step(DOWN, 2663);
 
         // Coarse boundary crossed by fast steps both ways
         restart(8'd20);
         expect_step(HOLD, 2624);
-        expect_step(UP, 2634);
         expect_step(UP, 2644);
-        expect_step(UP, 2809);
-        expect_step(DOWN, 2799);
-        expect_step(DOWN, 2789);
-        expect_step(DOWN, 2615);
-        expect_step(DOWN, 2452);
+        expect_step(UP, 2664);
+        expect_step(UP, 2830);
+        expect_step(DOWN, 2808);
+        expect_step(DOWN, 2787);
+        expect_step(DOWN, 2613);
+        expect_step(DOWN, 2450);
 
         // Wait ended by a far-below decision
         restart(8'd2);
         expect_step(HOLD, 320);
-        expect_step(DOWN, 319);
-        expect_step(HOLD, 319);
-        expect_step(HOLD, 319);
-        expect_step(DOWN, 319);
-        expect_step(FAR_UP, 338);
+        expect_step(DOWN, 318);
+        expect_step(HOLD, 318);
+        expect_step(FAR_UP, 337);
         expect_step(UP, 339);
         expect_step(UP, 339);
         expect_step(HOLD, 339);
         expect_step(FAR_BELOW_ALONE, 360);
         expect_step(HOLD, 360);
-        expect_step(DOWN, 359);
-        expect_step(HOLD, 359);
-        expect_step(HOLD, 359);
-        expect_step(HOLD, 359);
-        expect_step(HOLD, 359);
-        expect_step(HOLD, 359);
-        expect_step(HOLD, 359);
-        expect_step(HOLD, 359);
         expect_step(DOWN, 358);
+        expect_step(HOLD, 358);
+        expect_step(HOLD, 358);
+        expect_step(HOLD, 358);
+        expect_step(DOWN, 356);
 
         // Outer steps down with their waits, below K = 4096
         restart(8'd8);
         expect_step(HOLD, 1088);
         expect_step(FAR_DOWN, 1020);
         expect_step(FAR_DOWN, 1020);
-        expect_step(DOWN, 1020);
-        expect_step(FAR_DOWN, 1020);
-        expect_step(FAR_DOWN, 957);
-        expect_step(FAR_DOWN, 957);
-        expect_step(FAR_DOWN, 957);
-        expect_step(FAR_DOWN, 957);
-        expect_step(FAR_UP, 1016);
+        expect_step(DOWN, 1013);
+        expect_step(FAR_DOWN, 1013);
+        expect_step(FAR_DOWN, 950);
+        expect_step(FAR_DOWN, 950);
+        expect_step(FAR_DOWN, 891);
+        expect_step(FAR_DOWN, 891);
+        expect_step(FAR_UP, 946);
 
         // Outer steps down and up above K = 4096
         restart(8'd100);
@@ -458,34 +446,29 @@ module tb_accumulator;
         // Run cleared by an outer decision
         restart(8'd100);
         expect_step(HOLD, 12864);
-        expect_step(UP, 12914);
         expect_step(UP, 12964);
-        expect_step(UP, 13774);
-        expect_step(FAR_UP, 15495);
-        expect_step(UP, 15555);
-        expect_step(UP, 15615);
-        expect_step(UP, 16590);
-        expect_step(UP, 17626);
-        expect_step(FAR_DOWN, 15423);
-        expect_step(DOWN, 15363);
-        expect_step(DOWN, 15303);
-        expect_step(DOWN, 14347);
+        expect_step(UP, 13065);
+        expect_step(UP, 13881);
+        expect_step(FAR_UP, 15616);
+        expect_step(UP, 15738);
+        expect_step(UP, 15860);
+        expect_step(UP, 16851);
+        expect_step(UP, 17904);
+        expect_step(FAR_DOWN, 15666);
+        expect_step(DOWN, 15544);
+        expect_step(DOWN, 15423);
+        expect_step(DOWN, 14460);
 
         // Run held through a wait
         restart(8'd4);
         expect_step(HOLD, 576);
-        expect_step(DOWN, 574);
-        expect_step(HOLD, 574);
-        expect_step(HOLD, 574);
-        expect_step(HOLD, 574);
-        expect_step(DOWN, 572);
-        expect_step(DOWN, 572);
-        expect_step(DOWN, 572);
         expect_step(DOWN, 572);
         expect_step(HOLD, 572);
-        expect_step(HOLD, 572);
-        expect_step(HOLD, 572);
-        expect_step(DOWN, 570);
+        expect_step(DOWN, 568);
+        expect_step(HOLD, 568);
+        expect_step(DOWN, 533);
+        expect_step(HOLD, 533);
+        expect_step(DOWN, 500);
 
         // Clipping at the top, inner and outer
         restart(8'd255);
@@ -494,54 +477,54 @@ module tb_accumulator;
         expect_step(UP, 32767);
         expect_step(UP, 32767);
         expect_step(FAR_UP, 32767);
-        expect_step(DOWN, 32640);
+        expect_step(DOWN, 32512);
         expect_step(FAR_UP, 32767);
         expect_step(FAR_UP, 32767);
 
         // Fast inner step clipped at the top
         restart(8'd250);
         expect_step(HOLD, 32064);
-        expect_step(UP, 32189);
         expect_step(UP, 32314);
+        expect_step(UP, 32566);
         expect_step(UP, 32767);
         expect_step(UP, 32767);
 
         // Both comparators of a pair asserted
         restart(8'd60);
         expect_step(HOLD, 7744);
-        expect_step(UP, 7774);
-        expect_step(BOTH, 7774);
         expect_step(UP, 7804);
-        expect_step(UP, 7834);
-        expect_step(BOTH_FAR, 7834);
+        expect_step(BOTH, 7804);
         expect_step(UP, 7864);
-        expect_step(BOTH_FAR_UP, 7894);
-        expect_step(BOTH_FAR_UP, 8387);
-        expect_step(BOTH_FAR_UP, 8911);
-        expect_step(BOTH_FAR_HOLD, 8911);
-        expect_step(BOTH_FAR_DOWN, 8877);
-        expect_step(HOLD, 8877);
-        expect_step(BOTH_FAR_DOWN, 8843);
+        expect_step(UP, 7925);
+        expect_step(BOTH_FAR, 7925);
+        expect_step(UP, 7986);
+        expect_step(BOTH_FAR_UP, 8048);
+        expect_step(BOTH_FAR_UP, 8551);
+        expect_step(BOTH_FAR_UP, 9085);
+        expect_step(BOTH_FAR_HOLD, 9085);
+        expect_step(BOTH_FAR_DOWN, 9015);
+        expect_step(HOLD, 9015);
+        expect_step(BOTH_FAR_DOWN, 8945);
 
         // Both comparators asserted inside a wait
         restart(8'd3);
         expect_step(HOLD, 448);
-        expect_step(DOWN, 447);
-        expect_step(BOTH, 447);
-        expect_step(BOTH_FAR, 447);
-        expect_step(BOTH_FAR_UP, 447);
-        expect_step(BOTH_FAR_HOLD, 447);
-        expect_step(HOLD, 447);
-        expect_step(BOTH_FAR_DOWN, 447);
-        expect_step(FAR_BELOW_ALONE, 474);
-        expect_step(HOLD, 474);
+        expect_step(DOWN, 445);
+        expect_step(BOTH, 445);
+        expect_step(BOTH_FAR, 445);
+        expect_step(BOTH_FAR_UP, 445);
+        expect_step(BOTH_FAR_HOLD, 445);
+        expect_step(HOLD, 445);
+        expect_step(BOTH_FAR_DOWN, 442);
+        expect_step(FAR_BELOW_ALONE, 469);
+        expect_step(HOLD, 469);
 
         // Reset and PRESET inside a wait, with a far-below decision held
         // through the loads
         restart(8'd2);
         expect_step(HOLD, 320);
-        expect_step(DOWN, 319);
-        expect_step(HOLD, 319);
+        expect_step(DOWN, 318);
+        expect_step(HOLD, 318);
         decide(FAR_UP);
         restart(8'd9);
         expect_step(FAR_UP, 1216);

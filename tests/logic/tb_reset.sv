@@ -78,7 +78,7 @@ module tb_reset;
     // Slow inner step of the first two equal decisions, clipped at the ends
     function automatic int step(input int count, input logic up);
         int size;
-        size = (count >= 256) ? count / 256 : 1;
+        size = (count >= 128) ? count / 128 : 1;
         if (up)
             return (count + size > 32767) ? 32767 : count + size;
         return (count < size) ? 0 : count - size;
@@ -89,7 +89,7 @@ module tb_reset;
         int power = 1;
         while (power * 2 <= count)
             power *= 2;
-        return $rtoi($ceil(2000.0 / real'(power))) - 1;
+        return $rtoi($ceil(1000.0 / real'(power))) - 1;
     endfunction
 
     // Icarus 13 gives a wrong 1 for $isunknown of a concatenation of nets,
@@ -266,9 +266,9 @@ module tb_reset;
         falling_edge();
         expect_count(16448, "second edge after release");
         falling_edge();
-        expect_count(16512, "first counting edge");
+        expect_count(16576, "first counting edge");
         falling_edge();
-        expect_count(16576, "second counting edge");
+        expect_count(16705, "second counting edge");
 
         // Reset while the clock is stopped low
         clock_running = 1'b0;
