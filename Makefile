@@ -211,7 +211,7 @@ model-rules:
 # doc/datasheet_*.png pictures from those folders alone, so a failed plot
 # needs no rerun. The runs go one after another on two cores.
 DATASHEET := build/datasheet
-DATASHEET_RUNS := hold step startup offset supply_step supply_step_cold wake_up release
+DATASHEET_RUNS := hold step startup offset supply_step supply_step_cold wake_up release light_wake_up light_release
 DATASHEET_SIM = $(SIGNOFF) sim -j 2 signoff/ldo.toml
 FIXTURE := benches/ldo_fixture.spice benches/measure.py
 
@@ -258,6 +258,14 @@ $(DATASHEET)/wake_up/done: benches/load_change.spice $(FIXTURE) | build
 
 $(DATASHEET)/release/done: benches/load_change.spice $(FIXTURE) | build
 	$(DATASHEET_SIM) load_change --corner ss_hot --at iload=1m --at load_step=-0.8m --at preset=179 --out $(@D)
+	touch $@
+
+$(DATASHEET)/light_wake_up/done: benches/load_change.spice $(FIXTURE) | build
+	$(DATASHEET_SIM) load_change --corner ss_hot --at iload=5u --at load_step=0.995m --at preset=0 --at step_time=172.7u --at cycles_after=125 --out $(@D)
+	touch $@
+
+$(DATASHEET)/light_release/done: benches/load_change.spice $(FIXTURE) | build
+	$(DATASHEET_SIM) load_change --corner ss_hot --at iload=1m --at load_step=-0.995m --at preset=179 --at cycles_after=400 --out $(@D)
 	touch $@
 
 clean:

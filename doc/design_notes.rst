@@ -684,3 +684,87 @@ The fast step rule after the re-size
    there, it took 9. The datasheet's curve now starts each corner from its
    own PRESET, and the narrowed-window case stays on the open list until the
    step rule changes.
+
+Wide-range loop
+---------------
+
+Choosing the wide-range step rule
+   The rule was chosen in the model before the transistors ran it, with
+   ``make model-rules`` on model bench runs of the drawn core with the fine
+   array and the outer pair (table below). The plan's first cut (small steps
+   of K/256, waits of ceil(2000/2^p) - 1) held every load from 2 uA to 1 mA
+   and met every row with the trip points at their means, but in the
+   windows narrowed by three sigma the release from 1 mA to 5 uA took 595
+   cycles at ff_cold (row 500), the release from 1 to 0.2 mA 26 (row 25)
+   and the supply step at 0.2 mA 14 each way (row 10). Small steps of K/128
+   cut the supply step at 0.2 mA to 8 cycles at the mean trip points and
+   the in-range release to 23, and waits of c0 = 1000, about half a time
+   constant, cut the release to 5 uA to 311 cycles and the light-load holds
+   from the reset by a third. The chosen rule keeps the plan's fast steps of
+   K/16 from the third equal decision, outer steps of K/8 from K = 4096 and
+   K/16 under it, and waits from K's leading bit, which the RTL takes from a
+   table of 15 entries. The supply step at 0.2 mA still takes 12 to 14
+   cycles in narrowed windows at tt and ff_cold: after the outer steps the
+   two small steps and a fast one land a lagging VOUT past the window, and
+   no rule of the sweep meets every narrowed case (``fast_rule_margin`` on
+   ``signoff/pending``).
+
+Light loads overshoot from the reset
+   RST_N leaves every unit off and VOUT near ground, so a light-load
+   start-up begins below the outer window and steps up every cycle. At 5 uA
+   the output time constant is about 20 us, so the code outruns VOUT by
+   several steps and VOUT rises to 1.43 to 1.49 V (model, ss_hot and
+   ff_cold) before the loop steps back down with its waits, frozen after
+   150 to 210 cycles. The light-load hold rows therefore run from PRESET 0
+   for up to 1,000 cycles in the model and 400 on transistors, and the
+   transistor bench ends once the whole code has stood still for 40 cycles.
+   A wait below the outer window too would stop the overshoot but make a
+   wake-up from 5 uA, where VOUT collapses and stays down, take hundreds of
+   cycles.
+
+Fine bits of one long strip
+   One strip of the summed length for each fine bit has a single pair of
+   contact heads, so the bits read 3.3 to 3.5 % strong against the coarse
+   unit and a carry into the next coarse unit stepped VOUT the wrong way
+   (the array's conductance fell by 0.84 to 0.90 of a fine unit). Each bit
+   is now a chain of the coarse unit's own strip, 254 strips in all, and
+   the carry adds 0.16 of a fine unit (fine array bench, schematic against
+   the schematic unit). The strips add about 0.2 s of expansion to a run.
+
+A resistor-width fault that the hold margin no longer sees
+   The planted pass-unit fault (1.41 um strips, four times stronger units)
+   failed ``model_hold_margin`` while one coarse unit was the step. With the
+   fine array the small step is a 128th of the code and the margin barely
+   moves, so the fault now aims at ``fine_ratio_error``, where the fine bits
+   read a quarter of their share of the stronger unit.
+
+A schematic cell in a configuration of its own
+   The fine array's own configuration of kind analog, with no layout yet,
+   ended SIGNOFF FAIL for want of one, although both its rows were met on
+   the schematic. Its bench and rows moved into ``signoff/ldo.toml``, whose
+   kind holds a cell that is not drawn to its schematic, and where the bench
+   compares each bit with the extracted coarse unit.
+
+Four comparators on one divider
+   The offset bench searched both comparators in one transient, each on a
+   divider of its own. With all four on the drawn divider both inner
+   comparators share one VOUT, so their searches take turns (30.3 us of
+   transient instead of 16.3 us), and KLU with a 100 ns step cap keep a run
+   at 2.6 times its old cost with the same trip points. The model's trip
+   deck searches in turn too, from a balance point at each threshold. A
+   paired run with and without the outer pair moved the upper mean by
+   0.010 mV.
+
+Core wider than the array
+   The outer pair sits in the comparators' row beyond the inner pair, which
+   widens the core from 363.4 to 578.1 um, past the array's 358.8 um (0.335
+   against 0.210 mm2). Stacking the pair elsewhere would need longer tap
+   routes beside the 200 kohm taps.
+
+Load change too soon after the release
+   In the model's windows narrowed by three sigma, the loop released from
+   PRESET 36 at ss_hot and 0.2 mA was still stepping 20 cycles after the
+   release, because an outer eighth from the reset crossed the window and
+   the fast steps crossed it again. The load-change bench and the model now
+   change the load 30 cycles after the release.
+

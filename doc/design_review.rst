@@ -12,8 +12,9 @@ from the schematic runs of 2026-12-20 unless the row names a later run, and
 figures in V1 to V8 come from the runs named in ``doc/results.rst``. A
 reading of the signed-off release added W1 to W3, and a reading of the work
 beyond the specification (fast acquisition, the drawn core and the coarse and
-fine array) added B1 to B6, by hand calculation. B4 stays open until the
-coarse and fine array is built.
+fine array) added B1 to B6, by hand calculation. A reading of the plan for
+the wide-range loop (fine code, steps in proportion to the code, waits and
+an outer window) added L1 to L5, by a first-order check of the rule.
 
 .. list-table::
    :header-rows: 1
@@ -303,9 +304,14 @@ coarse and fine array is built.
      - A 1.6 Mohm fine unit steps VOUT by about 34 mV at 10 uA on ff_cold,
        against a window of about 37 mV after offsets.
      - serious
-     - Open until the coarse and fine array is built. The fine unit must be
-       sized at the strong corner (at least 1.8 Mohm there, 2.2 Mohm at tt).
-     - open: the coarse and fine array's hold rows at 10 uA on ff_cold.
+     - The fine unit is bit 0 of a binary fine array, 128 of the coarse
+       unit's strips in series (about 9 to 12 Mohm with the switch), so one
+       fine unit moves VOUT by about 12 mV at 2 uA on ff_cold, and the model
+       hold margin over 2 uA to 1 mA is 26.7 mV there (model bench of this
+       page's sign-off run).
+     - project rows ``model_hold_2ua`` to ``model_hold_50ua`` with their
+       ``_narrow`` twins, ``model_hold_margin_light`` and, on transistors,
+       ``light_hold`` at 5 uA on ff_cold.
    * - B5
      - A supply step of 0.18 V from ff_cold's 1.89 V reaches 2.07 V, above
        the 1.95 V rating of the 01v8 devices, and the logic's bridge levels
@@ -329,3 +335,66 @@ coarse and fine array is built.
        to the same 230.
      - project row ``model_resting_code`` beside ``code_low_supply``, and
        the datasheet's settled-code row.
+   * - L1
+     - Start-up from PRESET 16 at ff_cold and 0.2 mA with eighths below the
+       outer window counted into the run: the first decision between the
+       windows is then the fourth equal one and steps by a sixteenth, and
+       VOUT peaks at about 1.26 V against the 1.25 V row.
+     - serious
+     - A decision outside the outer window clears the run, so the first
+       decision between the windows steps by the small step, and the outer
+       step is an eighth only from K = 4096 up, a sixteenth under it. The
+       rule was chosen with the model (``doc/design_notes.rst``), where the
+       failing case gives 1.279 V and the chosen rule 1.238 V at most.
+     - project row ``model_startup_peak_presets`` (PRESET 12 to 20, 0.2 and
+       1 mA, every corner), ``make model-crossings`` and ``make
+       model-rules`` at the crossings, the start-up rows on transistors.
+   * - L2
+     - At ff_cold and 0.2 mA a loop toggling by a small step (about 2.7 mV)
+       inside one coarse code shows the same CODE on every edge, so frozen
+       figures that read CODE alone pass the limit cycle they exist to
+       exclude.
+     - serious
+     - Every frozen-code figure reads the whole code K (CODE and FINE), in
+       ``benches/measure.py``, the benches' early ends and the model.
+       CODE alone stays the figure of ``code_low_supply``.
+     - ``tests/test_measure.py`` on ``tests/cases/hold_fine_toggle.dat``
+       (CODE 21 held while FINE toggles between 106 and 117 must read 40
+       changes and no regulation), and the hold rows on transistors.
+   * - L3
+     - The light-load transistor runs (hold at 5 and 20 uA, a wake-up from
+       5 uA, a release to 5 uA, an own-current run) add 32 to 35 CPU
+       minutes to a CI that was near its budget.
+     - serious
+     - CI keeps the hold at 5 uA on ff_cold and the wake-up from 5 uA on
+       ss_hot on transistors, and the model judges every light load at every
+       corner. The other transistor runs are ``make light-load``, recorded in
+       ``doc/results.rst``.
+     - the CPU table of ``doc/results.rst``, ``ci_time`` on
+       ``signoff/pending``.
+   * - L4
+     - Fine bits on the generator's 0.35 um model against coarse units on the
+       generic one put the fine-to-coarse ratio about 3 % off, and a coarse
+       boundary then steps by up to about 18 mV.
+     - minor
+     - The fine bits are the coarse unit's own strip in series (one strip of
+       the summed length left the bits 3.5 % strong and made every carry step
+       VOUT the wrong way). The bits read 2.1 to 2.3 % strong against the
+       extracted unit, whose switch is a larger share of it, and the model
+       reports the boundary step.
+     - project rows ``fine_ratio_error`` and ``fine_switch_share`` (fine
+       array bench against the extracted unit, every corner) and
+       ``model_boundary_step``.
+   * - L5
+     - The offset bench measured each comparator on a divider of its own,
+       while the outer taps sit 20 kohm from the inner ones on the drawn
+       string, so the outer preamplifiers' input current and kick could move
+       the inner trip points unseen.
+     - minor
+     - The offset bench and the model bench's trip-point deck put all four
+       comparators on one divider, clocked and loaded as in the core, and
+       search the upper and the lower trip point in turn. In a paired run at
+       tt the outer pair moved the upper mean by 0.010 mV and the lower one
+       by less than 0.001 mV.
+     - locked rows ``offset_upper`` and ``offset_lower``, the model's trip
+       statistics and ``model_hold_margin``.

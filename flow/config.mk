@@ -17,7 +17,7 @@ export SYNTH_ARGS = -noabc
 # One site of padding on each side of every cell spreads the pins, which cuts
 # pin access by about a third and shortens detailed routing. The padding
 # raises the placed density to about 0.66, so the target is set above it.
-export CORE_UTILIZATION = 40
+export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.70
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1

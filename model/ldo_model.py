@@ -361,7 +361,7 @@ class StepRule:
     scale with the fine bits of the rule."""
 
     fast_after: int = 3
-    slow_shift: int = 7
+    slow_shift: int = 6
     fast_shift: int = 4
     outer_shift: int = 3
     outer_fast_from: int = 4096
@@ -425,7 +425,7 @@ class StepRule:
 
 
 # The rule of the RTL, chosen with make model-rules (doc/design_notes.rst):
-# the plan's first cut with small steps of K >> 7 and waits of c0 = 1000.
+# the plan's first cut with small steps of K >> 6 and waits of c0 = 1000.
 DEFAULT_RULE = StepRule()
 FIRST_CUT = StepRule(slow_shift=8, c0=2000, label="first cut: K>>8 then K>>4 from run 3, outer K>>3 from 4096, waits leading c0 2000")
 

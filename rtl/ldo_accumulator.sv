@@ -3,7 +3,7 @@
 // through a thermometer and whose lower seven bits drive the binary-weighted
 // fine array, and loads all of them together on the falling edge of clk behind
 // clock gates that open only for a change. The outer comparator pair steps K
-// by an eighth or a sixteenth of itself, and the inner pair by a 128th, or by
+// by an eighth or a sixteenth of itself, and the inner pair by a 64th, or by
 // a sixteenth from the third equal decision in a row, clipped at 0 and 32767.
 // Every inner step and every outer step down starts a wait that grows as K
 // falls, and only a far-below decision cuts it short.
@@ -55,7 +55,7 @@ module ldo_accumulator #(
     logic [COUNT_BITS:0]   lowered;
     logic [STEP_BITS-1:0]  outer_part;
     logic [STEP_BITS-2:0]  fast_part;
-    logic [COUNT_BITS-8:0] slow_part;
+    logic [COUNT_BITS-7:0] slow_part;
     logic [COUNT_BITS-1:0] raised_clipped;
     logic [COUNT_BITS-1:0] lowered_clipped;
     logic [STEP_BITS-1:0]  outer_size;
@@ -105,10 +105,10 @@ module ldo_accumulator #(
 
     // Step sizes
     // Above 4096 the outer step is an eighth of K and is never below 512, so
-    // only the sixteenths and 128ths need the floor of one.
+    // only the sixteenths and 64ths need the floor of one.
     assign outer_part = count[COUNT_BITS-1:3];
     assign fast_part = count[COUNT_BITS-1:4];
-    assign slow_part = count[COUNT_BITS-1:7];
+    assign slow_part = count[COUNT_BITS-1:6];
     assign fast_size = (fast_part != '0) ? STEP_BITS'(fast_part) : STEP_BITS'(1);
     assign slow_size = (slow_part != '0) ? STEP_BITS'(slow_part) : STEP_BITS'(1);
     assign outer_size = (count >= COUNT_BITS'(4096)) ? outer_part : fast_size;

@@ -196,7 +196,7 @@ def plot_hold(runs, out):
         axis.set_ylabel("VOUT (V)", fontsize=9)
     zoom_axis.set_ylim(measure.BAND_LOW - 0.01, measure.BAND_HIGH + 0.01)
     code_plot(code_axis, run, run.time[0], run.time[-1], color="tab:purple")
-    code_axis.set_ylabel("CODE", fontsize=9)
+    code_axis.set_ylabel("code K", fontsize=9)
     code_axis.set_xlabel("time (us)", fontsize=9)
     note(zoom_axis, f"frozen at code {figures['code']}, VOUT {figures['vout_max']:.4f} V", 0.35)
     zoom_axis.legend(fontsize=7, loc="upper left")
@@ -218,7 +218,7 @@ def plot_load_step(runs, out):
     window_lines(vout_axis)
     vout_axis.set_ylabel("VOUT (V)", fontsize=9)
     code_plot(code_axis, run, run.time[shown[0]], run.time[-1], color="tab:purple")
-    code_axis.set_ylabel("CODE", fontsize=9)
+    code_axis.set_ylabel("code K", fontsize=9)
     code_axis.set_xlabel("time (us)", fontsize=9)
     for axis in (vout_axis, code_axis):
         axis.axvline(step * 1e6, color="gray", linewidth=0.6)
@@ -244,7 +244,7 @@ def plot_startup(runs, out):
     vout_axis.set_ylabel("V", fontsize=9)
     vout_axis.legend(fontsize=7, loc="lower right", ncol=2)
     code_plot(code_axis, run, run.time[0], run.time[-1], color="tab:purple")
-    code_axis.set_ylabel("CODE", fontsize=9)
+    code_axis.set_ylabel("code K", fontsize=9)
     code_axis.set_xlabel("time (us)", fontsize=9)
     for axis in (vout_axis, code_axis):
         axis.axvline(run.release * 1e6, color="gray", linewidth=0.6)
@@ -326,7 +326,7 @@ def plot_supply_step(runs, out):
     vin_axis.set_ylabel("VIN (V)", fontsize=9)
     vout_axis.set_ylabel("VOUT (V)", fontsize=9)
     vout_axis.legend(fontsize=6.5, loc="upper right")
-    code_axis.set_ylabel("CODE", fontsize=9)
+    code_axis.set_ylabel("code K", fontsize=9)
     code_axis.set_xlabel("time (us)", fontsize=9)
     code_axis.legend(fontsize=7, loc="center right")
     return finish(shape, "Supply step 1.71 to 1.89 V and back in 1 us, 0.5 mA", "\n".join(notes),
@@ -355,9 +355,38 @@ def plot_load_change(runs, out):
         step_ma = folder.number("load_step") * 1e3
         notes.append(describe(folder, "load_change", "ss_hot", f" stepped by {step_ma:+g} mA at {step * 1e6:g} us"))
     axes[0, 0].set_ylabel("VOUT (V)", fontsize=9)
-    axes[1, 0].set_ylabel("CODE", fontsize=9)
+    axes[1, 0].set_ylabel("code K", fontsize=9)
     return finish(shape, "In-range load changes in 100 ns, ss_hot", "\n".join(notes),
                   os.path.join(out, "datasheet_load_change.png"), top=0.75)
+
+
+def plot_light_load(runs, out):
+    cases = (("light_wake_up", "wake-up, 5 uA to 1 mA", 5e-6, 0.995e-3),
+             ("light_release", "release, 1 mA to 5 uA", 1e-3, -0.995e-3))
+    shape, axes = figure(2, 5.6, columns=2)
+    notes = []
+    for column, (name, label, load, change) in enumerate(cases):
+        folder = find_run(runs, name, "load_change", "ss_hot", vdd=1.71, iload=load, load_step=change)
+        run = folder.waves("load_change")
+        figures = measure.load_change_figures(run)
+        step = measure.load_step(run)
+        vout_axis, code_axis = axes[:, column]
+        shown = limit(run, step - 10e-6, run.time[-1])
+        trace(vout_axis, run, run.waves["vout"], shown, color="tab:blue")
+        window_lines(vout_axis)
+        code_plot(code_axis, run, run.time[shown[0]], run.time[-1], color="tab:purple")
+        code_axis.set_yscale("log")
+        vout_axis.set_title(f"{label}\nVOUT {figures['vout_min']:.3f} to {figures['vout_max']:.3f} V, "
+                            f"{figures['recovery_cycles']} cycles to refreeze", fontsize=8)
+        code_axis.set_xlabel("time (us)", fontsize=9)
+        print(f"light load {name}: VOUT {figures['vout_min']:.3f} to {figures['vout_max']:.3f} V, "
+              f"{figures['recovery_cycles']} cycles to refreeze")
+        step_ma = folder.number("load_step") * 1e3
+        notes.append(describe(folder, "load_change", "ss_hot", f" stepped by {step_ma:+g} mA at {step * 1e6:g} us"))
+    axes[0, 0].set_ylabel("VOUT (V)", fontsize=9)
+    axes[1, 0].set_ylabel("code K", fontsize=9)
+    return finish(shape, "Load changes to and from 5 uA in 100 ns, ss_hot", "\n".join(notes),
+                  os.path.join(out, "datasheet_light_load.png"), top=0.75)
 
 
 def read_records(path):
@@ -408,11 +437,11 @@ def plot_step_per_code(records_path, out):
         modelled = sum(name == corner and kind == "model" for name, load, step, kind in records)
         print(f"step per code {corner}: {modelled} model loads, transistors at {', '.join(measured) or 'no load'}")
     axis.set_xlabel("load (mA)", fontsize=9)
-    axis.set_ylabel("VOUT step per code (mV)", fontsize=9)
+    axis.set_ylabel("VOUT step per coarse unit (mV)", fontsize=9)
     axis.legend(fontsize=7, ncol=2)
     footnote = (f"From {os.path.relpath(os.path.abspath(records_path), ROOT)}, written by make model-records. "
                 "Lines are the behavioural model and open markers the transistor-level runs recorded there.")
-    return finish(shape, "Step of VOUT per code against load", footnote,
+    return finish(shape, "Step of VOUT per coarse unit against load", footnote,
                   os.path.join(out, "datasheet_step_per_code.png"))
 
 
@@ -423,6 +452,7 @@ PLOTS = {
     "offset": plot_offset,
     "supply_step": plot_supply_step,
     "load_change": plot_load_change,
+    "light_load": plot_light_load,
 }
 
 

@@ -388,8 +388,8 @@ class StepRuleTest(unittest.TestCase):
         self.assertEqual(self.steps(1, "ddd"), [(0, 1, 1999, -1), (0, 1, 1998, 0), (0, 1, 1997, 0)])
         self.assertEqual(self.steps(3, "D")[-1], (2, 0, 999, -1))
 
-    def test_chosen_rule_steps_by_a_128th_first(self):
-        self.assertEqual(self.steps(10000, "uuu", model.DEFAULT_RULE), [(10078, 1, 0, 78), (10156, 2, 0, 78), (10790, 3, 0, 634)])
+    def test_chosen_rule_steps_by_a_64th_first(self):
+        self.assertEqual(self.steps(10000, "uuu", model.DEFAULT_RULE), [(10156, 1, 0, 156), (10314, 2, 0, 158), (10958, 3, 0, 644)])
 
     def test_l1_case_counts_outer_decisions_into_the_run(self):
         counted = model.StepRule(slow_shift=8, c0=2000, outer_in_run=True, outer_fast_from=0)

@@ -196,7 +196,7 @@ module tb_accumulator;
                 size = at_least_one(model_count / 16);
                 fast_steps++;
             end else begin
-                size = at_least_one(model_count / 128);
+                size = at_least_one(model_count / 64);
             end
             next = model_count + direction * size;
             if (next > TOP) begin
@@ -379,25 +379,21 @@ module tb_accumulator;
         // Coarse boundary crossed by slow steps both ways
         restart(8'd20);
         expect_step(HOLD, 2624);
-        expect_step(UP, 2644);
-        expect_step(HOLD, 2644);
-        expect_step(UP, 2664);
+        expect_step(UP, 2665);
+        expect_step(HOLD, 2665);
+        expect_step(UP, 2706);
+        expect_step(HOLD, 2706);
+        expect_step(DOWN, 2664);
         expect_step(HOLD, 2664);
-        expect_step(UP, 2684);
-        expect_step(HOLD, 2684);
-        expect_step(UP, 2704);
-        expect_step(HOLD, 2704);
-        expect_step(DOWN, 2683);
-        expect_step(HOLD, 2683);
-        expect_step(DOWN, 2663);
+        expect_step(DOWN, 2623);
 
         // Coarse boundary crossed by fast steps both ways
         restart(8'd20);
         expect_step(HOLD, 2624);
-        expect_step(UP, 2644);
-        expect_step(UP, 2664);
-        expect_step(UP, 2830);
-        expect_step(DOWN, 2808);
+        expect_step(UP, 2665);
+        expect_step(UP, 2706);
+        expect_step(UP, 2875);
+        expect_step(DOWN, 2831);
         expect_step(DOWN, 2787);
         expect_step(DOWN, 2613);
         expect_step(DOWN, 2450);
@@ -405,32 +401,32 @@ module tb_accumulator;
         // Wait ended by a far-below decision
         restart(8'd2);
         expect_step(HOLD, 320);
-        expect_step(DOWN, 318);
-        expect_step(HOLD, 318);
-        expect_step(FAR_UP, 337);
+        expect_step(DOWN, 315);
+        expect_step(HOLD, 315);
+        expect_step(FAR_UP, 334);
         expect_step(UP, 339);
         expect_step(UP, 339);
         expect_step(HOLD, 339);
         expect_step(FAR_BELOW_ALONE, 360);
         expect_step(HOLD, 360);
-        expect_step(DOWN, 358);
-        expect_step(HOLD, 358);
-        expect_step(HOLD, 358);
-        expect_step(HOLD, 358);
-        expect_step(DOWN, 356);
+        expect_step(DOWN, 355);
+        expect_step(HOLD, 355);
+        expect_step(HOLD, 355);
+        expect_step(HOLD, 355);
+        expect_step(DOWN, 350);
 
         // Outer steps down with their waits, below K = 4096
         restart(8'd8);
         expect_step(HOLD, 1088);
         expect_step(FAR_DOWN, 1020);
         expect_step(FAR_DOWN, 1020);
-        expect_step(DOWN, 1013);
-        expect_step(FAR_DOWN, 1013);
-        expect_step(FAR_DOWN, 950);
-        expect_step(FAR_DOWN, 950);
-        expect_step(FAR_DOWN, 891);
-        expect_step(FAR_DOWN, 891);
-        expect_step(FAR_UP, 946);
+        expect_step(DOWN, 1005);
+        expect_step(FAR_DOWN, 1005);
+        expect_step(FAR_DOWN, 943);
+        expect_step(FAR_DOWN, 943);
+        expect_step(FAR_DOWN, 885);
+        expect_step(FAR_DOWN, 885);
+        expect_step(FAR_UP, 940);
 
         // Outer steps down and up above K = 4096
         restart(8'd100);
@@ -446,29 +442,29 @@ module tb_accumulator;
         // Run cleared by an outer decision
         restart(8'd100);
         expect_step(HOLD, 12864);
-        expect_step(UP, 12964);
         expect_step(UP, 13065);
-        expect_step(UP, 13881);
-        expect_step(FAR_UP, 15616);
-        expect_step(UP, 15738);
-        expect_step(UP, 15860);
-        expect_step(UP, 16851);
-        expect_step(UP, 17904);
-        expect_step(FAR_DOWN, 15666);
-        expect_step(DOWN, 15544);
-        expect_step(DOWN, 15423);
-        expect_step(DOWN, 14460);
+        expect_step(UP, 13269);
+        expect_step(UP, 14098);
+        expect_step(FAR_UP, 15860);
+        expect_step(UP, 16107);
+        expect_step(UP, 16358);
+        expect_step(UP, 17380);
+        expect_step(UP, 18466);
+        expect_step(FAR_DOWN, 16158);
+        expect_step(DOWN, 15906);
+        expect_step(DOWN, 15658);
+        expect_step(DOWN, 14680);
 
         // Run held through a wait
         restart(8'd4);
         expect_step(HOLD, 576);
-        expect_step(DOWN, 572);
-        expect_step(HOLD, 572);
-        expect_step(DOWN, 568);
-        expect_step(HOLD, 568);
-        expect_step(DOWN, 533);
-        expect_step(HOLD, 533);
-        expect_step(DOWN, 500);
+        expect_step(DOWN, 567);
+        expect_step(HOLD, 567);
+        expect_step(DOWN, 559);
+        expect_step(HOLD, 559);
+        expect_step(DOWN, 525);
+        expect_step(HOLD, 525);
+        expect_step(DOWN, 493);
 
         // Clipping at the top, inner and outer
         restart(8'd255);
@@ -477,54 +473,54 @@ module tb_accumulator;
         expect_step(UP, 32767);
         expect_step(UP, 32767);
         expect_step(FAR_UP, 32767);
-        expect_step(DOWN, 32512);
+        expect_step(DOWN, 32256);
         expect_step(FAR_UP, 32767);
         expect_step(FAR_UP, 32767);
 
         // Fast inner step clipped at the top
         restart(8'd250);
         expect_step(HOLD, 32064);
-        expect_step(UP, 32314);
-        expect_step(UP, 32566);
+        expect_step(UP, 32565);
+        expect_step(UP, 32767);
         expect_step(UP, 32767);
         expect_step(UP, 32767);
 
         // Both comparators of a pair asserted
         restart(8'd60);
         expect_step(HOLD, 7744);
-        expect_step(UP, 7804);
-        expect_step(BOTH, 7804);
-        expect_step(UP, 7864);
-        expect_step(UP, 7925);
-        expect_step(BOTH_FAR, 7925);
-        expect_step(UP, 7986);
-        expect_step(BOTH_FAR_UP, 8048);
-        expect_step(BOTH_FAR_UP, 8551);
-        expect_step(BOTH_FAR_UP, 9085);
-        expect_step(BOTH_FAR_HOLD, 9085);
-        expect_step(BOTH_FAR_DOWN, 9015);
-        expect_step(HOLD, 9015);
-        expect_step(BOTH_FAR_DOWN, 8945);
+        expect_step(UP, 7865);
+        expect_step(BOTH, 7865);
+        expect_step(UP, 7987);
+        expect_step(UP, 8111);
+        expect_step(BOTH_FAR, 8111);
+        expect_step(UP, 8237);
+        expect_step(BOTH_FAR_UP, 8365);
+        expect_step(BOTH_FAR_UP, 8887);
+        expect_step(BOTH_FAR_UP, 9442);
+        expect_step(BOTH_FAR_HOLD, 9442);
+        expect_step(BOTH_FAR_DOWN, 9295);
+        expect_step(HOLD, 9295);
+        expect_step(BOTH_FAR_DOWN, 9150);
 
         // Both comparators asserted inside a wait
         restart(8'd3);
         expect_step(HOLD, 448);
-        expect_step(DOWN, 445);
-        expect_step(BOTH, 445);
-        expect_step(BOTH_FAR, 445);
-        expect_step(BOTH_FAR_UP, 445);
-        expect_step(BOTH_FAR_HOLD, 445);
-        expect_step(HOLD, 445);
-        expect_step(BOTH_FAR_DOWN, 442);
-        expect_step(FAR_BELOW_ALONE, 469);
-        expect_step(HOLD, 469);
+        expect_step(DOWN, 441);
+        expect_step(BOTH, 441);
+        expect_step(BOTH_FAR, 441);
+        expect_step(BOTH_FAR_UP, 441);
+        expect_step(BOTH_FAR_HOLD, 441);
+        expect_step(HOLD, 441);
+        expect_step(BOTH_FAR_DOWN, 435);
+        expect_step(FAR_BELOW_ALONE, 462);
+        expect_step(HOLD, 462);
 
         // Reset and PRESET inside a wait, with a far-below decision held
         // through the loads
         restart(8'd2);
         expect_step(HOLD, 320);
-        expect_step(DOWN, 318);
-        expect_step(HOLD, 318);
+        expect_step(DOWN, 315);
+        expect_step(HOLD, 315);
         decide(FAR_UP);
         restart(8'd9);
         expect_step(FAR_UP, 1216);

@@ -78,7 +78,7 @@ module tb_reset;
     // Slow inner step of the first two equal decisions, clipped at the ends
     function automatic int step(input int count, input logic up);
         int size;
-        size = (count >= 128) ? count / 128 : 1;
+        size = (count >= 64) ? count / 64 : 1;
         if (up)
             return (count + size > 32767) ? 32767 : count + size;
         return (count < size) ? 0 : count - size;
@@ -266,9 +266,9 @@ module tb_reset;
         falling_edge();
         expect_count(16448, "second edge after release");
         falling_edge();
-        expect_count(16576, "first counting edge");
+        expect_count(16705, "first counting edge");
         falling_edge();
-        expect_count(16705, "second counting edge");
+        expect_count(16966, "second counting edge");
 
         // Reset while the clock is stopped low
         clock_running = 1'b0;

@@ -13,31 +13,44 @@ loop adds no ripple. Hold needs one code step of the 256-unit pass array to stay
 well inside the window, which is hardest at 0.2 mA and 1.89 V on the strong
 corner.
 
-One unit a cycle would take the loop a hundred cycles or more through a load
-change across the range. Once its decisions repeat, the accumulator therefore
-steps in proportion to the units already on: the first two equal decisions in
-a row step by one unit, and from the third on the step is (code + 1)/16, at
-least one unit. A hold or a reversal brings the step back to one unit, so the
-loop still ends on single units and holds. Such a step moves VOUT by about the
-same fraction of the dropout at every load and corner (at most about 45 mV),
-and a wake-up from 0.2 to 1 mA or a release back is frozen in the band again
-after about 30 cycles instead of 150.
+The loop's code K counts fine units, 128 to a coarse unit. Its top eight
+bits switch whole units of the 256-unit array through a thermometer, and
+its low seven bits drive a binary-weighted fine array of the same resistor
+strip, so the array's conductance is K times a 128th of a unit and the loop
+holds from 2 uA to 1 mA. Every step is a fixed fraction of K, so it moves
+VOUT by about the same fraction of the dropout at every load: the first two
+equal decisions in a row step by K/128 (at least one fine unit), and from
+the third on by K/16. A hold or a reversal brings the step back to K/128,
+so the loop still ends on small steps and holds. After a step the
+accumulator waits ceil(1000/2^p) - 1 cycles, with 2^p the leading bit of K,
+about one output time constant, so at light load it does not stack steps
+before VOUT has answered. Two more comparators on the divider's outer taps
+(1.1163 and 1.2973 V) tell a collapse from an approach: below the outer
+window the code steps up every cycle, by K/8 from K = 4096 up and K/16
+under it, and a wait ends at once; above it the code steps down by the same
+sizes with the wait. A wake-up from 0.2 to 1 mA or a release back is frozen
+in the band again after about 20 cycles, and a wake-up from 5 uA after
+about 80.
 
 ```
- VIN ─────┬──────────────────────────────┬─────────────────────────────┐
-          │                              │                             │
- CLK ─┬───┼────────────┐          ┌──────┴───────┐  unit_on[255:0]  ┌──┴───────────────┐
-      │ ┌─┴──────────┐ │ above    │ accumulator  ├─────────────────▶│ pass array       │
-      ├─┤ comparator ├─┼─────────▶│ up/hold/down │                  │ 256 x (inverter, │
-      │ │ upper      │ │          │ saturating   │                  │ pfet_01v8,       │
-      │ └─┬─────┬────┘ │ below    │ thermometer  │                  │ res_high_po)     │
-      │ ┌─┴─────┴────┐ │  ┌──────▶│ preset load  │                  └──┬───────────────┘
-      └─┤ comparator ├─┼──┘       └──┬───────┬───┘                     │ VOUT
-        │ lower      │ │             │       │ CODE[7:0]       ┌───────┼───────┬──── load
-        └─┬─────┬────┘ │        PRESET[7:0] RST_N              │       │       │
-          │     │      │                                 200 pF MIM    │       │
- VREF ────┴─────┼──────┘ (both comparators)                     divider (80 x res_high_po)
-                └──────────── tap_upper, tap_lower ◀───────────────────┘
+ VIN ──────┬───────────────────────────────┬──────────────────────────────┐
+           │                               │                              │
+ CLK ─┬────┼────────────┐          ┌───────┴───────┐ unit_on[254:0]  ┌────┴─────────────┐
+      │ ┌──┴──────────┐ │ above    │ accumulator   ├────────────────▶│ pass array       │
+      ├─┤ comparator  ├─┼─────────▶│ K of 15 bits  │                 │ 256 x (inverter, │
+      │ │ upper       │ │ below    │ steps K/128,  │ fine[6:0]       │ pfet_01v8, strip)│
+      │ ├─────────────┤ │ ┌───────▶│ K/16, K/8     ├──────────┐      └────┬─────────────┘
+      ├─┤ comparator  ├─┼─┘        │ waits         │          ▼           │
+      │ │ lower       │ │far_above │ thermometer   │   ┌──────────────┐   │
+      │ ├─────────────┤ │ ┌───────▶│ preset load   │   │ fine array   ├───┤ VOUT
+      ├─┤ comparator  ├─┼─┘        └──┬────────┬───┘   │ 7 binary bits│   │
+      │ │ outer upper │ │far_below    │        │       └──────────────┘   │
+      │ ├─────────────┤ │ ┌───────────┘        │ CODE[7:0], FINE[6:0] ┌────┼──────┬──── load
+      └─┤ comparator  ├─┼─┘   PRESET[7:0] RST_N                       │    │      │
+        │ outer lower │ │                                    200 pF MIM    │      │
+        └──┬──────┬───┘ │                                    divider (80 x res_high_po,
+ VREF ─────┴──────┼─────┘ (all four comparators)              taps 37, 39, 41, 43 of 80)
+                  └──── tap_outer_upper, tap_upper, tap_lower, tap_outer_lower ◀─┘
 ```
 
 ## Blocks
@@ -45,13 +58,14 @@ after about 30 cycles instead of 150.
 | block | file | contents |
 |---|---|---|
 | comparator | `netlist/ldo_comparator.spice`, `layout/ldo_comparator.tcl` | PMOS preamplifier with resistor loads and cascodes, PMOS StrongARM, NOR SR latch, res_high_po bias branch; drawn and extracted |
-| divider | `netlist/ldo_divider.spice`, `layout/ldo_divider.tcl` | 80 res_high_po units of 10 kohm, 1.41 um by 42.2 um, split 39/2/39 (thresholds 1.1707 V and 1.2308 V), two dummies at each end; drawn and extracted |
+| divider | `netlist/ldo_divider.spice`, `layout/ldo_divider.tcl` | 80 res_high_po units of 10 kohm, 1.41 um by 42.2 um, taps 37, 39, 41 and 43 units above VSS (thresholds 1.2973, 1.2308, 1.1707 and 1.1163 V), two dummies at each end; drawn and extracted |
 | pass unit | `netlist/ldo_pass_unit.spice`, `layout/ldo_pass_unit.tcl` | inverter, 2 um pfet_01v8 switch, one 0.35 by 78.5 um res_high_po strip (80.8 kohm with its switch at tt in sign-off, 89.1 kohm on the kit's discrete resistor models); drawn and extracted |
 | pass array | `netlist/ldo_pass_array.spice`, `layout/ldo_pass_array.tcl` | 256 pass units in one row, thermometer lines in order along the bottom edge, VIN and VOUT on 5 um metal3 straps; drawn |
+| fine array | `netlist/ldo_fine_array.spice` | seven binary-weighted bits, each an inverter, a pfet_01v8 switch under 2 % of its resistor and 2^(7-j) of the pass unit's strips in series for bit j; a schematic cell beside the drawn core |
 | output cap | `netlist/ldo_output_cap.spice`, `layout/ldo_output_cap.tcl` | 110 cap_mim_m3_1 units of 30 x 30 um (200 pF) in 10 columns of 11, VOUT on metal4 on three sides, VSS ring; drawn and extracted |
-| analog top | `netlist/ldo_analog.spice`, `layout/ldo_analog.tcl` | the blocks above, placed and joined with straight routes, with GDS and LEF; the benches simulate `netlist/ldo_analog_routed.spice`, the same subcircuit with the routes' extracted capacitance |
-| accumulator | `rtl/ldo_accumulator.sv`, `flow/` | up/down code that steps by one unit and, from the third equal decision in a row, by (code + 1)/16, clipped at 0 and 255; 255 thermometer registers on the falling edge behind a clock gate that opens only on a change; the run of decisions behind a gate of its own; reset synchroniser, asynchronous clear; routed on sky130hd by `flow/run.sh` |
-| model | `model/` | behavioural model of the loop and its step rule, with its bench that simulates the blocks at each corner, and a sweep of candidate step rules over the corners and crossings |
+| analog top | `netlist/ldo_analog.spice`, `layout/ldo_analog.tcl` | the four comparators, divider, pass array and cap, placed and joined with straight routes, with GDS and LEF; the benches simulate `netlist/ldo_analog_routed.spice`, the same subcircuit with the routes' extracted capacitance, and `netlist/ldo_top.spice` adds the fine array and the logic |
+| accumulator | `rtl/ldo_accumulator.sv`, `flow/` | 15-bit code K that steps by K/128 and, from the third equal decision in a row, by K/16 between the windows, and by K/8 or K/16 outside the outer window, clipped at 0 and 32767; waits after steps; 255 thermometer and 15 code registers on the falling edge behind a clock gate that opens only on a change; the run and the wait counter behind gates of their own; reset synchroniser, asynchronous clear; routed on sky130hd by `flow/run.sh` |
+| model | `model/` | behavioural model of the loop and its step rule, with its bench that simulates the blocks at each corner, and a sweep of candidate step rules, fine bits and outer taps over the corners and crossings |
 | co-simulation | `rtl/ldo_accumulator_cosim.sv`, `netlist/ldo_logic.spice` | the accumulator in Icarus under ngspice's d_cosim, with bridges |
 
 `scripts/gen_netlists.py` writes the pass array, the routed view of the analog
@@ -69,7 +83,7 @@ match and one row of its own.
 | pass unit | 1.4 x 90.4 um | 127 um2 in the row | inverter and switch in one column at the `on` edge, the strip running up to the VOUT rail; units abut, with their own well and substrate taps |
 | pass array | 358.8 x 91.7 um | 32,889 um2 | 256 units in order, `on0` to `on255` on metal2 along the bottom edge |
 | output cap | 338.4 x 356.6 um | 120,673 um2 | top-plate contacts over a fifth of each plate, so that metal4 over the plates adds 2.4 pF and not 9 pF |
-| analog core | 363.4 x 578.2 um | 210,107 um2 | array at the bottom edge, cap above it, divider on the cap's VOUT strap (the sense point), both comparators above the divider, face down and mirrored, with the two tap routes on one shielded track |
+| analog core | 578.1 x 580.2 um | 335,413 um2 | array at the bottom edge, cap above it, divider on the cap's VOUT strap (the sense point), the four comparators in one row above the divider, face down, the inner pair mirrored in the middle and the outer pair beyond it, with the inner and the outer tap routes on shielded tracks of their own |
 
 ![analog core layout](doc/layout_ldo_analog.png)
 
@@ -90,13 +104,17 @@ match and one row of its own.
 | VOUT | output | 1.2 V, 0.2 to 1 mA |
 | VREF | input | 0.6 V from the system reference |
 | CLK | input | 1 MHz; comparators decide on the rising edge, the code moves on the falling edge |
-| RST_N | input | active low; clears the code to 0 (one unit on) at once, with or without a clock |
-| PRESET[7:0] | input | code loaded on the first two falling edges after RST_N rises; must be steady by then |
-| CODE[7:0] | output | present code, for test and telemetry |
+| RST_N | input | active low; clears K to 0 (every unit off) at once, with or without a clock |
+| PRESET[7:0] | input | loads K = 128 PRESET + 64 (PRESET and a half coarse units) on the first two falling edges after RST_N rises; must be steady by then |
+| CODE[7:0] | output | K/128, the coarse units fully on, for test and telemetry |
+| FINE[6:0] | output | K mod 128, the fine bits that are on, for test and telemetry |
 
-Code N turns on N+1 units. The system chooses PRESET: a low one (16) brings VOUT
-up from below without overshoot, and one above the load's code parks VOUT near
-VIN until the loop has stepped down.
+CODE N with FINE F turns on N whole units and F/128 of another. The system
+chooses PRESET: a low one (16) brings VOUT up from below without overshoot at
+0.2 to 1 mA, PRESET 0 suits loads under about 10 uA, and one above the load's
+code parks VOUT near VIN until the loop has stepped down. Every frozen-code
+figure reads CODE and FINE together, because the loop can move in its fine
+bits alone.
 
 ## Results
 
