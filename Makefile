@@ -204,7 +204,7 @@ model-crossings: build
 MODEL_RUNS ?= build/model/runs build/model/crossings
 
 model-rules:
-	$(PYTHON) model/rules.py $(MODEL_RUNS) --out build/model/rules.md --figures build/model/rules.json
+	$(PYTHON) model/rules.py $(MODEL_RUNS) --out build/model/rules.md --figures build/model/rules.json --jobs 4 --samples 2
 
 # datasheet curves, outside CI
 # Each run lands in build/datasheet/NAME, and datasheet-plots redraws the

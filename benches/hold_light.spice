@@ -24,10 +24,15 @@ save vsupply#branch vload_sense#branch vin vout clk rst_n code0 code1 code2 code
 
 * early end
 * The run stops once the whole code has stood still, both comparators have
-* read hold and VOUT has stayed in the band for the last 40 cycles, and
-* otherwise runs to hold_cycles. The 200 ns step cap is the hold bench's.
+* read hold and VOUT has stayed in the band and within 4 mV for the last 40
+* cycles, and otherwise runs to hold_cycles. VOUT settles with a time
+* constant of about 20 us at 5 uA, so a frozen code alone can still leave it
+* creeping towards a threshold. With the hold bench's 200 ns step cap one
+* step after a pause crossed a clock edge, and the lower comparator then
+* latched below at 1.268 V, so this bench keeps the 50 ns of the other
+* benches that pause.
 stop when time > $&first_check
-tran 5n $&run_end 0 200n
+tran 5n $&run_end 0 50n
 let check = first_check
 let pauses = 0
 while pauses lt 400
@@ -53,6 +58,9 @@ while pauses lt 400
     let moved = 1
   end
   if vecmin(vout + outside) lt 1.15
+    let moved = 1
+  end
+  if vecmax(vout * frame) - vecmin(vout + outside) gt 4m
     let moved = 1
   end
   if moved = 0

@@ -27,6 +27,10 @@ FROZEN_AT_END = 20
 # smallest VIN change that counts as the supply bench's step
 SUPPLY_STEP_MIN = 0.05
 
+# A time step longer than this across a rising clock edge jumps over the
+# StrongARM's decision, which then resolves on no real input.
+EDGE_STEP_MAX = 20e-9
+
 # The whole code K counts fine units, 128 to a coarse unit: CODE[7:0] gives
 # its coarse units and FINE[6:0] the rest. A loop that toggles its fine bits
 # alone keeps CODE still, so every frozen-code figure reads K.
@@ -124,6 +128,11 @@ class Run:
         self.falling = [edge for edge in crossings(self.time, waves["clk"], self.logic, rising=False) if edge > self.release]
         if len(self.rising) < 3:
             raise MeasureError("fewer than three clock edges after the release")
+        for edge in self.rising:
+            index = bisect.bisect_left(self.time, edge)
+            if 0 < index < len(self.time) and self.time[index] - self.time[index - 1] > EDGE_STEP_MAX:
+                raise MeasureError(f"a time step of {(self.time[index] - self.time[index - 1]) * 1e9:.0f} ns "
+                                   f"crosses the clock edge at {edge:.4g} s")
         gaps = sorted(b - a for a, b in zip(self.rising, self.rising[1:]))
         self.period = gaps[len(gaps) // 2]
 

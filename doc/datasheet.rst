@@ -4,32 +4,39 @@ Windowed digital LDO, 1.2 V, SKY130
 The IP is a digital low-dropout regulator for the always-on domain of a
 SKY130 processor. It delivers 1.2 V from the 1.71 to 1.89 V supply for loads
 of 0.2 to 1 mA at 0 to 70 C, with 200 pF of MIM capacitance on chip and no
-external component. Its own analog current is under 4 uA.
+external component, and it holds down to 2 uA. Its own analog current is
+about 6 uA.
 
 Two clocked comparators watch VOUT against a window of 1.2 V plus and minus
-30 mV. Below the window the accumulator turns on more units of a 256-unit
-resistive pass array, above it turns units off, and inside it holds the code.
-It steps by one unit at first and by a sixteenth of the units on once three
-decisions in a row agree, so large load changes settle in about 30 cycles.
-Once VOUT is inside the window the code stops moving, so the loop adds no
-ripple and does not limit-cycle.
+30 mV, and two more against an outer window of 1.1163 to 1.2973 V. The
+accumulator's code K counts fine units, 128 to a coarse unit: its top eight
+bits turn on whole units of a 256-unit resistive pass array and its low
+seven bits a binary fine array of the same strip. Between the windows it
+steps by K/64 at first and by K/16 once three decisions in a row agree,
+outside the outer window by K/8 or K/16, and after each step it waits about
+one output time constant. Inside the window the code stops moving, so the
+loop adds no ripple and does not limit-cycle.
 
 .. code-block:: text
 
-    VIN ─────┬──────────────────────────────┬─────────────────────────────┐
-             │                              │                             │
-    CLK ─┬───┼────────────┐          ┌──────┴───────┐  unit_on[255:0]  ┌──┴───────────────┐
-         │ ┌─┴──────────┐ │ above    │ accumulator  ├─────────────────▶│ pass array       │
-         ├─┤ comparator ├─┼─────────▶│ up/hold/down │                  │ 256 x (inverter, │
-         │ │ upper      │ │          │ saturating   │                  │ pfet_01v8,       │
-         │ └─┬─────┬────┘ │ below    │ thermometer  │                  │ res_high_po)     │
-         │ ┌─┴─────┴────┐ │  ┌──────▶│ preset load  │                  └──┬───────────────┘
-         └─┤ comparator ├─┼──┘       └──┬───────┬───┘                     │ VOUT
-           │ lower      │ │             │       │ CODE[7:0]       ┌───────┼───────┬──── load
-           └─┬─────┬────┘ │        PRESET[7:0] RST_N              │       │       │
-             │     │      │                                 200 pF MIM    │       │
-    VREF ────┴─────┼──────┘ (both comparators)                     divider (80 x res_high_po)
-                   └──────────── tap_upper, tap_lower ◀───────────────────┘
+     VIN ──────┬───────────────────────────────┬──────────────────────────────┐
+               │                               │                              │
+     CLK ─┬────┼────────────┐          ┌───────┴───────┐ unit_on[254:0]  ┌────┴─────────────┐
+          │ ┌──┴──────────┐ │ above    │ accumulator   ├────────────────▶│ pass array       │
+          ├─┤ comparator  ├─┼─────────▶│ K of 15 bits  │                 │ 256 x (inverter, │
+          │ │ upper       │ │ below    │ steps K/64,   │ fine[6:0]       │ pfet_01v8, strip)│
+          │ ├─────────────┤ │ ┌───────▶│ K/16, K/8     ├──────────┐      └────┬─────────────┘
+          ├─┤ comparator  ├─┼─┘        │ waits         │          ▼           │
+          │ │ lower       │ │far_above │ thermometer   │   ┌──────────────┐   │
+          │ ├─────────────┤ │ ┌───────▶│ preset load   │   │ fine array   ├───┤ VOUT
+          ├─┤ comparator  ├─┼─┘        └──┬────────┬───┘   │ 7 binary bits│   │
+          │ │ outer upper │ │far_below    │        │       └──────────────┘   │
+          │ ├─────────────┤ │ ┌───────────┘        │ CODE[7:0], FINE[6:0] ┌────┼──────┬──── load
+          └─┤ comparator  ├─┼─┘   PRESET[7:0] RST_N                       │    │      │
+            │ outer lower │ │                                    200 pF MIM    │      │
+            └──┬──────┬───┘ │                                    divider (80 x res_high_po,
+     VREF ─────┴──────┼─────┘ (all four comparators)              taps 37, 39, 41, 43 of 80)
+                      └──── tap_outer_upper, tap_upper, tap_lower, tap_outer_lower ◀─┘
 
 Ports
 -----
@@ -58,15 +65,18 @@ Ports
        the falling edge
    * - RST_N
      - input
-     - active low; clears the code to 0 (one unit on) at once, with or without
-       a clock; its release is synchronised by two flops
+     - active low; clears K to 0 (every unit off) at once, with or without a
+       clock; its release is synchronised by two flops
    * - PRESET[7:0]
      - input
-     - code loaded on the two falling edges after the release; must be steady
-       from before the release
+     - loads K = 128 PRESET + 64 on the two falling edges after the release;
+       must be steady from before the release
    * - CODE[7:0]
      - output
-     - present code, for test and telemetry
+     - K/128, the coarse units fully on, for test and telemetry
+   * - FINE[6:0]
+     - output
+     - K mod 128, the fine bits on, for test and telemetry
 
 Operating conditions
 --------------------
@@ -82,10 +92,14 @@ Operating conditions
      - 1.71 V
      - 1.80 V
      - 1.89 V
-   * - load current
+   * - load current (specified)
      - 0.2 mA
      -
      - 1 mA
+   * - load current (held, light-load section)
+     - 2 uA
+     -
+     - 0.2 mA
    * - temperature
      - 0 C
      - 27 C
@@ -274,51 +288,62 @@ Operation
 ---------
 
 The comparators evaluate on the rising edge of CLK, and their SR latches hold
-``above`` and ``below`` for the whole cycle. The accumulator registers the
-next code and the matching thermometer lines together on the falling edge,
-half a cycle later, so VOUT has half a period to move before the next
-decision.
+their outputs for the whole cycle. The accumulator registers the next code
+K, CODE, FINE and the matching thermometer lines together on the falling
+edge, half a cycle later, so VOUT has half a period to move before the next
+decision. An outer decision takes precedence over an inner one.
 
 .. list-table::
    :header-rows: 1
 
-   * - above
-     - below
-     - action
-   * - 0
-     - 0
-     - hold
-   * - 0
-     - 1
-     - up by the step, clipped at 255
-   * - 1
-     - 0
-     - down by the step, clipped at 0
-   * - 1
-     - 1
-     - hold (only seen with a window inverted by offset)
+   * - decision
+     - step
+     - wait after it
+   * - far_below alone (VOUT under 1.1163 V)
+     - up by K/8 from K = 4096, by K/16 under it
+     - none, and a wait in progress ends at once
+   * - far_above alone (VOUT over 1.2973 V)
+     - down by the same sizes
+     - yes
+   * - below alone, first or second in a row
+     - up by K/64
+     - yes
+   * - above alone, first or second in a row
+     - down by K/64
+     - yes
+   * - below or above alone, third in a row and on
+     - by K/16
+     - yes
+   * - neither, or both of a pair
+     - hold; the run of equal decisions clears
+     - none
 
-Code N turns on N+1 units, so one unit is always on and code 255 is the whole
-array. Each unit is an inverter, a 2 um pfet_01v8 switch and a 78.5 um
-res_high_po strip (80.8 kohm with its switch at tt, 70.4 to 91.2 kohm over
-the corners). The step is one code
-for the first two equal decisions in a row and (N + 1)/16 codes, at least
-one, from the third on. A hold or a reversal brings it back to one code.
-For example, from code 128 at 0.5 mA and tt the loop steps down to 127, 126,
-119, 112, 105, 99, 93, 88, 83, 78, 74, 70 and 66, and holds there after
-thirteen steps (hold bench at tt, sign-off run). The divider is 80
-res_high_po units of 10 kohm split 39/2/39, so the window's thresholds are
-1.1707 V and 1.2308 V with VREF at 0.6 V. The code and thermometer registers
-are clocked through a clock gate that opens only when the code changes or
-PRESET loads, and the run of equal decisions through a gate of its own, so a
-holding loop draws almost no logic current.
+Every step is at least one fine unit and is clipped at 0 and 32767. A
+decision outside the outer window clears the run, so the first decision
+back between the windows steps by K/64. The wait is ceil(1000/2^p) - 1
+cycles, with 2^p the leading bit of the new K: none from K = 1024 up (loads
+of about 60 uA and more at tt), 15 cycles at K = 64 to 127 (about 2 to 6 uA
+at tt). During a wait the comparators still decide, and only a far-below
+decision is taken.
 
-While RST_N is low the code is 0 and one unit is on, whether the clock runs
-or not. After the release the accumulator loads PRESET on two falling edges
-and then counts. The system chooses PRESET. A low PRESET (16) brings VOUT up
-from below without overshoot. A PRESET above the load's code parks VOUT near
-VIN until the loop has stepped down, as described under behaviour outside
-the characteristics.
+K >> 7 coarse units are on, each an inverter, a 2 um pfet_01v8 switch and a
+78.5 um res_high_po strip (80.8 kohm with its switch at tt, 70.4 to 91.2
+kohm over the corners), and bit j of K mod 128 turns on fine bit j, 2^(7-j)
+of the same strips in series behind a switch under 2 % of them. The array
+conductance is therefore K/128 of a unit, and a fine unit moves VOUT by
+about 12 mV at 2 uA on ff_cold. The divider is 80 res_high_po units of
+10 kohm, tapped 37, 39, 41 and 43 units above VSS, so the thresholds are
+1.2973, 1.2308, 1.1707 and 1.1163 V with VREF at 0.6 V. The code and
+thermometer registers are clocked through a clock gate that opens only when
+K changes or PRESET loads, and the run and the wait counter through gates of
+their own, so a holding loop draws almost no logic current.
+
+While RST_N is low K is 0 and every unit is off, whether the clock runs or
+not. After the release the accumulator loads PRESET on two falling edges and
+then counts. The system chooses PRESET. A low PRESET (16) brings VOUT up
+from below at 0.2 to 1 mA without overshoot, and PRESET 0 suits loads under
+about 10 uA. A PRESET above the load's code parks VOUT near VIN until the
+loop has stepped down.
 
 Behaviour outside the characteristics
 -------------------------------------

@@ -326,6 +326,14 @@ Flow over its old cost
    3 (the same routing) did not help, and an ABC area script, one shared
    adder and an explicitly predecoded thermometer gave more cells.
 
+Detailed routing stalled with the wide-range accumulator
+   At 40 % core utilisation the detailed router of the 15-bit accumulator
+   with small steps of K/128 was still at six violations after 28
+   iterations and 23 CPU minutes, where the same block with K/256 had
+   routed clean in about four minutes. At 35 % it routed clean in 2.6
+   minutes of wall time (3.6 CPU minutes) with 16.75 ns of setup slack, and
+   30 % gave the same. The flow now runs at 35 %.
+
 Benches and simulation
 ----------------------
 

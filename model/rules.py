@@ -189,21 +189,25 @@ def sweep(models, rules, jobs):
 
 
 def table(results, failures):
-    """One row for each rule: its worst figures with their corners, and the limits
-    it misses. A rule with a scenario that could not run shows where instead."""
+    """One row for each rule: its worst figures with their corners over the
+    corners that ran, and the limits it misses, followed by any scenario that
+    could not run and where."""
     lines = ["| rule | " + " | ".join(name for name, _, _ in JUDGED) + " | misses |",
              "|---" * (len(JUDGED) + 2) + "|"]
     for rule, found in results.items():
-        if failures.get(rule):
-            lines.append(f"| {rule.name} |" + " |" * len(JUDGED) + f" {'; '.join(failures[rule])} |")
-            continue
         cells, misses = [], []
         for name, limit, larger_worse in JUDGED:
-            value, corner = worst(found, name, larger_worse)
+            try:
+                value, corner = worst(found, name, larger_worse)
+            except RulesError:
+                cells.append("")
+                misses.append(f"{name} not given")
+                continue
             cells.append(f"{value:.4g} ({corner})")
             if not meets(value, limit, larger_worse):
                 misses.append(name)
-        lines.append(f"| {rule.name} | " + " | ".join(cells) + f" | {', '.join(misses) or 'none'} |")
+        misses += [f"could not run at {failure}" for failure in failures.get(rule, [])]
+        lines.append(f"| {rule.name} | " + " | ".join(cells) + f" | {'; '.join(misses) or 'none'} |")
     return "\n".join(lines) + "\n"
 
 

@@ -584,6 +584,16 @@ class InputTest(unittest.TestCase):
         for level in (-0.29, VDD + 0.29):
             measure.Run(synthetic(200, lambda k: 5, lambda t: level if t < RELEASE else 1.2))
 
+    def test_time_step_across_a_clock_edge_fails(self):
+        # the samples within 100 ns of the rising edge of cycle 50 removed
+        waves = synthetic(100, lambda k: 9, lambda t: 1.2)
+        edge = cycle_start(50)
+        kept = [index for index, moment in enumerate(waves["time"]) if not edge - 1e-7 < moment < edge + 1e-7]
+        thinned = {name: [values[index] for index in kept] for name, values in waves.items()}
+        with self.assertRaises(measure.MeasureError):
+            measure.Run(thinned)
+        measure.Run(waves)
+
     def test_no_release_fails(self):
         waves = synthetic(10, lambda k: 5, lambda t: 1.2)
         waves["rst_n"] = [0.0] * len(waves["time"])

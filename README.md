@@ -19,8 +19,8 @@ its low seven bits drive a binary-weighted fine array of the same resistor
 strip, so the array's conductance is K times a 128th of a unit and the loop
 holds from 2 uA to 1 mA. Every step is a fixed fraction of K, so it moves
 VOUT by about the same fraction of the dropout at every load: the first two
-equal decisions in a row step by K/128 (at least one fine unit), and from
-the third on by K/16. A hold or a reversal brings the step back to K/128,
+equal decisions in a row step by K/64 (at least one fine unit), and from
+the third on by K/16. A hold or a reversal brings the step back to K/64,
 so the loop still ends on small steps and holds. After a step the
 accumulator waits ceil(1000/2^p) - 1 cycles, with 2^p the leading bit of K,
 about one output time constant, so at light load it does not stack steps
@@ -38,7 +38,7 @@ about 80.
  CLK ─┬────┼────────────┐          ┌───────┴───────┐ unit_on[254:0]  ┌────┴─────────────┐
       │ ┌──┴──────────┐ │ above    │ accumulator   ├────────────────▶│ pass array       │
       ├─┤ comparator  ├─┼─────────▶│ K of 15 bits  │                 │ 256 x (inverter, │
-      │ │ upper       │ │ below    │ steps K/128,  │ fine[6:0]       │ pfet_01v8, strip)│
+      │ │ upper       │ │ below    │ steps K/64,   │ fine[6:0]       │ pfet_01v8, strip)│
       │ ├─────────────┤ │ ┌───────▶│ K/16, K/8     ├──────────┐      └────┬─────────────┘
       ├─┤ comparator  ├─┼─┘        │ waits         │          ▼           │
       │ │ lower       │ │far_above │ thermometer   │   ┌──────────────┐   │
@@ -64,7 +64,7 @@ about 80.
 | fine array | `netlist/ldo_fine_array.spice` | seven binary-weighted bits, each an inverter, a pfet_01v8 switch under 2 % of its resistor and 2^(7-j) of the pass unit's strips in series for bit j; a schematic cell beside the drawn core |
 | output cap | `netlist/ldo_output_cap.spice`, `layout/ldo_output_cap.tcl` | 110 cap_mim_m3_1 units of 30 x 30 um (200 pF) in 10 columns of 11, VOUT on metal4 on three sides, VSS ring; drawn and extracted |
 | analog top | `netlist/ldo_analog.spice`, `layout/ldo_analog.tcl` | the four comparators, divider, pass array and cap, placed and joined with straight routes, with GDS and LEF; the benches simulate `netlist/ldo_analog_routed.spice`, the same subcircuit with the routes' extracted capacitance, and `netlist/ldo_top.spice` adds the fine array and the logic |
-| accumulator | `rtl/ldo_accumulator.sv`, `flow/` | 15-bit code K that steps by K/128 and, from the third equal decision in a row, by K/16 between the windows, and by K/8 or K/16 outside the outer window, clipped at 0 and 32767; waits after steps; 255 thermometer and 15 code registers on the falling edge behind a clock gate that opens only on a change; the run and the wait counter behind gates of their own; reset synchroniser, asynchronous clear; routed on sky130hd by `flow/run.sh` |
+| accumulator | `rtl/ldo_accumulator.sv`, `flow/` | 15-bit code K that steps by K/64 and, from the third equal decision in a row, by K/16 between the windows, and by K/8 or K/16 outside the outer window, clipped at 0 and 32767; waits after steps; 255 thermometer and 15 code registers on the falling edge behind a clock gate that opens only on a change; the run and the wait counter behind gates of their own; reset synchroniser, asynchronous clear; routed on sky130hd by `flow/run.sh` |
 | model | `model/` | behavioural model of the loop and its step rule, with its bench that simulates the blocks at each corner, and a sweep of candidate step rules, fine bits and outer taps over the corners and crossings |
 | co-simulation | `rtl/ldo_accumulator_cosim.sv`, `netlist/ldo_logic.spice` | the accumulator in Icarus under ngspice's d_cosim, with bridges |
 
