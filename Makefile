@@ -123,9 +123,9 @@ $(LOAD_CHANGE)/supply_step_ff_cold_1v71/done: | build
 # release from 1 mA to 5 uA at ss_hot, the own current at 5 uA at tt (the
 # analog part's VIN current less the load, over the last 40 cycles of a
 # frozen hold), and 0.2 to 1 mA load ramps at ss_hot over the model's
-# slowest ramp that leaves the band (252 us) and one 20 % slower.
+# slowest ramp that leaves the band (191 us) and one 20 % slower.
 LIGHT := build/sweeps/light
-LIGHT_RUNS := hold_20ua_ss_hot release_5ua_ss_hot own_current_5ua_tt ramp_252us_ss_hot ramp_302us_ss_hot
+LIGHT_RUNS := hold_20ua_ss_hot release_5ua_ss_hot own_current_5ua_tt ramp_191us_ss_hot ramp_229us_ss_hot
 
 light-load: $(LIGHT_RUNS:%=$(LIGHT)/%/done)
 
@@ -141,12 +141,12 @@ $(LIGHT)/own_current_5ua_tt/done: | build
 	$(LOAD_CHANGE_SIM) hold_light --corner tt --at iload=5u --at preset=0 --out $(@D)
 	touch $@
 
-$(LIGHT)/ramp_252us_ss_hot/done: | build
-	$(LOAD_CHANGE_SIM) load_change --corner ss_hot $(WAKE_UP) --at preset=36 --at step_edge=252u --at cycles_after=320 --out $(@D)
+$(LIGHT)/ramp_191us_ss_hot/done: | build
+	$(LOAD_CHANGE_SIM) load_change --corner ss_hot $(WAKE_UP) --at preset=36 --at step_edge=191u --at cycles_after=260 --out $(@D)
 	touch $@
 
-$(LIGHT)/ramp_302us_ss_hot/done: | build
-	$(LOAD_CHANGE_SIM) load_change --corner ss_hot $(WAKE_UP) --at preset=36 --at step_edge=302u --at cycles_after=370 --out $(@D)
+$(LIGHT)/ramp_229us_ss_hot/done: | build
+	$(LOAD_CHANGE_SIM) load_change --corner ss_hot $(WAKE_UP) --at preset=36 --at step_edge=229u --at cycles_after=300 --out $(@D)
 	touch $@
 
 # blocks and the loop at the crossings of the ranges, outside CI

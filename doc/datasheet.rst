@@ -119,11 +119,12 @@ Electrical characteristics
 Each figure is the worst over the corners tt (1.80 V, 27 C), ss_cold (1.71 V,
 0 C, res and cap high), ss_hot (1.71 V, 70 C, res and cap high) and ff_cold
 (1.89 V, 0 C, res and cap low), from the sign-off run of the clean CI run of
-commit aa409b4 on 2026-12-21 (``signoff run`` of every configuration in
+commit @CI@ on 2026-12-21 (``signoff run`` of every configuration in
 ``signoff/``), unless the row names another run. The source column says what
-was simulated. "Layout" means the whole circuit with every analog block
-extracted (capacitance only), the routes between them at their extracted
-capacitance, and the accumulator RTL in co-simulation. "Model" is the behavioural model, "flow" the routed
+was simulated. "Layout" means the whole circuit with every drawn analog
+block extracted (capacitance only), the routes between them at their
+extracted capacitance, the fine array's schematic, and the accumulator RTL
+in co-simulation. "Model" is the behavioural model, "flow" the routed
 accumulator, and "Icarus" the logic's own testbenches.
 
 .. list-table::
@@ -135,86 +136,114 @@ accumulator, and "Icarus" the logic's own testbenches.
      - worst
      - where
      - source
-   * - regulation: code frozen over the last 40 of 200 cycles, VOUT in
-       1.15 to 1.25 V, from PRESET 128, at 0.2, 0.5 and 1 mA
+   * - regulation: whole code frozen over the last 40 of 200 cycles, VOUT
+       in 1.15 to 1.25 V, from PRESET 128, at 0.2, 0.5 and 1 mA
      - every run
      - every run
      - every corner
      - layout
    * - lowest VOUT in hold
      - 1.15 V min
-     - 1.1722 V
-     - tt, 1 mA
+     - 1.1759 V
+     - ss_cold, 1 mA
      - layout
    * - highest VOUT in hold
      - 1.25 V max
-     - 1.2246 V
-     - ff_cold, 1 mA
+     - 1.2198 V
+     - ss_hot, 0.2 mA
      - layout
    * - ripple in hold (code changes: none)
      - 4 mV max
-     - 0.0008 mV
-     - ff_cold, 1 mA
+     - 0.0015 mV
+     - tt, 1 mA
      - layout
-   * - settled code at 1.71 V and 1 mA, from PRESET 255
+   * - settled CODE at 1.71 V and 1 mA, from PRESET 255
      - 230 max
-     - 185
+     - 189
      - ss_hot
      - layout
-   * - highest code at which VOUT can rest in the window at 1.71 V and 1 mA
+   * - highest CODE at which VOUT can rest in the window at 1.71 V and 1 mA
      - 230 max (project)
-     - 189
+     - 190
      - ss_hot
      - model
    * - droop, 0.5 to 0.6 mA in 100 ns
      - 200 mV max
-     - 131.0 mV
+     - 132.2 mV
      - ff_cold
      - layout
    * - recovery after that step
      - 60 cycles max
-     - 7 cycles
-     - ss_hot
+     - 6 cycles
+     - ss_cold, ss_hot
      - layout
    * - start-up from PRESET 16 after a supply ramp, 0.2 and 1 mA
      - 255 cycles max
-     - 49 cycles
-     - ss_cold, ss_hot, 1 mA
+     - 30 cycles
+     - ss_hot, 1 mA
      - layout
    * - start-up peak
      - 1.25 V max
-     - 1.2175 V
-     - ss_cold, 0.2 mA
-     - layout
+     - 1.2130 V / 1.2378 V
+     - ff_cold, PRESET 16 / PRESET 12 to 20 (model)
+     - layout / model
    * - wake-up, 0.2 to 1 mA in 100 ns, cycles until frozen in the band
-     - 40 max (project)
-     - 31 / 35
+     - 25 max (project)
+     - 17 / 20
      - ss_hot / ff_cold (model)
      - layout / model
    * - release, 1 to 0.2 mA in 100 ns
-     - 40 max (project)
-     - 31 / 35
+     - 25 max (project)
+     - 15 / 18
      - ss_hot / ff_cold (model)
      - layout / model
+   * - wake-up, 5 uA to 1 mA in 100 ns
+     - 100 max (project)
+     - 74 / 78
+     - ss_hot / ff_cold (model)
+     - layout / model
+   * - release, 1 mA to 5 uA in 100 ns, cycles / lowest VOUT
+     - 500 max / 1.15 V min (project)
+     - 310 / 1.1752 V
+     - ff_cold / ss_cold
+     - model
    * - VIN 1.71 to 1.89 V in 1 us and back at 0.5 mA, cycles after each edge
      - 10 max (project)
-     - 9 / 9
-     - ss_hot / every corner (model)
+     - 6 / 5, model 7 / 6
+     - ss_hot, model tt
      - layout / model
-   * - comparator offset sigma, upper / lower, 30 samples
+   * - the same at 0.2 mA
+     - 10 max (project)
+     - 8 / 7, model 8 / 8
+     - ff_cold, model tt
+     - layout / model
+   * - hold at 5 uA from PRESET 0: whole code frozen, VOUT in the band and
+       within 4 mV over the last 40 cycles
+     - 1, 4 mV max (project)
+     - 1, 3.91 mV
+     - ff_cold
+     - layout
+   * - hold at 2, 5, 20 and 50 uA, trip points at their means and three
+       sigma in
+     - every run (project)
+     - every run
+     - every corner
+     - model
+   * - comparator offset sigma, upper / lower, 30 samples, four comparators
+       on the divider
      - 3 mV max
-     - 1.50 / 1.57 mV
+     - 1.96 / 1.79 mV
      - ss_cold
      - layout
-   * - supply current less load, 0.2 mA (comparators, divider, array
+   * - supply current less load, 0.2 mA (four comparators, divider, array
        leakage)
      - 10 uA max
-     - 3.73 uA
+     - 5.96 uA
      - tt
      - layout
-   * - logic current, code holding / one-unit step / fast step every cycle
-     - 5 uA max in hold (project)
-     - 0.26 / 12.0 / 12.8 uA
+   * - logic current, code holding
+     - 5 uA max (project)
+     - 0.28 uA
      - tt Liberty
      - flow
    * - edges with both comparators asserted
@@ -222,30 +251,40 @@ accumulator, and "Icarus" the logic's own testbenches.
      - 0
      - every corner
      - layout
-   * - model step per code at 0.5 mA against the transistor array
+   * - model step per coarse unit at 0.5 mA against the transistor array
      - 15 % max
-     - 2e-5 %
-     - tt
+     - 5e-5 %
+     - ss_hot
      - model against the array of extracted units
    * - model droop, 0.5 to 0.6 mA
      - 150 mV max (stretch)
-     - 130.9 mV
+     - 132.2 mV
      - ff_cold
      - model
    * - model hold margin (window less 3 sigma of both trip points and the
-       step)
+       small step), 0.2 to 1 mA / 2 uA to 1 mA
      - 0 mV min (project)
-     - 5.3 mV
+     - 27.8 / 26.7 mV
      - ff_cold
      - model
+   * - coarse-boundary step beyond a fine step
+     - 5 mV max (project)
+     - 3.42 mV
+     - ss_hot
+     - model
+   * - fine bit against its share of the unit / switch share of its bit
+     - 5 % / 2 % max (project)
+     - 2.28 / 1.92 %
+     - ss_cold
+     - fine array schematic against the extracted unit
    * - comparator decision at 1 mV overdrive
      - 20 ns max (project)
      - 14.2 ns
      - ss_cold, comparator configuration
      - layout of the comparator
-   * - divider thresholds, sigma at VOUT (30 samples, tt)
+   * - divider thresholds, inner and outer, sigma at VOUT (30 samples, tt)
      - 3 mV / 1 mV max (project)
-     - exact / 0.36 mV
+     - met / 0.41 mV
      - divider configuration
      - layout of the divider
    * - pass unit with its switch, into 1.2 V
@@ -258,7 +297,8 @@ accumulator, and "Icarus" the logic's own testbenches.
      - 179.4 to 227.0 pF
      - ff_cold, ss_cold and ss_hot, cap configuration
      - layout of the cap
-   * - wrong window decisions of the core at VOUT 1.16 V and 1.24 V
+   * - wrong decisions of the core's four comparators at VOUT 1.10, 1.16,
+       1.24 and 1.31 V
      - 0 (project)
      - 0
      - every corner, core configuration
@@ -271,7 +311,7 @@ accumulator, and "Icarus" the logic's own testbenches.
      - Icarus
    * - setup slack at ss_100C_1v60, hold slack at ff_n40C_1v95, 5 % derate
      - 0 ns min
-     - 16.6 / 0.123 ns
+     - 17.4 / 0.123 ns
      - 
      - flow
    * - detailed router violations
@@ -280,9 +320,10 @@ accumulator, and "Icarus" the logic's own testbenches.
      - 
      - flow
 
-The IP's own current while the code holds is 3.73 uA of analog and 0.26 uA
-of logic at tt, about 4.0 uA in all. While the code steps every cycle, in
-start-up or after a load change, the logic adds up to 12.8 uA.
+The IP's own current while the code holds at 0.2 mA is 5.96 uA of analog
+and 0.28 uA of logic at tt, about 6.2 uA in all. While the code steps every
+cycle, in start-up or after a load change, the logic adds up to about
+12 uA, and about 1 uA while it waits.
 
 Operation
 ---------
@@ -345,87 +386,150 @@ from below at 0.2 to 1 mA without overshoot, and PRESET 0 suits loads under
 about 10 uA. A PRESET above the load's code parks VOUT near VIN until the
 loop has stepped down.
 
+Light loads
+-----------
+
+The specification's range ends at 0.2 mA, and the loop holds on from there
+down to 2 uA, the lightest load simulated. Below about 0.2 mA no coarse
+unit is needed, and K counts fine units alone: at 5 uA K is 88 at ff_cold
+and 144 at ss_hot, and one fine unit moves VOUT by about 7 and 3.5 mV there
+(12 mV at 2 uA on ff_cold). The model hold margin over 2 uA to 1 mA is
+26.7 mV at its worst (ff_cold, sign-off run), so a small step always fits
+in the window with three sigma of both trip points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - load
+     - hold, model, every corner
+     - cycles from the reset with PRESET 0, model
+     - peak on the way, model
+     - transistors
+   * - 2 uA
+     - frozen in the band, also three sigma in
+     - 306 to 446
+     - 1.51 to 1.61 V
+     - not run
+   * - 5 uA
+     - frozen in the band, also three sigma in
+     - 146 to 206
+     - 1.42 to 1.49 V
+     - ff_cold: K = 90 after 214 cycles, VOUT 1.2159 to 1.2198 V (CI)
+   * - 20 uA
+     - frozen in the band, also three sigma in
+     - 61 to 86
+     - 1.29 to 1.34 V
+     - ss_hot, from PRESET 3: K = 500 after 35 cycles, VOUT 1.2132 to 1.2167 V (``make light-load``)
+   * - 50 uA
+     - frozen in the band, also three sigma in
+     - 54 to 62
+     - 1.23 to 1.26 V
+     - not run
+
+Waits
+   After a step the loop waits ceil(1000/2^p) - 1 cycles, with 2^p the
+   leading bit of the new K, before it takes the next decision: none from
+   K = 1024 up, 1 cycle at K = 512 to 1023, 3 at 256 to 511, 7 at 128 to
+   255, 15 at 64 to 127 and 31 at 32 to 63. That is about half the output
+   time constant C/(K g), 0.1 us at 1 mA and about 20 us at 5 uA, so at
+   light loads the loop lets VOUT answer one step before it takes the next,
+   and at 0.2 to 1 mA it decides every cycle as before. A far-below decision
+   ends a wait at once.
+
+Start-up at light load
+   RST_N leaves every unit off, so VOUT starts near ground, below the outer
+   window, where the code steps up every cycle. At 5 uA the output time
+   constant is about 20 us, so the code outruns VOUT, and VOUT overshoots to
+   1.42 to 1.49 V before the loop steps down with its waits and freezes
+   (model; the transistor hold at ff_cold peaks at about 1.52 V). A system
+   that powers up into a light load must allow for that overshoot, or hold
+   the load in reset until the loop has frozen.
+
+Wake-up from and release to 5 uA
+   A wake-up from 5 uA to 1 mA in 100 ns collapses VOUT to about 0.05 V,
+   and the loop steps up by K/16 every cycle, by K/8 from K = 4096, and is
+   frozen in the band after 74 cycles on transistors at ss_hot and 72 to 78
+   cycles in the model at every corner. A release from 1 mA to 5 uA lifts
+   VOUT towards VIN, and the loop steps down by the same sizes with its
+   waits: frozen in the band after 192 to 310 cycles in the model, with VOUT
+   at least 1.175 V throughout. On transistors at ss_hot the release took 194 cycles, with VOUT at least 1.2007 V and at most 1.7065 V (``make light-load``).
+
+Own current against load
+   The analog part's VIN current less the load, with the code frozen, is
+   5.96 uA at 0.2 mA and tt (supply bench, CI) and 5.96 uA at 5 uA and tt
+   (``make light-load``), and 7.1 uA at 5 uA on ff_cold (light-load hold,
+   CI). The four comparators and the divider draw it, nearly whatever the
+   load. The routed logic adds 0.28 uA while the code holds and about 1 uA
+   while it waits (flow, tt Liberty).
+
+Coarse-boundary step
+   Each fine bit is a chain of the coarse unit's own strip, but the coarse
+   unit's switch is a larger share of its resistance than the fine switches
+   are of theirs, so the fine bits read 2.1 to 2.3 % strong and a carry from
+   FINE 127 into the next coarse unit adds only about 0.16 of a fine unit.
+   In VOUT that step differs from the mean fine step by at most 3.42 mV
+   (ss_hot, model), inside the hold margin.
+
 Behaviour outside the characteristics
 -------------------------------------
 
 The cases below lie outside the rows of the specification or outside its
 ranges. Each gives its figures and the run that made them. "Transistors" means
-the whole circuit with every analog block extracted and the accumulator RTL
-in co-simulation.
+the whole circuit with every drawn analog block extracted, the fine array's
+schematic and the accumulator RTL in co-simulation.
 
 Start-up from a high PRESET
    A PRESET above the load's code turns on more units than the load needs,
    and VOUT rises close to VIN until the loop has stepped down. From PRESET
-   128 at 0.2 mA on ff_cold, VOUT rises to 1.78 V just after the release and
-   stays above the band for about 38 cycles while the code falls to 19
-   (transistors, hold bench, ``make datasheet`` of 2026-12-21, picture
-   below). The rows of the specification
-   start from PRESET 16, which brings VOUT up from below without overshoot.
-   A system that cannot tolerate VOUT near VIN should choose a PRESET at or
-   below the lightest load's code (19 at ff_cold, 34 at ss_hot for 0.2 mA).
-
-The unit that is always on
-   Code 0 still turns on one unit, so the output cannot fall to zero while
-   VIN is present, and the loop cannot regulate a load lighter than that
-   unit's current less the divider's. With one unit on, VOUT stays at or under
-   1.25 V only for loads above about 5.3 uA at tt and 7.3 uA at ff_cold, and
-   with no load at all it settles at 1.64 V at tt and 1.71 V at ff_cold
-   (model, from the pass unit and divider simulations of the model bench at
-   those corners, sign-off run). Both are far below the specified 0.2 mA.
+   128 at 0.2 mA on ff_cold, VOUT rises to about 1.78 V just after the
+   release, and the outer steps of K/8 and K/16 take K from 16448 to 2572
+   (CODE 20) in about 20 cycles (transistors, hold bench, ``make
+   datasheet``, picture below). The rows of the specification start from
+   PRESET 16, which brings VOUT up from below without overshoot at 0.2 to
+   1 mA.
 
 In-range load changes
-   Once three decisions in a row go the same way, the loop steps by a
-   sixteenth of the units on, so a load change across the whole range is
-   frozen in the band again after about 30 cycles. A wake-up from 0.2 to
-   1 mA in 100 ns still collapses VOUT within the first cycle, because the
-   units that hold 0.2 mA supply only 0.5 to 0.7 mA even into a shorted
-   output. With the bench's load, which collapses below about 0.15 V, VOUT
-   falls to 0.106 V at ss_hot and is frozen in the band again after 31 cycles
-   (34 at ff_cold, 0.098 V). A release from 1 to 0.2 mA lifts VOUT to
-   1.607 V at ss_hot for 31 cycles and to 1.749 V at ff_cold for 35 cycles
-   (transistors, ``make load-change`` of 2026-12-21 at commit aa409b4). The
-   one-unit loop of the signed-off design took 87 to 150 cycles for the same
-   changes. The model gives 31 to 35 cycles at every corner. The always-on domain would
-   still lose its state in such a wake-up, so a system that switches its
-   load across the range must ramp it (see below) or wait for the loop.
+   A wake-up from 0.2 to 1 mA in 100 ns still collapses VOUT within the
+   first cycle, because the units that hold 0.2 mA supply only 0.5 to 0.7 mA
+   even into a shorted output. VOUT falls to about 0.10 V, and the loop is
+   frozen in the band again after 17 cycles at ss_hot. A release from 1 to
+   0.2 mA lifts VOUT to 1.61 V at ss_hot, and the loop is frozen after 15
+   cycles (transistors, sign-off run). The model gives 14 to 20 cycles at
+   every corner. @LC@ The always-on domain would still lose its state in a
+   wake-up, so a system that switches its load across the range must ramp
+   it (see below) or wait for the loop.
 
 The first microsecond of a wake-up
    No clocked loop can hold VOUT through a step faster than its clock. A
    0.8 mA step discharges 200 pF at 4 V/us, and the units on at 0.2 mA have
    an output resistance of about 2.5 kohm, so VOUT collapses within about
    0.3 us (hand estimate; the wake-up runs show VOUT at 0.1 V by the first
-   rising edge), before the loop can act. The fast steps
-   shorten the time to recover, not the depth of the collapse. Faster
-   wake-ups need the load ramped, or an asynchronous droop path, which this
-   design does not have.
+   rising edge), before the loop can act. The outer window shortens the
+   time to recover, not the depth of the collapse. Faster wake-ups need the
+   load ramped, or an asynchronous droop path, which this design does not
+   have.
 
 Load ramps
    A linear ramp from 0.2 to 1 mA keeps VOUT in the band only if it is
-   slower than 151 us at ss_cold, 161 us at ss_hot, 175 us at tt and 200 us
-   at ff_cold (model, sign-off run). Near these ramps VOUT dips to about
-   1.149 V, about 20 mV under the lower threshold, because at light load the
-   units have an output resistance of about 2.5 kohm and VOUT falls about
-   10 mV a cycle before the loop, which decides only on the rising edge after
-   VOUT crosses the threshold, adds its first unit. Slower ramps dip less and
-   faster ramps leave the band for a few cycles. The fast steps change little
-   here, since a slow ramp rarely gives three equal decisions in a row. No
-   transistor ramp run has been made.
+   slower than 191 us at ss_hot and ss_cold, 216 us at tt and 239 us at
+   ff_cold (model, sign-off run). Near these ramps VOUT dips just under
+   1.15 V, because at light load the units have an output resistance of
+   about 2.5 kohm and VOUT falls about 10 mV a cycle before the loop, which
+   decides only on the rising edge after VOUT crosses the threshold, takes
+   its first small step. @RAMP@
 
 Supply steps
    The pass array is resistive and the load draws a nearly constant current,
    so a supply step passes almost entirely to VOUT until the loop has caught
    up. At 0.5 mA, with the loop resting on the upper threshold and VIN
-   stepping from 1.71 to 1.89 V in 1 us, VOUT rises by 176 mV to 1.404 V at
-   ss_hot, and the code falls from 94 to 65 and is frozen inside the band
-   again after 9 cycles. When VIN steps back to 1.71 V, VOUT falls by 171 mV
-   to 1.028 V and the loop takes 8 cycles (transistors, ``make load-change``
-   of 2026-12-21 at commit aa409b4). On ff_cold at 1.71 V the figures are
-   1.400 V in 9 cycles and 1.030 V in 8 cycles. From a resting point in the middle
-   of the window the fast steps can cross the window after the edge and cost
-   a reversal: at ss_cold from PRESET 95, resting at code 88, the step up
-   took 11 cycles (``make datasheet``, same day). The one-unit loop
-   took 30 and 20 cycles at ss_hot. The bench's CLK, RST_N and PRESET stay at 1.71 V
-   while VIN is at 1.89 V, and the logic's outputs follow VIN.
+   stepping from 1.71 to 1.89 V in 1 us, VOUT rises by 173 mV to 1.394 V at
+   ss_hot, and the code falls from CODE 93 to 68 and is frozen inside the
+   band again after 6 cycles. When VIN steps back to 1.71 V, VOUT falls by
+   181 mV and the loop takes 5 cycles. At 0.2 mA on ff_cold the figures are
+   1.366 V in 8 cycles and 161 mV in 7 cycles (transistors, sign-off run).
+   In a window narrowed by three sigma of offset the step up at 0.2 mA can
+   take 11 or 12 cycles (model). The bench's CLK, RST_N and PRESET stay at
+   1.71 V while VIN is at 1.89 V, and the logic's outputs follow VIN.
 
 Load pulses and the output capacitor
    A load pulse shorter than the output time constant (0.1 to 0.7 us from 1
@@ -436,40 +540,31 @@ Load pulses and the output capacitor
    the loop does. VOUT rests anywhere inside the window, so only about 19 mV
    is left to the band below the lower threshold: a pulse may draw at most
    about 3.4 pC (ff_cold) for VOUT to stay in the band from the worst resting
-   point, and about 9 pC from the middle of the window. The comparators
-   decide on the rising edge, through the divider tap and the preamplifier
-   (0.19 to 0.29 us of delay at VOUT, model bench). A load that pulses in
-   step with the clock therefore moves the resting level. If the dip is
-   still there at the rising edge, the loop holds the dipped VOUT inside the
-   window and the level between pulses sits higher by up to the dip. If VOUT
-   has recovered by then, the loop never sees the dips, and they reach below
-   the resting level. For VOUT to stay in the band in both cases, a pulse
-   that repeats every cycle may take at most about 3.4 pC a cycle. These are
-   hand estimates from the model's capacitance, not simulated.
+   point, and about 9 pC from the middle of the window. These are hand
+   estimates from the model's capacitance, not simulated.
 
 Noise-driven steps
-   Once frozen, VOUT rests where the last single step left it, and
+   Once frozen, VOUT rests where the last small step left it, and
    comparator noise, which no transient run shows, can fire a single step
    from near a trip point. The model estimates each comparator's noise at
-   VOUT from ``.noise`` at 204 to 243 uV rms over the corners. With the
+   VOUT from ``.noise`` at 201 to 240 uV rms over the corners. With the
    largest, the chance of a noise-driven step is 2e-5 per cycle at 1 mV from
-   a trip point and 1e-16 at 2 mV (model, sign-off run). These are estimates
-   that leave out the StrongARM's own noise during a decision. With the fast
-   steps the loop crosses into the window and ends on single units, and
-   every hold run of the sign-off run rests at least 3.4 mV inside its
-   corner's mean trip point (tt at 1 mA, where PRESET 128 already lies in the
-   window), where the chance is below 1e-39 per cycle. A noise-driven step would move
-   VOUT one code away from the trip point it crossed, and reset the run of
-   equal decisions, so it cannot start a fast step.
+   a trip point and 1e-16 at 2 mV (model). These are estimates that leave
+   out the StrongARM's own noise during a decision. Every hold run of the
+   sign-off run rests at least 5 mV inside its corner's mean trip point. A
+   noise-driven step moves VOUT by a small step away from the trip point it
+   crossed, and resets the run of equal decisions, so it cannot start a
+   fast step.
 
 Logic current
    The accumulator's code and thermometer registers are clocked through a
-   clock gate, and the run of equal decisions through a gate of its own, so
-   while the code holds only the clock tree's root and the reset
-   synchroniser toggle, and the routed accumulator draws 0.26 uA at tt.
-   While the code steps every cycle the logic draws 12.0 uA, and 12.8 uA
-   when every step moves 15 lines, the largest fast step (flow, tt Liberty,
-   routed with parasitics). Without the register gate a hold drew 10.6 uA.
+   clock gate, and the run of equal decisions and the wait counter through
+   gates of their own, so while the code holds only the clock tree's root
+   and the reset synchroniser toggle, and the routed accumulator draws
+   0.28 uA at tt. While the code steps every cycle the logic draws about
+   12 uA, and about 18 uA when every step moves 32 thermometer lines (flow,
+   tt Liberty, routed with parasitics, from the flow run of the same RTL with
+   small steps of K/256).
 
 Curves
 ------

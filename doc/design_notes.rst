@@ -698,24 +698,193 @@ Wide-range loop
 
 Choosing the wide-range step rule
    The rule was chosen in the model before the transistors ran it, with
-   ``make model-rules`` on model bench runs of the drawn core with the fine
-   array and the outer pair (table below). The plan's first cut (small steps
-   of K/256, waits of ceil(2000/2^p) - 1) held every load from 2 uA to 1 mA
-   and met every row with the trip points at their means, but in the
-   windows narrowed by three sigma the release from 1 mA to 5 uA took 595
-   cycles at ff_cold (row 500), the release from 1 to 0.2 mA 26 (row 25)
-   and the supply step at 0.2 mA 14 each way (row 10). Small steps of K/128
-   cut the supply step at 0.2 mA to 8 cycles at the mean trip points and
-   the in-range release to 23, and waits of c0 = 1000, about half a time
-   constant, cut the release to 5 uA to 311 cycles and the light-load holds
-   from the reset by a third. The chosen rule keeps the plan's fast steps of
-   K/16 from the third equal decision, outer steps of K/8 from K = 4096 and
-   K/16 under it, and waits from K's leading bit, which the RTL takes from a
-   table of 15 entries. The supply step at 0.2 mA still takes 12 to 14
-   cycles in narrowed windows at tt and ff_cold: after the outer steps the
-   two small steps and a fast one land a lagging VOUT past the window, and
-   no rule of the sweep meets every narrowed case (``fast_rule_margin`` on
-   ``signoff/pending``).
+   ``make model-rules`` over the four corners and the four crossings, each
+   also with every trip point three sigma in and with two sampled sets of
+   trip points, from model bench runs of the drawn core with the fine array
+   and the outer pair (the sign-off model bench of 2026-12-21 before the
+   last rule change, and ``make model-crossings`` of the same day; the model
+   parameters do not depend on the rule). The plan's first cut (small steps
+   of K/256, waits of ceil(2000/2^p) - 1) held every load from 2 uA to 1 mA,
+   but it took 35 cycles or more to refreeze after a supply step at 0.2 mA
+   in a narrowed window and 14 at tt with the mean trip points, 26 cycles
+   for the release from 1 to 0.2 mA (row 25) and 597 for the release to
+   5 uA (row 500). After the outer steps the two small steps barely move a
+   lagging VOUT, and the fast step that follows lands it past the window.
+   Small steps of K/64 move VOUT by about 1.5 % of the dropout and end that
+   approach sooner, and waits of c0 = 1000, about half an output time
+   constant, halve the release to 5 uA. The small step of K/64 costs hold
+   margin (27.5 mV at worst, against 34.3 mV with K/256), still over the aim
+   of 20 mV. K/128 (the rule of a first transistor run) still took 13
+   cycles for the supply step at tt and 0.2 mA with the mean trip points,
+   and K/32 left 16.5 mV of margin. The chosen rule keeps the plan's fast
+   steps of K/16 from the third equal decision, outer steps of K/8 from
+   K = 4096 and K/16 under it, and waits from K's leading bit, which the RTL
+   takes from a table of 15 entries. It meets every row with the trip points
+   at their means at every corner and crossing. The supply step up at
+   0.2 mA takes 11 or 12 cycles in three of the eight narrowed windows and
+   in two of the sixteen sampled sets of trip points (``fast_rule_margin``
+   on ``signoff/pending``), and the model's wake-up
+   scenario at ff_res_high with a narrowed window could not run, because the
+   loop was still moving 30 cycles after the release. Worst figures over all
+   of those cases (``build/model/rules.md``):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - rule
+        - start-up peak
+        - wake-up / release
+        - from / to 5 uA
+        - supply up, 0.5 / 0.2 mA
+        - hold margin, specified / light loads
+        - misses
+      * - F 7, K>>6 then K>>4 from run 3, outer K>>3 from 4096, waits leading c0 1000
+        - 1.238 V
+        - 21 / 23
+        - 78 / 334
+        - 9 / 12
+        - 27.5 / 26.7 mV
+        - supply up at 0.2 mA; ff_res_high narrow not frozen before the wake-up
+      * - first cut: K>>8 then K>>4 from run 3, outer K>>3 from 4096, waits leading c0 2000
+        - 1.238 V
+        - 21 / 26
+        - 78 / 597
+        - 5 / 35
+        - 34.3 / 26.7 mV
+        - release; light release; supply up at 0.2 mA; supply down at 0.2 mA; ss_hot narrow not frozen before the supply step; tt narrow not frozen before the wake-up; ff_res_high narrow not frozen before the wake-up; ss_cold_high_supply narrow not frozen before the wake-up
+      * - L1 failing case: outer K>>3 at every K, counted into the run
+        - 1.292 V
+        - 19 / 33
+        - 49 / 300
+        - 9 / 35
+        - 34.3 / 26.7 mV
+        - startup peak presets; release; supply up at 0.2 mA; supply down at 0.2 mA; ss_hot narrow not frozen before the supply step; ff_res_high narrow not frozen before the wake-up; ss_cold_high_supply narrow not frozen before the supply step
+      * - no outer window
+        - 1.253 V
+        - 31 / 44
+        - 150 / 337
+        - 11 / 35
+        - 27.5 / 26.7 mV
+        - startup peak presets; wake up; release; light wake up; supply up; supply up at 0.2 mA; supply down at 0.2 mA
+      * - no waits
+        - 1.238 V
+        - 21 / 23
+        - 78 / 700
+        - 9 / 12
+        - 27.5 / 26.7 mV
+        - hold regulating 2ua; hold regulating 5ua; hold regulating 20ua; hold regulating 50ua; light release; light releaseout min; supply up at 0.2 mA; ff_res_high narrow not frozen before the wake-up
+      * - F 7, K>>6 then K>>4 from run 3, outer K>>3 from 4096, waits exact c0 1000
+        - 1.238 V
+        - 21 / 23
+        - 78 / 285
+        - 9 / 12
+        - 27.5 / 26.7 mV
+        - supply up at 0.2 mA; ff_res_high narrow not frozen before the wake-up
+      * - F 7, K>>6 then K>>4 from run 3, outer K>>3 from 4096, waits leading c0 500
+        - 1.238 V
+        - 21 / 23
+        - 78 / 299
+        - 9 / 12
+        - 27.5 / 26.7 mV
+        - hold regulating 50ua; light releaseout min; supply up at 0.2 mA; ff_res_high narrow not frozen before the wake-up
+      * - F 7, K>>6 then K>>4 from run 3, outer K>>3 from 4096, waits leading c0 2000
+        - 1.238 V
+        - 21 / 23
+        - 78 / 597
+        - 9 / 12
+        - 27.5 / 26.7 mV
+        - light release; supply up at 0.2 mA; ff_res_high narrow not frozen before the wake-up
+      * - F 7, K>>6 then K>>4 from run 3, outer K>>3 from 4096, waits leading c0 4000
+        - 1.238 V
+        - 21 / 27
+        - 78 / 700
+        - 9 / 35
+        - 27.5 / 26.7 mV
+        - hold regulating 2ua; release; light release; supply up at 0.2 mA; supply down at 0.2 mA
+      * - F 7, K>>8 then K>>4 from run 3, outer K>>3 from 4096, waits leading c0 1000
+        - 1.238 V
+        - 21 / 26
+        - 78 / 313
+        - 5 / 35
+        - 34.3 / 26.7 mV
+        - hold regulating 50ua; release; supply up at 0.2 mA; supply down at 0.2 mA; ss_hot narrow not frozen before the supply step; tt narrow not frozen before the wake-up; ff_res_high narrow not frozen before the wake-up; ss_cold_high_supply narrow not frozen before the wake-up
+      * - F 7, K>>7 then K>>4 from run 3, outer K>>3 from 4096, waits leading c0 1000
+        - 1.238 V
+        - 21 / 26
+        - 78 / 334
+        - 13 / 35
+        - 32.1 / 26.7 mV
+        - release; supply up; supply up at 0.2 mA; supply down at 0.2 mA; ff_res_high narrow not frozen before the wake-up
+      * - F 7, K>>5 then K>>4 from run 3, outer K>>3 from 4096, waits leading c0 1000
+        - 1.238 V
+        - 20 / 21
+        - 77 / 307
+        - 5 / 12
+        - 16.5 / 16.5 mV
+        - hold margin; supply up at 0.2 mA
+      * - F 7, K>>6 then K>>5 from run 3, outer K>>3 from 4096, waits leading c0 1000
+        - 1.238 V
+        - 28 / 24
+        - 150 / 631
+        - 7 / 14
+        - 27.5 / 26.7 mV
+        - wake up; light wake up; light release; supply up at 0.2 mA; supply down at 0.2 mA
+      * - F 7, K>>6 then K>>4 from run 4, outer K>>3 from 4096, waits leading c0 1000
+        - 1.238 V
+        - 21 / 21
+        - 79 / 337
+        - 7 / 13
+        - 27.5 / 26.7 mV
+        - supply up at 0.2 mA
+      * - F 7, K>>6 then K>>4 from run 2, outer K>>3 from 4096, waits leading c0 1000
+        - 1.238 V
+        - 20 / 24
+        - 83 / 304
+        - 8 / 14
+        - 27.5 / 26.7 mV
+        - supply up at 0.2 mA; supply down at 0.2 mA; ff_res_high narrow not frozen before the wake-up
+      * - F 7, K>>6 then K>>4 from run 3, outer K>>3 from 2048, waits leading c0 1000
+        - 1.289 V
+        - 17 / 18
+        - 72 / 334
+        - 9 / 35
+        - 27.5 / 26.7 mV
+        - startup peak presets; supply up at 0.2 mA; supply down at 0.2 mA
+      * - F 7, K>>6 then K>>4 from run 3, outer K>>3 from 8192, waits leading c0 1000
+        - 1.238 V
+        - 30 / 27
+        - 87 / 355
+        - 9 / 14
+        - 27.5 / 26.7 mV
+        - wake up; release; supply up at 0.2 mA; ff_res_high narrow not frozen before the wake-up
+      * - F 6, K>>6 then K>>4 from run 3, outer K>>3 from 4096, waits leading c0 1000
+        - 1.238 V
+        - 21 / 23
+        - 80 / 443
+        - 9 / 13
+        - 27.5 / 14.6 mV
+        - supply up at 0.2 mA; ff_res_high narrow not frozen before the wake-up
+      * - F 5, K>>6 then K>>4 from run 3, outer K>>3 from 4096, waits leading c0 1000
+        - 1.238 V
+        - 21 / 18
+        - 84 / 364
+        - 10 / 13
+        - 27.6 / -6.7 mV
+        - hold regulating 2ua; hold margin light; supply up at 0.2 mA; ff_res_high narrow not frozen before the wake-up
+      * - F 7, K>>6 then K>>4 from run 3, outer K>>3 from 4096, waits leading c0 1000, outer taps 36 and 44
+        - 1.239 V
+        - 21 / 30
+        - 78 / 337
+        - 7 / 13
+        - 27.5 / 26.7 mV
+        - release; supply up at 0.2 mA; supply down at 0.2 mA; ff_res_high narrow not frozen before the wake-up
+      * - F 7, K>>6 then K>>4 from run 3, outer K>>3 from 4096, waits leading c0 1000, outer taps 38 and 42
+        - 1.259 V
+        - 25 / 22
+        - 83 / 306
+        - 9 / 14
+        - 27.5 / 26.7 mV
+        - startup peak presets; supply up at 0.2 mA; supply down at 0.2 mA
 
 Light loads overshoot from the reset
    RST_N leaves every unit off and VOUT near ground, so a light-load
@@ -729,6 +898,25 @@ Light loads overshoot from the reset
    A wait below the outer window too would stop the overshoot but make a
    wake-up from 5 uA, where VOUT collapses and stays down, take hundreds of
    cycles.
+
+A clock edge stepped over in the light-load hold
+   The light-load hold first kept the hold bench's 200 ns step cap with the
+   early end of the other benches, which pauses the transient every cycle.
+   At ff_cold and 5 uA one step after a pause ran from 179.0 to 179.16 us,
+   across a rising clock edge, and the lower comparator latched ``below``
+   with VOUT at 1.268 V, so the run counted one edge with both comparators
+   asserted. No other run of that sign-off stepped over an edge. The bench
+   now keeps 50 ns like the other benches that pause, and ``measure.py``
+   fails any run in which a step of more than 20 ns crosses a rising clock
+   edge.
+
+Light-load hold ended with VOUT still moving
+   With the code frozen for 40 cycles, VOUT at 5 uA was still settling with
+   its time constant of about 20 us, by 14 mV over those cycles, and could
+   have crossed a trip point later. The early end now also waits until
+   VOUT has stayed within 4 mV for 40 cycles, and a project row holds that
+   figure, so the run ends on a VOUT that has settled and not only a code
+   that has stopped.
 
 Fine bits of one long strip
    One strip of the summed length for each fine bit has a single pair of

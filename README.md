@@ -119,68 +119,76 @@ bits alone.
 ## Results
 
 Worst case of each row over the corners tt, ss_cold, ss_hot and ff_cold, from
-the sign-off run of the clean CI run of commit aa409b4 on 2026-12-21. That
-run simulates the extracted layouts of the comparator, the divider, the pass
-unit (all 256 instances of the array) and the output cap, joined by the
-analog top with the extracted capacitance of its routes, and the accumulator
-RTL in co-simulation. Rows marked "project" are the project's own, in
-`signoff/ldo.toml` and the drawn blocks' configurations. The per-corner
-figures, the load changes at three corners, the crossings, the hold with
-mismatch and the CPU time of each bench are in `doc/results.rst`.
+the sign-off run of the clean CI run of commit @CI@ on 2026-12-21. That run
+simulates the extracted layouts of the four comparators, the divider, the
+pass unit (all 256 instances of the array) and the output cap, joined by the
+analog top with the extracted capacitance of its routes, the fine array's
+schematic, and the accumulator RTL in co-simulation. Rows marked "project"
+are the project's own, in `signoff/ldo.toml` and the drawn blocks'
+configurations, and "model" rows come from the behavioural model at the four
+corners. The per-corner figures, the light-load runs outside CI, the rule
+sweep and the CPU time of each bench are in `doc/results.rst`.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| regulation (code frozen, VOUT in 1.15 to 1.25 V), 0.2 / 0.5 / 1 mA | 1 | 1 | every corner |
-| code changes, last 40 of 200 cycles | 0 | 0 | every corner |
-| ripple | 4 mV | under 0.001 mV | every corner |
-| lowest VOUT | 1.15 V | 1.1722 V | tt, 1 mA |
-| highest VOUT | 1.25 V | 1.2246 V | ff_cold, 1 mA |
-| settled code at 1.71 V, 1 mA, from PRESET 255 | 230 | 185 | ss_hot |
-| highest code that can rest in the window there (project, model) | 230 | 189 | ss_hot |
-| droop, 0.5 to 0.6 mA in 100 ns | 200 mV | 131.0 mV | ff_cold |
-| recovery after the step | 60 cycles | 7 | ss_hot |
-| start-up from PRESET 16 | 255 cycles | 49 | ss_cold, ss_hot, 1 mA |
-| start-up peak | 1.25 V | 1.2175 V | ss_cold, 0.2 mA |
-| offset sigma, upper comparator, extracted | 3 mV | 1.50 mV | ss_cold, 30 samples |
-| offset sigma, lower comparator, extracted | 3 mV | 1.57 mV | ss_cold, 30 samples |
-| supply current less load, 0.2 mA | 10 uA | 3.73 uA | tt |
+| regulation (whole code frozen, VOUT in 1.15 to 1.25 V), 0.2 / 0.5 / 1 mA | 1 | 1 | every corner |
+| code changes (CODE and FINE), last 40 of 200 cycles | 0 | 0 | every corner |
+| ripple | 4 mV | under 0.002 mV | every corner |
+| lowest VOUT | 1.15 V | 1.1759 V | ss_cold, 1 mA |
+| highest VOUT | 1.25 V | 1.2198 V | ss_hot, 0.2 mA |
+| settled CODE at 1.71 V, 1 mA, from PRESET 255 | 230 | 189 | ss_hot |
+| highest CODE that can rest in the window there (project, model) | 230 | 190 | ss_hot |
+| droop, 0.5 to 0.6 mA in 100 ns | 200 mV | 132.2 mV | ff_cold |
+| recovery after the step | 60 cycles | 6 | ss_cold |
+| start-up from PRESET 16 | 255 cycles | 30 | ss_hot, 1 mA |
+| start-up peak | 1.25 V | 1.2130 V | ff_cold, 1 mA |
+| offset sigma, upper comparator, four comparators on the divider | 3 mV | 1.96 mV | ss_cold, 30 samples |
+| offset sigma, lower comparator, four comparators on the divider | 3 mV | 1.79 mV | ss_cold, 30 samples |
+| supply current less load, 0.2 mA (four comparators and divider) | 10 uA | 5.96 uA | tt |
 | both comparators asserted at a falling edge (project) | 0 | 0 | every corner |
-| wake-up, 0.2 to 1 mA in 100 ns, until frozen in the band (project) | 40 cycles | 31 | ss_hot |
-| release, 1 to 0.2 mA in 100 ns (project) | 40 cycles | 31 | ss_hot |
-| VIN 1.71 to 1.89 V in 1 us at 0.5 mA, and back (project) | 10 cycles | 9 / 8 | ss_hot |
-| the same four events, model (project) | 40, 40, 10, 10 cycles | 35, 35, 9, 8 | ff_cold for the load changes |
-| model step per code at 0.5 mA against the transistor array | 15 % | 2e-5 % | tt |
-| model droop, 0.5 to 0.6 mA (stretch) | 150 mV | 130.9 mV | ff_cold |
-| model hold margin, 30-sample trip points (project) | 0 mV | 5.3 mV | ff_cold |
+| wake-up, 0.2 to 1 mA in 100 ns, until frozen in the band (project) | 25 cycles | 17 / 20 | ss_hot / ff_cold model |
+| release, 1 to 0.2 mA in 100 ns (project) | 25 cycles | 15 / 18 | ss_hot / ff_cold model |
+| wake-up, 5 uA to 1 mA in 100 ns (project) | 100 cycles | 74 / 78 | ss_hot / ff_cold model |
+| release, 1 mA to 5 uA in 100 ns, model (project) | 500 cycles | 310 | ff_cold |
+| lowest VOUT after that release, model (project) | 1.15 V | 1.1752 V | ss_cold |
+| VIN 1.71 to 1.89 V in 1 us and back, 0.5 mA (project) | 10 cycles | 6 / 5, model 7 / 6 | ss_hot, model tt |
+| the same at 0.2 mA (project) | 10 cycles | 8 / 7, model 8 / 8 | ff_cold, model tt |
+| hold at 5 uA from PRESET 0: whole code frozen, in band, VOUT within 4 mV (project) | 1, 0 edges both asserted, 4 mV | 1, 0, 3.91 mV after 274 cycles | ff_cold |
+| hold at 2, 5, 20 and 50 uA, trip points at their means and three sigma in, model (project) | 1 | 1 | every corner |
+| model hold margin, 0.2 to 1 mA (project, aim 20 mV) | 0 mV | 27.8 mV | ff_cold |
+| model hold margin, 2 uA to 1 mA (project) | 0 mV | 26.7 mV | ff_cold |
+| model coarse-boundary step beyond a fine step (project) | 5 mV | 3.42 mV | ss_hot |
+| model start-up peak, PRESET 12 to 20, 0.2 and 1 mA (project) | 1.25 V | 1.2378 V | ff_cold |
+| fine bit against its share of the extracted unit (project) | 5 % | 2.28 % | ss_cold |
+| fine switch in its bit's resistance (project) | 2 % | 1.92 % | ss_cold |
+| model step per coarse unit at 0.5 mA against the transistor array | 15 % | 5e-5 % | ss_hot |
+| model droop, 0.5 to 0.6 mA (stretch) | 150 mV | 132.2 mV | ff_cold |
 | pass unit with its switch, extracted (project) | 62 to 110 kohm | 70.35 to 91.21 kohm | ff_cold, ss_hot |
 | the same through the drawn array, 100 units on at 0.5 mA (project) | 62 to 110 kohm | 70.34 to 91.21 kohm | ff_cold, ss_hot |
 | output cap at 1 MHz, extracted (project) | 170 to 235 pF | 179.4 to 227.0 pF | ff_cold, ss_cold and ss_hot |
-| wrong window decisions of the drawn core at VOUT 1.16 and 1.24 V (project) | 0 | 0 | every corner |
+| wrong decisions of the drawn core's four comparators at VOUT 1.10, 1.16, 1.24 and 1.31 V (project) | 0 | 0 | every corner |
+| divider thresholds, inner and outer, within 3 mV, sigma within 1 mV (project) | 3 mV, 1 mV | met | every corner, 30 samples at tt |
 | accumulator bench failures, unknown outputs after reset | 0 | 0 | Icarus |
-| setup slack, ss_100C_1v60, 5 % derate | 0 ns | 16.6 ns | routed accumulator |
+| setup slack, ss_100C_1v60, 5 % derate | 0 ns | 17.4 ns | routed accumulator |
 | hold slack, ff_n40C_1v95, 5 % derate | 0 ns | 0.123 ns | routed accumulator |
 | detailed router violations | 0 | 0 | routed accumulator |
-| logic current while the code holds (project) | 5 uA | 0.26 uA | routed accumulator, tt |
+| logic current while the code holds (project) | 5 uA | 0.28 uA | routed accumulator, tt |
 
 Every drawn cell shows zero DRC errors in KLayout and Magic and matches its
 schematic in LVS, and the planted layout faults (a misplaced divider tap, a
-thermometer pin misnamed in the array) fail LVS. The pass unit was re-sized
-before it was drawn: the generator's 0.35 um strip has two models in the
-kit, and the unit sits between them (80.8 kohm at tt in sign-off, 89.1 kohm
-on the kit's discrete models, `make unit-models`). The load changes and
-supply steps run on transistors at ss_hot in CI and on the model at every
-corner, and `make load-change` runs them on transistors at ss_hot, ff_cold
-and ff_cold at 1.71 V. The model rows come from the behavioural model, whose
-parameters the model bench simulates at each corner, and the flow rows from
-the accumulator routed by OpenROAD. The IP's own current while the code
-holds is about 4.0 uA at tt (3.73 uA analog, 0.26 uA logic). The datasheet,
-`doc/datasheet.rst`, gives the characteristics with the source of each
-figure, the curves, the layout and the behaviour outside the rows.
-`signoff/pending` lists what is still open: the fast step rule's margin in a
-window narrowed by offsets, a transistor run of the slowest load ramp that
-leaves the band, and the CI time, which meets the budget on the machine of
-these figures (114 to 142 CPU minutes, 18 to 23 minutes) but may not on a
-machine half as fast.
+thermometer pin misnamed in the array) fail LVS. The fine array is a
+schematic cell beside the drawn core until it is drawn. The load changes and
+supply steps run on transistors at ss_hot, and at ff_cold for the supply
+step at 0.2 mA and the hold at 5 uA, in CI, and on the model at every
+corner. `make light-load` runs the hold at 20 uA, the release to 5 uA, the
+own current at 5 uA and two load ramps on transistors, and `make
+load-change` the in-range changes at three corners. The IP's own current
+while the code holds is about 6.2 uA at tt and 0.2 mA (5.96 uA analog,
+0.28 uA logic). The datasheet, `doc/datasheet.rst`, gives the
+characteristics with the source of each figure, the curves, the layout and
+the behaviour at light loads and outside the rows. `signoff/pending` lists
+what is still open: the supply step at 0.2 mA in windows narrowed by three
+sigma of offset (model), and the CI time.
 
 ## Commands
 
@@ -205,9 +213,11 @@ configuration in `signoff/`:
 `.ci/run` does the same on a clean clone and prints `signoff/pending`. Longer
 runs stay outside CI and their results are in `doc/results.rst`:
 `make crossings` (every block at the crossings of the ranges),
-`make hold-mismatch` (hold with eight mismatch samples) and `make load-change`
+`make hold-mismatch` (hold with eight mismatch samples), `make load-change`
 (wake-up, release and supply steps on transistors at ss_hot, ff_cold and
-ff_cold at 1.71 V, about 22 CPU minutes). `make layout` writes every drawn
+ff_cold at 1.71 V) and `make light-load` (hold at 20 uA and the release to
+5 uA at ss_hot, the own current at 5 uA at tt, and two load ramps at
+ss_hot). `make layout` writes every drawn
 cell's GDS under `build/layout`, with the analog core's LEF
 (`build/layout/ldo_analog.lef`), and `make layout-png` redraws the layout
 pictures. `make unit-models` reads the pass unit on the kit's discrete
@@ -215,6 +225,7 @@ resistor models, which sign-off does not load. `make flow` takes the accumulator
 `build/flow` (about 5 minutes on two cores), `make model-records` writes the
 model's step per code over the load range at every corner, `make
 model-crossings` runs the model bench at the crossings, `make model-rules`
-runs every candidate step rule through the model's scenarios from those runs,
+runs every candidate step rule, fine-bit count and outer-tap pair through the
+model's scenarios from those runs,
 and `make datasheet` runs the benches behind the datasheet's curves (about an
 hour on two cores) and redraws them.
