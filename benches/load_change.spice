@@ -11,7 +11,7 @@
 * The control block takes its times from here, because ngspice 45 crashes on
 * a let before the first analysis of this deck.
 .csparam step_time={step_time}
-.csparam first_check={(floor(step_time*1e6+1e-3)+21.5)*1e-6}
+.csparam first_check={(floor((step_time+step_edge)*1e6+1e-3)+21.5)*1e-6}
 .csparam run_end={(floor(step_time*1e6+1e-3)+cycles_after+0.5)*1e-6}
 .csparam logic_half={supply_level/2}
 
@@ -26,7 +26,9 @@ save vin vout clk rst_n code0 code1 code2 code3 code4 code5 code6 code7 fine0 fi
 * early end
 * As in the step bench: the run stops once measure.py can read it as settled
 * after the change, and otherwise runs cycles_after cycles past it, so a
-* recovery that misses its row still reads as a miss.
+* recovery that misses its row still reads as a miss. The checks start 21
+* cycles after the change has ended, because a slow ramp can leave the code
+* frozen for that long while the load is still moving.
 stop when time > $&first_check
 tran 5n $&run_end 0 50n
 let check = first_check

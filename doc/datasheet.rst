@@ -495,7 +495,7 @@ In-range load changes
    frozen in the band again after 17 cycles at ss_hot. A release from 1 to
    0.2 mA lifts VOUT to 1.61 V at ss_hot, and the loop is frozen after 15
    cycles (transistors, sign-off run). The model gives 14 to 20 cycles at
-   every corner. @LC@ The always-on domain would still lose its state in a
+   every corner. The same changes at ff_cold took 20 and 18 cycles (``make load-change``). The always-on domain would still lose its state in a
    wake-up, so a system that switches its load across the range must ramp
    it (see below) or wait for the loop.
 
@@ -516,7 +516,10 @@ Load ramps
    1.15 V, because at light load the units have an output resistance of
    about 2.5 kohm and VOUT falls about 10 mV a cycle before the loop, which
    decides only on the rising edge after VOUT crosses the threshold, takes
-   its first small step. @RAMP@
+   its first small step. On transistors at ss_hot (``make light-load``) a 191 us ramp, the
+   model's slowest that leaves the band there, kept VOUT at or over
+   1.1547 V, and a ramp 20 % slower at or over 1.1533 V, so the model's
+   figure is conservative by about 5 mV.
 
 Supply steps
    The pass array is resistive and the load draws a nearly constant current,

@@ -124,7 +124,40 @@ VOUT to 1.71 to 1.88 V, and the loop steps down with its waits and is frozen
 in the band after 192 to 310 cycles in the model (row 500), with VOUT at
 least 1.1752 V throughout (row 1.15 V).
 
-@LIGHT@
+``make light-load`` on 2026-12-21 at commit 95e6884 (the design of this
+page; the load_change bench's early end started later there only for load
+ramps) ran the light-load cases that CI leaves to the model, on transistors,
+with the model's figure of the sign-off run beside each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - transistors
+     - model
+   * - hold at 20 uA, ss_hot, from PRESET 3
+     - K = 500 after 35 cycles, VOUT 1.2132 to 1.2167 V over the last 40
+     - frozen in the band (from PRESET 0, 63 cycles)
+   * - release 1 mA to 5 uA in 100 ns, ss_hot
+     - 194 cycles, VOUT 1.2007 to 1.7065 V
+     - 192 cycles, VOUT from 1.1769 V
+   * - own current at 5 uA, tt (VIN current less load, last 40 cycles of a
+       frozen hold)
+     - 5.96 uA analog, K = 112 after 177 cycles
+     - K = 112 at 5 uA
+   * - load ramp 0.2 to 1 mA over 191 us, ss_hot
+     - VOUT 1.1547 to 1.2056 V, in the band
+     - slowest ramp that leaves the band: 191 us
+   * - load ramp over 229 us (20 % slower), ss_hot
+     - VOUT 1.1533 to 1.1971 V, in the band
+     - in the band
+
+The logic adds 0.28 uA to the own current while the code holds (flow, tt
+Liberty), so the IP draws about 6.2 uA of its own at 5 uA as at 0.2 mA: the
+four comparators and the divider draw nearly all of it, whatever the load.
+On transistors the model's slowest leaving ramp at ss_hot (191 us) kept VOUT
+4.7 mV inside the band, so the model's ramp figure is a conservative one.
+
 
 Load step and start-up
 ----------------------
@@ -443,7 +476,74 @@ code that rests in the window at 1.71 V, steps VIN from 1.71 to 1.89 V in
 1 us at 22.2 us and back at 62.2 us, whatever the corner's vdd. Cycles count
 from the event until the whole code is frozen with VOUT in the band.
 
-@LOADCHANGE@
+The transistor figures below are from one run of ``make load-change`` on
+2026-12-21 at commit 95e6884, with every drawn block extracted, and the
+model's from the model bench of the sign-off run. Each event starts from the
+PRESET nearest the code that holds its first load in the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - event
+     - corner
+     - VOUT reached
+     - cycles, transistors
+     - cycles, model
+   * - wake-up, 0.2 to 1 mA
+     - ss_hot
+     - 0.103 V
+     - 17
+     - 17
+   * - wake-up, 0.2 to 1 mA
+     - ff_cold
+     - 0.097 V
+     - 20
+     - 20
+   * - wake-up, 0.2 to 1 mA
+     - ff_cold, 1.71 V
+     - 0.103 V
+     - 18
+     - not run
+   * - release, 1 to 0.2 mA
+     - ss_hot
+     - 1.607 V
+     - 15
+     - 14
+   * - release, 1 to 0.2 mA
+     - ff_cold
+     - 1.750 V
+     - 18
+     - 18
+   * - release, 1 to 0.2 mA
+     - ff_cold, 1.71 V
+     - 1.607 V
+     - 16
+     - not run
+   * - VIN 1.71 to 1.89 V / back, 0.5 mA
+     - ss_hot
+     - 1.394 / 1.041 V
+     - 6 / 5
+     - 6 / 5
+   * - VIN 1.71 to 1.89 V / back, 0.5 mA
+     - ff_cold, 1.71 V
+     - 1.403 / 1.027 V
+     - 6 / 5
+     - 6 / 5 (ff_cold)
+   * - VIN 1.71 to 1.89 V / back, 0.2 mA
+     - ff_cold, 1.71 V
+     - 1.386 / 1.051 V
+     - 8 / 8
+     - 8 / 8
+
+With the coarse loop of fast steps (``make load-change`` at aa409b4) the
+same load changes took 31 to 35 cycles and the supply steps 9 and 8, and
+with one unit a cycle 87 to 150 and 20 to 30 cycles. The loop is faster now
+because every step is a fraction of the whole code, and the outer window
+steps an eighth or a sixteenth every cycle while VOUT is far out, where the
+coarse loop first had to build a run of three equal decisions. A wake-up
+still collapses VOUT within the first cycle, and a release still lifts it
+towards VIN until the loop has stepped down.
+
 
 Crossings
 ---------

@@ -333,8 +333,9 @@ def plot_supply_step(runs, out):
                   os.path.join(out, "datasheet_supply_step.png"))
 
 
-def plot_load_change(runs, out):
-    cases = (("wake_up", "wake-up, 0.2 to 1 mA", 0.2e-3, 0.8e-3), ("release", "release, 1 to 0.2 mA", 1e-3, -0.8e-3))
+def load_change_panels(runs, cases, title, path, log_codes=False):
+    """VOUT and the code of load changes at ss_hot, one column for each case
+    (run name, label, starting load, change)."""
     shape, axes = figure(2, 5.6, columns=2)
     notes = []
     for column, (name, label, load, change) in enumerate(cases):
@@ -347,46 +348,31 @@ def plot_load_change(runs, out):
         trace(vout_axis, run, run.waves["vout"], shown, color="tab:blue")
         window_lines(vout_axis)
         code_plot(code_axis, run, run.time[shown[0]], run.time[-1], color="tab:purple")
+        if log_codes:
+            code_axis.set_yscale("log")
         vout_axis.set_title(f"{label}\nVOUT {figures['vout_min']:.3f} to {figures['vout_max']:.3f} V, "
                             f"{figures['recovery_cycles']} cycles to refreeze", fontsize=8)
         code_axis.set_xlabel("time (us)", fontsize=9)
-        print(f"load change {name}: VOUT {figures['vout_min']:.3f} to {figures['vout_max']:.3f} V, "
+        print(f"{name}: VOUT {figures['vout_min']:.3f} to {figures['vout_max']:.3f} V, "
               f"{figures['recovery_cycles']} cycles to refreeze")
         step_ma = folder.number("load_step") * 1e3
         notes.append(describe(folder, "load_change", "ss_hot", f" stepped by {step_ma:+g} mA at {step * 1e6:g} us"))
     axes[0, 0].set_ylabel("VOUT (V)", fontsize=9)
     axes[1, 0].set_ylabel("code K", fontsize=9)
-    return finish(shape, "In-range load changes in 100 ns, ss_hot", "\n".join(notes),
-                  os.path.join(out, "datasheet_load_change.png"), top=0.75)
+    return finish(shape, title, "\n".join(notes), path, top=0.75)
+
+
+def plot_load_change(runs, out):
+    cases = (("wake_up", "wake-up, 0.2 to 1 mA", 0.2e-3, 0.8e-3), ("release", "release, 1 to 0.2 mA", 1e-3, -0.8e-3))
+    return load_change_panels(runs, cases, "In-range load changes in 100 ns, ss_hot",
+                              os.path.join(out, "datasheet_load_change.png"))
 
 
 def plot_light_load(runs, out):
     cases = (("light_wake_up", "wake-up, 5 uA to 1 mA", 5e-6, 0.995e-3),
              ("light_release", "release, 1 mA to 5 uA", 1e-3, -0.995e-3))
-    shape, axes = figure(2, 5.6, columns=2)
-    notes = []
-    for column, (name, label, load, change) in enumerate(cases):
-        folder = find_run(runs, name, "load_change", "ss_hot", vdd=1.71, iload=load, load_step=change)
-        run = folder.waves("load_change")
-        figures = measure.load_change_figures(run)
-        step = measure.load_step(run)
-        vout_axis, code_axis = axes[:, column]
-        shown = limit(run, step - 10e-6, run.time[-1])
-        trace(vout_axis, run, run.waves["vout"], shown, color="tab:blue")
-        window_lines(vout_axis)
-        code_plot(code_axis, run, run.time[shown[0]], run.time[-1], color="tab:purple")
-        code_axis.set_yscale("log")
-        vout_axis.set_title(f"{label}\nVOUT {figures['vout_min']:.3f} to {figures['vout_max']:.3f} V, "
-                            f"{figures['recovery_cycles']} cycles to refreeze", fontsize=8)
-        code_axis.set_xlabel("time (us)", fontsize=9)
-        print(f"light load {name}: VOUT {figures['vout_min']:.3f} to {figures['vout_max']:.3f} V, "
-              f"{figures['recovery_cycles']} cycles to refreeze")
-        step_ma = folder.number("load_step") * 1e3
-        notes.append(describe(folder, "load_change", "ss_hot", f" stepped by {step_ma:+g} mA at {step * 1e6:g} us"))
-    axes[0, 0].set_ylabel("VOUT (V)", fontsize=9)
-    axes[1, 0].set_ylabel("code K", fontsize=9)
-    return finish(shape, "Load changes to and from 5 uA in 100 ns, ss_hot", "\n".join(notes),
-                  os.path.join(out, "datasheet_light_load.png"), top=0.75)
+    return load_change_panels(runs, cases, "Load changes to and from 5 uA in 100 ns, ss_hot",
+                              os.path.join(out, "datasheet_light_load.png"), log_codes=True)
 
 
 def read_records(path):
