@@ -124,10 +124,9 @@ VOUT to 1.71 to 1.88 V, and the loop steps down with its waits and is frozen
 in the band after 192 to 310 cycles in the model (row 500), with VOUT at
 least 1.1752 V throughout (row 1.15 V).
 
-``make light-load`` on 2026-12-21 at commit 95e6884 (the design of this
-page; the load_change bench's early end started later there only for load
-ramps) ran the light-load cases that CI leaves to the model, on transistors,
-with the model's figure of the sign-off run beside each:
+``make light-load`` on 2026-12-21, on the circuits and benches of commit
+7b043eb, ran the light-load cases that CI leaves to the model on
+transistors, with the model's figure of the sign-off run beside each:
 
 .. list-table::
    :header-rows: 1
@@ -477,7 +476,8 @@ code that rests in the window at 1.71 V, steps VIN from 1.71 to 1.89 V in
 from the event until the whole code is frozen with VOUT in the band.
 
 The transistor figures below are from one run of ``make load-change`` on
-2026-12-21 at commit 95e6884, with every drawn block extracted, and the
+2026-12-21, on the circuits of commit 7b043eb, with every drawn block
+extracted, and the
 model's from the model bench of the sign-off run. Each event starts from the
 PRESET nearest the code that holds its first load in the model.
 
