@@ -267,11 +267,12 @@ $(DATASHEET)/release/done: benches/load_change.spice $(FIXTURE) | build
 	$(DATASHEET_SIM) load_change --corner ss_hot --at iload=1m --at load_step=-0.8m --at preset=179 --out $(@D)
 	touch $@
 
+# Both miss the 25 cycles of the in-range rows of their bench.
 $(DATASHEET)/light_wake_up/done: benches/load_change.spice $(FIXTURE) | build
-	$(DATASHEET_SIM) load_change --corner ss_hot --at iload=5u --at load_step=0.995m --at preset=0 --at step_time=172.7u --at cycles_after=125 --out $(@D)
+	$(DATASHEET_SIM) load_change --corner ss_hot --at iload=5u --at load_step=0.995m --at preset=0 --at step_time=172.7u --at cycles_after=125 --out $(@D) || true
+	$(LIGHT_FIGURES)
 	touch $@
 
-# The release to 5 uA misses the 25 cycles of the in-range rows of its bench.
 $(DATASHEET)/light_release/done: benches/load_change.spice $(FIXTURE) | build
 	$(DATASHEET_SIM) load_change --corner ss_hot --at iload=1m --at load_step=-0.995m --at preset=179 --at cycles_after=400 --out $(@D) || true
 	$(LIGHT_FIGURES)

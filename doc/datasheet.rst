@@ -573,50 +573,56 @@ Curves
 ------
 
 Each picture names the bench run that made it in its footnote. All are
-transistor runs with every analog block extracted and the accumulator RTL in
-co-simulation, made by the runs of ``make datasheet`` on 2026-12-21 at
-commit aa409b4, except the step per code, which also shows the model. The
-one-unit loop of the signed-off design gave 10 cycles for the load step on
-ff_cold, 174 for the start-up at 1 mA on ss_hot, 150 and 148 for the wake-up
-and release and 30 and 20 for the supply steps at ss_hot.
+transistor runs with every drawn analog block extracted, the fine array's
+schematic and the accumulator RTL in co-simulation, made by the runs of
+``make datasheet`` on 2026-12-21 on the circuits of commit 7b043eb, except
+the step per coarse unit, which also shows the model. The code axis is the
+whole code K. The coarse loop of fast steps (CI of aa409b4) gave 6 cycles
+for the load step on ff_cold, 49 for the start-up at 1 mA on ss_hot, 31
+for the wake-up and release and 9 and 8 for the supply steps at ss_hot.
 
-Hold from PRESET 128 at 0.2 mA on ff_cold, where one code is largest. VOUT
-sits near VIN until the fast steps have taken the code down from 128 to 19,
-and then holds at 1.1803 V with no code change:
+Hold from PRESET 128 at 0.2 mA on ff_cold, where one unit is largest. VOUT
+sits near VIN until the outer steps have taken K down from 16448 to 2572
+(CODE 20), and then holds at 1.1836 V with no code change:
 
 .. image:: datasheet_hold.png
 
-The 0.5 to 0.6 mA load step on ff_cold (droop 131.0 mV, 6 cycles):
+The 0.5 to 0.6 mA load step on ff_cold (droop 132.2 mV, 4 cycles):
 
 .. image:: datasheet_load_step.png
 
-Start-up from PRESET 16 at 1 mA on ss_hot (49 cycles, no overshoot):
+Start-up from PRESET 16 at 1 mA on ss_hot (30 cycles, no overshoot):
 
 .. image:: datasheet_startup.png
 
-Step per code against load at every corner, from the model and from the
-array of extracted units that the model bench simulates at 0.2, 0.5 and
-1 mA (``make model-records``):
+Step of VOUT per coarse unit against load at every corner, from the model
+and from the array of extracted units that the model bench simulates at
+0.2, 0.5 and 1 mA (``make model-records``). A small step is a 64th of K,
+about 1.5 % of the dropout at every load:
 
 .. image:: datasheet_step_per_code.png
 
-Offset of both comparators, 30 mismatch samples at tt, referred to the tap:
+Offset of both comparators, 30 mismatch samples at tt, referred to the tap,
+with all four comparators on the divider:
 
 .. image:: datasheet_offset.png
 
 Supply steps from 1.71 to 1.89 V and back at 0.5 mA, each corner from one
-code above its highest resting code (PRESET 95 at ss_hot and 92 at ss_cold),
-so the loop rests on the upper threshold before the step (9 cycles up and 8
-down at both corners). From PRESET 95 at ss_cold the loop rested at code 88
-in the middle of the window, and the step up took 11 cycles, one more than
-the project's row allows, which the open list keeps:
+code above its highest resting code (PRESET 96 at ss_hot and 93 at ss_cold),
+so the loop rests on the upper threshold before the step: 6 cycles up and 5
+down at both corners:
 
 .. image:: datasheet_supply_step.png
 
-In-range load changes at ss_hot (31 cycles for the wake-up and 31 for the
+In-range load changes at ss_hot (17 cycles for the wake-up and 15 for the
 release):
 
 .. image:: datasheet_load_change.png
+
+Load changes to and from 5 uA at ss_hot, with K on a log scale (74 cycles
+for the wake-up, 194 for the release):
+
+.. image:: datasheet_light_load.png
 
 Layout
 ------

@@ -335,11 +335,13 @@ def plot_supply_step(runs, out):
 
 def load_change_panels(runs, cases, title, path, log_codes=False):
     """VOUT and the code of load changes at ss_hot, one column for each case
-    (run name, label, starting load, change)."""
+    (run name, label, starting load, change, time of the change). The bench's
+    light wake-up row runs each sim a second time at its own later change, so
+    the time picks the run."""
     shape, axes = figure(2, 5.6, columns=2)
     notes = []
-    for column, (name, label, load, change) in enumerate(cases):
-        folder = find_run(runs, name, "load_change", "ss_hot", vdd=1.71, iload=load, load_step=change)
+    for column, (name, label, load, change, moment) in enumerate(cases):
+        folder = find_run(runs, name, "load_change", "ss_hot", vdd=1.71, iload=load, load_step=change, step_time=moment)
         run = folder.waves("load_change")
         figures = measure.load_change_figures(run)
         step = measure.load_step(run)
@@ -363,14 +365,15 @@ def load_change_panels(runs, cases, title, path, log_codes=False):
 
 
 def plot_load_change(runs, out):
-    cases = (("wake_up", "wake-up, 0.2 to 1 mA", 0.2e-3, 0.8e-3), ("release", "release, 1 to 0.2 mA", 1e-3, -0.8e-3))
+    cases = (("wake_up", "wake-up, 0.2 to 1 mA", 0.2e-3, 0.8e-3, 32.7e-6),
+             ("release", "release, 1 to 0.2 mA", 1e-3, -0.8e-3, 32.7e-6))
     return load_change_panels(runs, cases, "In-range load changes in 100 ns, ss_hot",
                               os.path.join(out, "datasheet_load_change.png"))
 
 
 def plot_light_load(runs, out):
-    cases = (("light_wake_up", "wake-up, 5 uA to 1 mA", 5e-6, 0.995e-3),
-             ("light_release", "release, 1 mA to 5 uA", 1e-3, -0.995e-3))
+    cases = (("light_wake_up", "wake-up, 5 uA to 1 mA", 5e-6, 0.995e-3, 172.7e-6),
+             ("light_release", "release, 1 mA to 5 uA", 1e-3, -0.995e-3, 32.7e-6))
     return load_change_panels(runs, cases, "Load changes to and from 5 uA in 100 ns, ss_hot",
                               os.path.join(out, "datasheet_light_load.png"), log_codes=True)
 
