@@ -119,7 +119,7 @@ Electrical characteristics
 Each figure is the worst over the corners tt (1.80 V, 27 C), ss_cold (1.71 V,
 0 C, res and cap high), ss_hot (1.71 V, 70 C, res and cap high) and ff_cold
 (1.89 V, 0 C, res and cap low), from the sign-off run of the clean CI run of
-commit @CI@ on 2026-12-21 (``signoff run`` of every configuration in
+commit 03d77e8 on 2026-12-21 (``signoff run`` of every configuration in
 ``signoff/``), unless the row names another run. The source column says what
 was simulated. "Layout" means the whole circuit with every drawn analog
 block extracted (capacitance only), the routes between them at their

@@ -3,7 +3,7 @@ Results
 
 The figures on this page come from three kinds of run, each named where it is
 used. The sign-off run is the ``signoff run`` of each configuration in the
-clean CI run of commit @CI@ on 2026-12-21 (``.ci/run`` on a fresh clone with
+clean CI run of commit 03d77e8 on 2026-12-21 (``.ci/run`` on a fresh clone with
 an empty HOME). It simulates the extracted layouts of the four comparators,
 the divider, the pass unit (in all 256 places of the array) and the output
 cap, with capacitance only, joined by the analog top with its routes'
@@ -548,17 +548,14 @@ towards VIN until the loop has stepped down.
 Crossings
 ---------
 
-The transistor runs below were made with the coarse loop of fast steps and
-have not been repeated with the wide-range loop; the model bench at the
-crossings has (Model above). ``make crossings`` runs each block's shortest bench, and the whole loop's hold
-at the hardest load of each crossing, at four corners that the ranges of the
-specification allow beyond the four of the sign-off run. The figures below
-are from one run of that target on 2026-12-21 at commit aa409b4, with every
-block extracted and the fast steps. Every block works at every crossing, and
-no row is missed. The model bench at the same crossings (``make
-model-crossings``, the same day and commit) ran every loop scenario and met
-every row there, with a hold margin of at least 11.8 mV and the highest
-resting code at 1.71 V and 1 mA 194 (ff_res_high).
+``make crossings`` runs each block's shortest bench, and the whole loop's
+hold at the hardest load of each crossing, at four corners that the ranges
+of the specification allow beyond the four of the sign-off run. The figures
+below are from one run of that target on 2026-12-21 at commit aa409b4, with
+every block extracted and the coarse loop of fast steps, and have not been
+repeated with the wide-range loop. Every block worked at every crossing, and
+no row was missed. The model bench at the crossings has been rerun with the
+wide-range loop (Model above).
 
 .. list-table::
    :header-rows: 1
@@ -607,7 +604,7 @@ Hold with mismatch
 samples where the code step is largest (ff_cold, 0.2 mA) and where the array
 is weakest (ss_hot, 1 mA), from PRESET 128. These runs were made with the
 one-unit loop of the signed-off design, its schematic array and 89.3 kohm
-unit, and have not been repeated with the fast steps or the drawn blocks. The figures are from one run of
+unit, and have not been repeated with the fast steps, the drawn blocks or the wide-range loop. The figures are from one run of
 that target on 2026-12-21, with the extracted comparator and divider. Every
 sample froze inside the band with no edge with both comparators asserted.
 
@@ -649,4 +646,114 @@ lowest VOUT is still 17 mV inside the band.
 CPU time
 --------
 
-@CPU@
+The CI of the project should finish in 30 minutes on 8 cores and take at most
+200 CPU minutes on the machine that runs it, so that a machine with 2 cores
+can still land it. Clean CI runs on one 8-core machine on 2026-12-21, each
+with an empty HOME, every configuration ``SIGNOFF PASS`` and nothing else
+running, timed by the shell's ``times``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - commit
+     - design
+     - wall time
+     - CPU time
+   * - b8808b3
+     - fast acquisition, schematic pass array and output cap
+     - 18.6 min
+     - 124.2 min
+   * - aa409b4, 3903dca, 188e4a9
+     - every block drawn, coarse loop of fast steps
+     - 18.4 to 23.1 min
+     - 114.3 to 141.9 min
+   * - 03d77e8
+     - the wide-range loop (the sign-off run of this page)
+     - 26.5 min
+     - 151.2 min
+
+The wide-range loop made CI about 30 % dearer than the same machine's runs
+of the drawn coarse loop. The machine of the earlier CI figures took 1.49
+times as long for b8808b3, which puts this run at about 225 CPU minutes and
+39 minutes there, over the budget, so ``ci_time`` stays on the open list.
+The table gives each bench's runs in the sign-off run of that CI, timed from
+the deck's start to the end of its log with eight runs at once, which is
+close to their CPU time (minutes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - mean per run
+     - minutes in all
+     - coarse loop (aa409b4)
+   * - hold
+     - 16
+     - 3.60
+     - 57.7
+     - 61.8
+   * - offset
+     - 120
+     - 0.21
+     - 25.1
+     - 9.4
+   * - model
+     - 4
+     - 3.01
+     - 12.1
+     - 5.0
+   * - startup
+     - 8
+     - 1.46
+     - 11.6
+     - 11.2
+   * - load_change
+     - 3
+     - 3.44
+     - 10.3
+     - 3.5
+   * - hold_light
+     - 1
+     - 7.31
+     - 7.3
+     - (new)
+   * - step
+     - 4
+     - 1.37
+     - 5.5
+     - 5.6
+   * - supply_step
+     - 2
+     - 2.40
+     - 4.8
+     - 1.7
+   * - flow (wall time, two cores)
+     - 1
+     - 4.22
+     - 4.2
+     - 2.7
+   * - supply
+     - 1
+     - 2.19
+     - 2.2
+     - 1.6
+   * - logic, fine_array
+     - 1, 4
+     - 
+     - 0.5
+     - 0.2
+
+What the loop added: two comparators in every whole-circuit run and the
+254-strip fine array, the offset bench's two searches in
+turn with all four comparators on one divider (about 2.6 times its old
+cost), the model bench's fine-bit tables and its trip searches in turn, and
+the new transistor runs (the hold at 5 uA, the wake-up from 5 uA and the
+supply step at 0.2 mA). Measured savings kept: KLU with a 100 ns step cap
+in the model's trip searches (9.3 to 7.8 CPU seconds a searched sample),
+and the flow at 35 % utilisation, whose detailed routing at 40 % stalled for
+23 CPU minutes with this accumulator. A 400 ns step cap in the hold bench
+saved 3 % of a hold run at tt and 0.5 mA (140 against 144 CPU seconds, each
+run alone) and was not taken. The drawn blocks' own configurations add about 9 CPU
+minutes.
+

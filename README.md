@@ -119,7 +119,7 @@ bits alone.
 ## Results
 
 Worst case of each row over the corners tt, ss_cold, ss_hot and ff_cold, from
-the sign-off run of the clean CI run of commit @CI@ on 2026-12-21. That run
+the sign-off run of the clean CI run of commit 03d77e8 on 2026-12-21. That run
 simulates the extracted layouts of the four comparators, the divider, the
 pass unit (all 256 instances of the array) and the output cap, joined by the
 analog top with the extracted capacitance of its routes, the fine array's
