@@ -634,10 +634,11 @@ capacitance only for every whole-circuit row. The analog core places the
 blocks and joins them with straight routes, and ``make layout`` writes its
 GDS and LEF (``build/layout/ldo_analog.gds`` and ``.lef``) for an
 integrator. Its pins are ``vin``, ``vss``, ``vout``, ``vref``, ``clk``,
-``above``, ``below`` and ``on0`` to ``on255``, the thermometer lines in
-order along the bottom edge, where the accumulator is to be placed. The
-accumulator is placed and routed on sky130hd by the flow script and is not
-part of the core's GDS.
+``above``, ``below``, ``far_above``, ``far_below`` and ``on0`` to
+``on255``, the thermometer lines in order along the bottom edge, where the
+accumulator is to be placed. The accumulator is placed and routed on
+sky130hd by the flow script, and the fine array is a schematic cell until it
+is drawn. Neither is part of the core's GDS.
 
 .. list-table::
    :header-rows: 1
@@ -646,7 +647,7 @@ part of the core's GDS.
      - size
      - area
      - layout
-   * - comparator (two)
+   * - comparator (four)
      - 138.8 x 65.7 um
      - 9,113 um2 each
      - load resistors interleaved in one row with dummies, input pair and
@@ -654,8 +655,8 @@ part of the core's GDS.
    * - divider
      - 159.8 x 50.3 um
      - 8,040 um2
-     - 84 units in one row, two dummies at each end, taps mirrored about the
-       centre
+     - 84 units in one row, two dummies at each end, the four taps
+       mirrored about the centre
    * - pass unit
      - 1.4 x 90.4 um
      - 127 um2 in the row
@@ -672,17 +673,20 @@ part of the core's GDS.
      - 110 MIM units in 10 columns of 11, VOUT on metal4 on three sides, VSS
        ring
    * - analog core
-     - 363.4 x 578.2 um
-     - 210,107 um2
-     - the blocks above, which fill 86 % of it
+     - 578.1 x 580.2 um
+     - 335,413 um2
+     - the blocks above
 
 The core holds the array at its bottom edge and the cap above it, whose side
 straps carry VOUT down to the array's VOUT strap. The ``vout`` pin sits on
 the array's strap, so the load current never flows through the cap's straps
 or the divider's sense wire, and the divider takes VOUT from the cap's top
-strap. The two comparators sit above the divider face down, the lower one
-mirroring the upper, and both taps run on one metal2 track between VSS
-shields, each 7.3 to 7.4 fF of route (``signoff extract`` of the core).
+strap. The four comparators sit in one row above the divider face down,
+the inner pair mirrored in the middle and the outer pair beyond it, which
+makes the core wider than the array. The inner taps run on one metal2
+track and the outer taps on another, each between VSS shields: 7.6 to
+7.8 fF of route for an inner tap and 25.5 to 25.7 fF for an outer one
+(``signoff extract`` of the core at commit 5a56caa).
 
 .. image:: layout_ldo_analog.png
 
