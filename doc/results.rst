@@ -671,11 +671,18 @@ running, timed by the shell's ``times``:
      - the wide-range loop (the sign-off run of this page)
      - 26.5 min
      - 151.2 min
+   * - 2fd9553
+     - the same, with the docs of this page
+     - 24.0 min
+     - 138.3 min
 
-The wide-range loop made CI about 30 % dearer than the same machine's runs
-of the drawn coarse loop. The machine of the earlier CI figures took 1.49
-times as long for b8808b3, which puts this run at about 225 CPU minutes and
-39 minutes there, over the budget, so ``ci_time`` stays on the open list.
+The two runs of the wide-range loop simulate the same circuits with the
+same figures and differ by 9 %, as clean runs on this machine do. The loop
+made CI about 15 to 30 % dearer than the same machine's runs of the drawn
+coarse loop. The machine of the earlier CI figures took 1.49 times as long
+for b8808b3, which puts these runs at about 206 to 225 CPU minutes and 36
+to 39 minutes there, over the budget, so ``ci_time`` stays on the open
+list.
 The table gives each bench's runs in the sign-off run of that CI, timed from
 the deck's start to the end of its log with eight runs at once, which is
 close to their CPU time (minutes):
