@@ -2,8 +2,8 @@
 
 .include ldo_fixture.spice
 * PRESET 80 lies within 30 codes of the code that holds 0.5 mA at every
-* corner (50 to 88), and the loop froze by 13.5 us at every corner of the
-* sign-off run, 22 cycles before the step.
+* corner (50 to 89), and the loop froze by 8 us at every corner of the
+* sign-off run, 27 cycles before the step.
 .param iload=0.5m preset=80
 .param load_step=0.1m step_time=35.7u step_edge=100n
 

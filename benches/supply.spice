@@ -3,7 +3,7 @@
 .include ldo_fixture.spice
 .param iload=0.2m
 
-* PRESET a few codes above the 26 that holds 0.2 mA at tt, so the loop has
+* PRESET a few codes above the 26 or 27 that hold 0.2 mA at tt, so the loop has
 * stepped down and frozen well before the last 40 of 60 cycles
 .param preset=30
 

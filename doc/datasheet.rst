@@ -372,7 +372,7 @@ K >> 7 coarse units are on, each an inverter, a 2 um pfet_01v8 switch and a
 kohm over the corners), and bit j of K mod 128 turns on fine bit j, 2^(7-j)
 of the same strips in series behind a switch under 2 % of them. The array
 conductance is therefore K/128 of a unit, and a fine unit moves VOUT by
-about 12 mV at 2 uA on ff_cold. The divider is 80 res_high_po units of
+about 11 mV at 2 uA on ff_cold (model). The divider is 80 res_high_po units of
 10 kohm, tapped 37, 39, 41 and 43 units above VSS, so the thresholds are
 1.2973, 1.2308, 1.1707 and 1.1163 V with VREF at 0.6 V. The code and
 thermometer registers are clocked through a clock gate that opens only when
@@ -392,8 +392,8 @@ Light loads
 The specification's range ends at 0.2 mA, and the loop holds on from there
 down to 2 uA, the lightest load simulated. Below about 0.2 mA no coarse
 unit is needed, and K counts fine units alone: at 5 uA K is 88 at ff_cold
-and 144 at ss_hot, and one fine unit moves VOUT by about 7 and 3.5 mV there
-(12 mV at 2 uA on ff_cold). The model hold margin over 2 uA to 1 mA is
+and 144 at ss_hot, and one fine unit moves VOUT by about 6.8 and 3.3 mV there
+(11 mV at 2 uA on ff_cold; model, sign-off run). The model hold margin over 2 uA to 1 mA is
 26.7 mV at its worst (ff_cold, sign-off run), so a small step always fits
 in the window with three sigma of both trip points.
 
@@ -441,7 +441,8 @@ Start-up at light load
    window, where the code steps up every cycle. At 5 uA the output time
    constant is about 20 us, so the code outruns VOUT, and VOUT overshoots to
    1.42 to 1.49 V before the loop steps down with its waits and freezes
-   (model; the transistor hold at ff_cold peaks at about 1.52 V). A system
+   (model; the transistor hold at ff_cold of the sign-off run peaks at
+   about 1.52 V). A system
    that powers up into a light load must allow for that overshoot, or hold
    the load in reset until the loop has frozen.
 

@@ -703,7 +703,7 @@ Choosing the wide-range step rule
    trip points, from model bench runs of the drawn core with the fine array
    and the outer pair (the sign-off model bench of 2026-12-21 before the
    last rule change, and ``make model-crossings`` of the same day; the model
-   parameters do not depend on the rule). The plan's first cut (small steps
+   parameters do not depend on the rule). The first cut of the wide-range rule (small steps
    of K/256, waits of ceil(2000/2^p) - 1) held every load from 2 uA to 1 mA,
    but it took 35 cycles or more to refreeze after a supply step at 0.2 mA
    in a narrowed window and 14 at tt with the mean trip points, 26 cycles
@@ -716,7 +716,7 @@ Choosing the wide-range step rule
    margin (27.5 mV at worst, against 34.3 mV with K/256), still over the aim
    of 20 mV. K/128 (the rule of a first transistor run) still took 13
    cycles for the supply step at tt and 0.2 mA with the mean trip points,
-   and K/32 left 16.5 mV of margin. The chosen rule keeps the plan's fast
+   and K/32 left 16.5 mV of margin. The chosen rule keeps the first cut's fast
    steps of K/16 from the third equal decision, outer steps of K/8 from
    K = 4096 and K/16 under it, and waits from K's leading bit, which the RTL
    takes from a table of 15 entries. It meets every row with the trip points
@@ -890,11 +890,11 @@ Light loads overshoot from the reset
    RST_N leaves every unit off and VOUT near ground, so a light-load
    start-up begins below the outer window and steps up every cycle. At 5 uA
    the output time constant is about 20 us, so the code outruns VOUT by
-   several steps and VOUT rises to 1.43 to 1.49 V (model, ss_hot and
+   several steps and VOUT rises to 1.43 to 1.49 V (model of the sign-off run, ss_hot and
    ff_cold) before the loop steps back down with its waits, frozen after
-   150 to 210 cycles. The light-load hold rows therefore run from PRESET 0
+   146 to 206 cycles. The light-load hold rows therefore run from PRESET 0
    for up to 1,000 cycles in the model and 400 on transistors, and the
-   transistor bench ends once the whole code has stood still for 40 cycles.
+   transistor bench ends once the whole code and VOUT have stood still for 40 cycles.
    A wait below the outer window too would stop the overshoot but make a
    wake-up from 5 uA, where VOUT collapses and stays down, take hundreds of
    cycles.

@@ -12,7 +12,7 @@ from the schematic runs of 2026-12-20 unless the row names a later run, and
 figures in V1 to V8 come from the runs named in ``doc/results.rst``. A
 reading of the signed-off release added W1 to W3, and a reading of the work
 beyond the specification (fast acquisition, the drawn core and the coarse and
-fine array) added B1 to B6, by hand calculation. A reading of the plan for
+fine array) added B1 to B6, by hand calculation. A reading of the architecture of
 the wide-range loop (fine code, steps in proportion to the code, waits and
 an outer window) added L1 to L5, by a first-order check of the rule.
 
@@ -306,7 +306,7 @@ an outer window) added L1 to L5, by a first-order check of the rule.
      - serious
      - The fine unit is bit 0 of a binary fine array, 128 of the coarse
        unit's strips in series (about 9 to 12 Mohm with the switch), so one
-       fine unit moves VOUT by about 12 mV at 2 uA on ff_cold, and the model
+       fine unit moves VOUT by about 11 mV at 2 uA on ff_cold, and the model
        hold margin over 2 uA to 1 mA is 26.7 mV there (model bench of this
        page's sign-off run).
      - project rows ``model_hold_2ua`` to ``model_hold_50ua`` with their

@@ -107,8 +107,8 @@ froze, and the peak on the way, from the model bench of the sign-off run:
 
 With the trip points three sigma in, the runs froze after 315 to 456 cycles
 at 2 uA and 147 to 220 at 5 uA. On transistors, CI runs the hold at 5 uA
-from PRESET 0 at ff_cold, where a fine unit moves VOUT most (about 12 mV at
-2 uA, 7 mV at 5 uA): the whole code froze at K = 90 after 214 cycles, and the
+from PRESET 0 at ff_cold, where a fine unit moves VOUT most (about 11 mV at
+2 uA and 6.8 mV at 5 uA in the model): the whole code froze at K = 90 after 214 cycles, and the
 run ended after 274 cycles, once VOUT had stayed inside 1.2159 to 1.2198 V
 (3.91 mV) for 40 cycles, with no edge with both comparators asserted. The
 model froze at K = 89 after 206 cycles there. The IP's analog current in
@@ -199,7 +199,8 @@ From the sign-off run:
 
 With the coarse loop of fast steps (CI of aa409b4) the loop took 6 or 7
 cycles to recover and 40 to 49 cycles to start at 1 mA. The step bench
-settles at 0.5 mA from PRESET 80 and steps the load at 40.7 us, and ends once
+settles at 0.5 mA from PRESET 80 and steps the load at 35.7 us (the model's
+scenario steps at 40.7 us), and ends once
 the loop has been frozen in the band for 21 cycles after the step, or 80
 cycles after it. The start-up bench ramps VIN in 20 us with RST_N low (every
 unit off), starts the clock 5 us after the ramp, and releases RST_N at 30 us

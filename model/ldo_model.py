@@ -425,7 +425,7 @@ class StepRule:
 
 
 # The rule of the RTL, chosen with make model-rules (doc/design_notes.rst):
-# the plan's first cut with small steps of K >> 6 and waits of c0 = 1000.
+# the first cut below with small steps of K >> 6 and waits of c0 = 1000.
 DEFAULT_RULE = StepRule()
 FIRST_CUT = StepRule(slow_shift=8, c0=2000, label="first cut: K>>8 then K>>4 from run 3, outer K>>3 from 4096, waits leading c0 2000")
 

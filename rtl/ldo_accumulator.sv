@@ -36,10 +36,10 @@ module ldo_accumulator #(
     localparam int FAST_RUN = 3;
     localparam int RUN_BITS = $clog2(FAST_RUN + 1);
 
-    // Wait after a step to a count whose leading one is at position lead,
-    // ceil(WAIT_SCALE / 2^lead) - 1 cycles
-    function automatic logic [WAIT_BITS-1:0] wait_length(input int lead);
-        wait_length = WAIT_BITS'(((WAIT_SCALE + (1 << lead) - 1) >> lead) - 1);
+    // Wait after a step to a count whose leading one is at bit position,
+    // ceil(WAIT_SCALE / 2^position) - 1 cycles
+    function automatic logic [WAIT_BITS-1:0] wait_length(input int position);
+        wait_length = WAIT_BITS'(((WAIT_SCALE + (1 << position) - 1) >> position) - 1);
     endfunction
 
     logic [1:0]            release_sync;
@@ -167,9 +167,9 @@ module ldo_accumulator #(
     // and starts no wait.
     always_comb begin
         wait_after_step = wait_length(0);
-        for (int lead = 1; lead < COUNT_BITS; lead++)
-            if (stepped[lead])
-                wait_after_step = wait_length(lead);
+        for (int position = 1; position < COUNT_BITS; position++)
+            if (stepped[position])
+                wait_after_step = wait_length(position);
     end
 
     always_comb begin

@@ -52,7 +52,7 @@ def pass_array():
         wrap([".subckt", "ldo_pass_array", *ON, "vin", "vout", "vss"]),
         "",
     ]
-    # Unit k conducts while on<k> is high, and the logic keeps unit 0 on.
+    # Unit k conducts while on<k> is high, that is while k is under K >> 7.
     lines += [f"xunit{k} on{k} vin vout vss ldo_pass_unit" for k in range(UNITS)]
     lines += ["", ".ends ldo_pass_array"]
     return "\n".join(lines) + "\n"

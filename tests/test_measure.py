@@ -271,9 +271,9 @@ class StepTest(unittest.TestCase):
         self.assertEqual(figures["recovery_cycles"], 1)
 
     def test_step_time_comes_from_the_deck_not_the_load(self):
-        # VOUT starts near 0 V with one unit on, so the clamped load draws about
-        # one unit's current until the loop has brought VOUT up to the PRESET
-        # load, long before the real step.
+        # VOUT starts near 0 V from the reset, where the clamped load draws
+        # almost nothing until the loop has brought VOUT up, long before the
+        # real step.
         def vout(t):
             return 0.05 if t < cycle_start(20) else 1.2 - (0.1 if STEP < t < STEP + 1e-6 else 0)
 

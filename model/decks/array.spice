@@ -6,7 +6,7 @@ Model pass array: VOUT at codes around the operating code, with the divider and 
 
 vvin vin 0 {vdd}
 
-* thermometer lines, unit 0 always on
+* thermometer lines; coarse code n turns on units 0 to n - 1, the fine array is left out
 @LINES@
 
 xarray @PORTS@ vin vout 0 ldo_pass_array
